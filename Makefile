@@ -1,0 +1,49 @@
+# ------------------------------------------------------------------------------
+# Makefile     build, sign-off and tests of kulver-gain
+# ------------------------------------------------------------------------------
+
+PYTHON   ?= python3
+SIGNOFF  ?= signoff
+CONFIG   := signoff/vga.toml
+CELLS    := guard_ring resistor_array gain_switches
+CORNERS  := tt,ss_cold,ss_hot,ff_cold,ff_hot
+
+export PYTHONPATH := $(CURDIR)
+
+.PHONY: all build signoff test views network lock clean
+
+all: build signoff
+
+# ------------------------------------------------------------------------------
+# Layouts and schematics
+# ------------------------------------------------------------------------------
+
+build:
+	$(PYTHON) -m kulver_gain build $(CELLS) --out build
+
+signoff:
+	$(SIGNOFF) run $(CONFIG)
+
+# copy the schematics just written over the committed ones
+views: build
+	cp $(addprefix build/cells/,$(addsuffix .spice,$(CELLS))) cells/
+
+# ------------------------------------------------------------------------------
+# Design runs, outside CI
+# ------------------------------------------------------------------------------
+
+network: build
+	$(SIGNOFF) sim $(CONFIG) network --corner $(CORNERS)
+
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+# ------------------------------------------------------------------------------
+# Tests
+# ------------------------------------------------------------------------------
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build

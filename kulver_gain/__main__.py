@@ -1,0 +1,43 @@
+# ------------------------------------------------------------------------------
+# __main__.py     build layouts and schematics of every cell
+# ------------------------------------------------------------------------------
+
+import argparse
+import sys
+from pathlib import Path
+
+from .cells import CELLS, HEADER
+from .kit import load_kit
+
+
+def build(names, out, kit_name):
+    kit = load_kit(kit_name)
+    out = Path(out)
+    (out / "cells").mkdir(parents=True, exist_ok=True)
+    for name in names:
+        layout, schematic = CELLS[name](kit, out / "probe")
+        spice = out / "cells" / f"{name}.spice"
+        spice.write_text(HEADER.format(name=name) + schematic.text())
+        layout.build(out)
+        print(f"built {name}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="kulver_gain")
+    sub = parser.add_subparsers(dest="command", required=True)
+    make = sub.add_parser("build", help="layouts and schematics of cells")
+    make.add_argument("cells", nargs="*", default=sorted(CELLS))
+    make.add_argument("--out", default="build")
+    make.add_argument("--kit", default="sky130")
+    args = parser.parse_args(argv)
+
+    if args.command == "build":
+        unknown = [name for name in args.cells if name not in CELLS]
+        if unknown:
+            parser.error(f"unknown cell: {' '.join(unknown)}")
+        build(args.cells, args.out, args.kit)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

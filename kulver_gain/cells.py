@@ -1,0 +1,82 @@
+# ------------------------------------------------------------------------------
+# cells.py     cells of the VGA, from the primitives
+# ------------------------------------------------------------------------------
+
+from .devices import probe, shape_of
+from .geometry import Rect
+from .magic import Layout
+from .primitives.guard_ring import GuardRing
+from .primitives.resistor_array import ResistorArray
+from .primitives.switch_array import SwitchArray
+from .spice import Subcircuit
+
+HEADER = "* {name}: written by kulver_gain.cells from its parameters, not from the layout\n"
+
+
+# ------------------------------------------------------------------------------
+# guard_ring: the ring primitive around one nfet_01v8
+# ------------------------------------------------------------------------------
+
+GUARD_NFET = {"w": 1, "l": 0.15, "nf": 1, "guard": 0}
+
+
+def guard_ring(kit, probe_dir):
+    device = kit.device("nmos")
+    shape = shape_of(probe(kit, [(device, GUARD_NFET)], probe_dir), device, GUARD_NFET)
+
+    layout = Layout("guard_ring", kit)
+    layout.device("M1", device, GUARD_NFET, 0, 0)
+    ring = GuardRing("p", shape.bbox, clearance=300)
+    ring.draw(layout, net="VSS")
+    source, drain = shape.terminals["diffusion"]
+    layout.port("S", "metal1", source)
+    layout.port("D", "metal1", drain)
+    # the generator's gate pads fall short of the metal 1 minimum area
+    bottom_pad, top_pad = sorted(shape.terminals["gate"], key=lambda r: r.y0)
+    layout.paint("metal1", Rect(bottom_pad.x0, bottom_pad.y0 - 140,
+                                bottom_pad.x1, bottom_pad.y1))
+    layout.port("G", "metal1", Rect(top_pad.x0, top_pad.y0, top_pad.x1, top_pad.y1 + 140))
+
+    schematic = Subcircuit("guard_ring", ["D", "G", "S", "VSS"])
+    schematic.device("M1", ["D", "G", "S", "VSS"], device,
+                     w=GUARD_NFET["w"], l=GUARD_NFET["l"])
+    return layout, schematic
+
+
+CELLS = {"guard_ring": guard_ring}
+
+
+# ------------------------------------------------------------------------------
+# resistor_array: RF, R0 and the five bits of the gain network
+# ------------------------------------------------------------------------------
+
+GAIN_RESISTORS = ResistorArray(
+    name="resistor_array",
+    groups=(("RF", "VOUT", 4), ("R0", "N0", 11), ("B0", "B0", 1), ("B1", "B1", 2),
+            ("B2", "B2", 4), ("B3", "B3", 8), ("B4", "B4", 16)),
+)
+
+
+def resistor_array(kit, probe_dir):
+    return GAIN_RESISTORS.layout(kit, probe_dir), GAIN_RESISTORS.schematic(kit)
+
+
+CELLS["resistor_array"] = resistor_array
+
+
+# ------------------------------------------------------------------------------
+# gain_switches: unit switches of R0 and the five bits, with drivers
+# ------------------------------------------------------------------------------
+
+GAIN_SWITCHES = SwitchArray(
+    name="gain_switches",
+    groups=(("R0", "N0", 11, "on"), ("B0", "B0", 1, "G0"), ("B1", "B1", 2, "G1"),
+            ("B2", "B2", 4, "G2"), ("B3", "B3", 8, "G3"), ("B4", "B4", 16, "G4")),
+)
+
+
+def gain_switches(kit, probe_dir):
+    return GAIN_SWITCHES.layout(kit, probe_dir), GAIN_SWITCHES.schematic(kit)
+
+
+CELLS["gain_switches"] = gain_switches

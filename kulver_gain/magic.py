@@ -1,0 +1,165 @@
+# ------------------------------------------------------------------------------
+# magic.py     Magic Tcl writer and batch runner
+# ------------------------------------------------------------------------------
+
+import shutil
+import subprocess
+from pathlib import Path
+
+from .geometry import GRID_NM, Rect
+
+
+class MagicError(RuntimeError):
+    pass
+
+
+ORIENTATIONS = {"N": "0", "R90": "90", "R180": "180", "R270": "270",
+                "MX": "v", "MY": "h"}
+
+
+def _internal(value_nm):
+    # magscale 1 2 in sky130A gives an internal unit of 5 nm
+    if value_nm % GRID_NM:
+        raise MagicError(f"{value_nm} nm is off the grid")
+    return value_nm // GRID_NM
+
+
+def _box(rect):
+    return "box {} {} {} {}".format(*(_internal(v) for v in
+                                      (rect.x0, rect.y0, rect.x1, rect.y1)))
+
+
+def _words(params):
+    return " ".join(f"{key} {value}" for key, value in params.items())
+
+
+class Layout:
+    """Tcl for one Magic cell: device generators, paint, ports."""
+
+    def __init__(self, name, kit):
+        self.name = name
+        self.kit = kit
+        self.body = []
+        self.ports = []
+        self.instances = []
+        self._generated = {}
+        self.children = []
+
+    # ------------------------------------------------------------------
+    # Drawing
+    # ------------------------------------------------------------------
+
+    def paint(self, layer, rect):
+        self.body.append(f"{_box(rect)}\npaint {layer}")
+
+    def erase(self, layer, rect):
+        self.body.append(f"{_box(rect)}\nerase {layer}")
+
+    def call(self, proc, rect):
+        """Run one of the kit's drawing procedures on a box."""
+        self.body.append(f"{_box(rect)}\n{proc}")
+
+    def device(self, instance, device, params, x, y, orientation="N"):
+        """Place a kit device from Magic's generator with its origin at x, y."""
+        if orientation not in ORIENTATIONS:
+            raise MagicError(f"unknown orientation '{orientation}'")
+        key = (device, tuple(sorted(params.items())))
+        if key not in self._generated:
+            index = len(self._generated)
+            self._generated[key] = f"gen{index}"
+            self.body.append(
+                "box 0 0 0 0\n"
+                f"magic::gencell sky130::{device} __gen{index} {_words(params)}\n"
+                f"set gen{index} [instance list celldef __gen{index}]\n"
+                f"select cell __gen{index}\ndelete")
+        variable = self._generated[key]
+        self.body.append(
+            f"getcell ${variable} {ORIENTATIONS[orientation]} child 0 0 "
+            f"parent {_internal(x)} {_internal(y)}\nidentify {instance}")
+        self.instances.append(instance)
+
+    def subcell(self, instance, cell, x, y, orientation="N"):
+        """Place one of the project's own cells, loaded from its .mag."""
+        self.body.append(
+            f"getcell {cell} {ORIENTATIONS[orientation]} child 0 0 "
+            f"parent {_internal(x)} {_internal(y)}\nidentify {instance}")
+        self.children.append(cell)
+        self.instances.append(instance)
+
+    def port(self, net, layer, rect):
+        """Label a port on a shape drawn in this cell."""
+        self.paint(layer, rect)
+        index = len(self.ports) + 1
+        self.body.append(
+            f"{_box(rect)}\nlabel {net} FreeSans 0.2um 0 0 0 c {layer}\n"
+            f"port make {index}")
+        self.ports.append(net)
+
+    def label(self, net, layer, rect):
+        """Name an inner net, without making it a port."""
+        self.paint(layer, rect)
+        self.body.append(
+            f"{_box(rect)}\nlabel {net} FreeSans 0.2um 0 0 0 c {layer}")
+
+    # ------------------------------------------------------------------
+    # Script
+    # ------------------------------------------------------------------
+
+    def script(self, mag_dir, gds_dir):
+        lines = [
+            "snap internal",
+            "tech unlock *",
+            f"addpath {mag_dir}",
+            "drc off",
+            f"load {self.name} -silent",
+        ]
+        lines.extend(self.body)
+        lines.extend([
+            "select clear",
+            f"load {self.name}",
+            "drc on",
+            f"cd {mag_dir}",
+            f"save {self.name}",
+            "writeall force",
+            f"gds write {gds_dir}/{self.name}.gds",
+            "quit -noprompt",
+        ])
+        return "\n".join(lines) + "\n"
+
+    def build(self, build_dir):
+        build_dir = Path(build_dir).resolve()
+        mag_dir = build_dir / "mag"
+        gds_dir = build_dir / "gds"
+        tcl_dir = build_dir / "tcl"
+        for folder in (mag_dir, gds_dir, tcl_dir):
+            folder.mkdir(parents=True, exist_ok=True)
+        # a stale .mag of this cell would be loaded and drawn over
+        (mag_dir / f"{self.name}.mag").unlink(missing_ok=True)
+        script = tcl_dir / f"{self.name}.tcl"
+        script.write_text(self.script(mag_dir, gds_dir))
+        run_magic(self.kit, script, tcl_dir)
+        gds = gds_dir / f"{self.name}.gds"
+        if not gds.is_file():
+            raise MagicError(f"Magic wrote no GDS for {self.name}")
+        return gds
+
+
+def run_magic(kit, script, cwd, timeout=600):
+    magic = shutil.which("magic")
+    if magic is None:
+        raise MagicError("magic is not on PATH")
+    command = [magic, "-dnull", "-noconsole", "-rcfile", str(kit.magic_rc),
+               str(script)]
+    result = subprocess.run(command, cwd=cwd, capture_output=True, text=True,
+                            timeout=timeout)
+    log = Path(cwd) / (Path(script).stem + ".log")
+    log.write_text(result.stdout + result.stderr)
+    problems = [line for line in (result.stdout + result.stderr).splitlines()
+                if line.startswith(("Error", "error", "Can't", "Unknown"))
+                or "invalid command" in line]
+    # Magic starts with an empty (UNNAMED) cell that writeall cannot save
+    problems = [line for line in problems if "(UNNAMED)" not in line]
+    if result.returncode != 0 or problems:
+        detail = "\n".join(problems[:10]) or f"exit {result.returncode}"
+        raise MagicError(f"Magic failed on {script}:\n{detail}\nlog: {log}")
+    return log
