@@ -10,9 +10,9 @@ CORNERS  := tt,ss_cold,ss_hot,ff_cold,ff_hot
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all build signoff test views network lock clean
+.PHONY: all build checks signoff test views network lock clean
 
-all: build signoff
+all: build checks signoff
 
 # ------------------------------------------------------------------------------
 # Layouts and schematics
@@ -20,6 +20,10 @@ all: build signoff
 
 build:
 	$(PYTHON) -m kulver_gain build $(CELLS) --out build
+
+# own layout check: two dummies at each end of the gain resistor row
+checks: build
+	$(PYTHON) -m kulver_gain.layout_check dummies build/gds/resistor_array.gds --cell resistor_array
 
 signoff:
 	$(SIGNOFF) run $(CONFIG)

@@ -43,7 +43,7 @@ The project needs the following tools on the PATH.
 | netgen | LVS inside signoff |
 | ngspice 45 | benches |
 | KLayout (Python module `klayout`) | the project's own layout check |
-| Python 3.11 with numpy and pytest | the library and its tests |
+| Python 3.11 with pytest | the library and its tests |
 
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/vga.toml` is
 signed off. `SIGNOFF OPEN` means that every failure is on the pending list,
