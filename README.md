@@ -28,7 +28,10 @@ A fresh machine needs two commands.
 | `make` | builds every layout and schematic from source into `build/` and runs the sign-off |
 | `make test` | runs the tests |
 
-`make network` runs the gain-law design bench of the network at the five
+`make checks` runs the project's own layout check on the built resistor
+array (`python3 -m kulver_gain.layout_check`). The resistor-ratio calculation
+of the gain law is `python3 -m kulver_gain.law`, described in
+`doc/gain_network.rst`. `make network` runs the gain-law design bench of the network at the five
 corners, and `make views` copies freshly written schematics over the committed
 ones in `cells/`. `make lock` copies the locked specification (outside CI).
 
