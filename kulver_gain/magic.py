@@ -43,7 +43,6 @@ class Layout:
         self.ports = []
         self.instances = []
         self._generated = {}
-        self.children = []
 
     # ------------------------------------------------------------------
     # Drawing
@@ -51,9 +50,6 @@ class Layout:
 
     def paint(self, layer, rect):
         self.body.append(f"{_box(rect)}\npaint {layer}")
-
-    def erase(self, layer, rect):
-        self.body.append(f"{_box(rect)}\nerase {layer}")
 
     def call(self, proc, rect):
         """Run one of the kit's drawing procedures on a box."""
@@ -78,14 +74,6 @@ class Layout:
             f"parent {_internal(x)} {_internal(y)}\nidentify {instance}")
         self.instances.append(instance)
 
-    def subcell(self, instance, cell, x, y, orientation="N"):
-        """Place one of the project's own cells, loaded from its .mag."""
-        self.body.append(
-            f"getcell {cell} {ORIENTATIONS[orientation]} child 0 0 "
-            f"parent {_internal(x)} {_internal(y)}\nidentify {instance}")
-        self.children.append(cell)
-        self.instances.append(instance)
-
     def port(self, net, layer, rect):
         """Label a port on a shape drawn in this cell."""
         self.paint(layer, rect)
@@ -94,12 +82,6 @@ class Layout:
             f"{_box(rect)}\nlabel {net} FreeSans 0.2um 0 0 0 c {layer}\n"
             f"port make {index}")
         self.ports.append(net)
-
-    def label(self, net, layer, rect):
-        """Name an inner net, without making it a port."""
-        self.paint(layer, rect)
-        self.body.append(
-            f"{_box(rect)}\nlabel {net} FreeSans 0.2um 0 0 0 c {layer}")
 
     # ------------------------------------------------------------------
     # Script

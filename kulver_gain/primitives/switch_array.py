@@ -175,7 +175,7 @@ class SwitchArray:
         # n-well ring of the switch row
         inner = Rect(placed[0][3] + first_stripe.x0 - BAR - STRAP, row_bottom - BAR,
                      x - GROUP_GAP, row_top)
-        ring = GuardRing("n", inner.grow(0, 0), clearance=300)
+        ring = GuardRing("n", inner, clearance=300)
         ring.draw(layout)
         supply_band = ring.metal()[0]
 
