@@ -10,6 +10,7 @@ from pathlib import Path
 import pytest
 
 from kulver_gain import law
+from kulver_gain.cells import GAIN_RESISTORS
 
 ROOT = Path(__file__).resolve().parents[1]
 RUN = ROOT / "build" / "signoff" / "vga.sim.network" / "spec" / "network" / "tt"
@@ -46,10 +47,10 @@ def bench():
     return values, law.read(netlists)
 
 
-def law_gains(values, netlist):
-    scale = values["ru_unit_ohm"] / law.unit_resistance(1.41, 87.0)
-    return law.network(netlist, values["ron_unit_ohm"], scale=scale,
-                       source_ohm=VREF_OHM).gains()
+def law_gains(values, netlist, source_ohm=VREF_OHM):
+    unit = law.unit_resistance(GAIN_RESISTORS.width, GAIN_RESISTORS.length)
+    return law.network(netlist, values["ron_unit_ohm"], scale=values["ru_unit_ohm"] / unit,
+                       source_ohm=source_ohm).gains()
 
 
 def test_law_matches_bench(bench):
@@ -70,7 +71,6 @@ def test_factor_two_in_switch_is_seen(bench):
 def test_source_resistance_is_seen(bench):
     values, netlist = bench
     simulated = [values[f"g{code}"] for code in range(32)]
-    scale = values["ru_unit_ohm"] / law.unit_resistance(1.41, 87.0)
-    without = law.network(netlist, values["ron_unit_ohm"], scale=scale).gains()
-    deviation, code = law.law_deviation(without, simulated)
+    deviation, code = law.law_deviation(law_gains(values, netlist, source_ohm=0.0),
+                                        simulated)
     assert deviation > 10 * TOLERANCE_PCT and code == 31
