@@ -41,6 +41,7 @@ class Layout:
         self.kit = kit
         self.body = []
         self.ports = []
+        self.pins = {}
         self.instances = []
         self._generated = {}
 
@@ -82,6 +83,7 @@ class Layout:
             f"{_box(rect)}\nlabel {net} FreeSans 0.2um 0 0 0 c {layer}\n"
             f"port make {index}")
         self.ports.append(net)
+        self.pins.setdefault(net, []).append((layer, rect))
 
     # ------------------------------------------------------------------
     # Script
