@@ -5,7 +5,7 @@
 PYTHON   ?= python3
 SIGNOFF  ?= signoff
 CONFIG   := signoff/vga.toml
-CELLS    := guard_ring resistor_array gain_switches
+CELLS    := guard_ring resistor_array gain_switches input_pair
 CORNERS  := tt,ss_cold,ss_hot,ff_cold,ff_hot
 
 export PYTHONPATH := $(CURDIR)
@@ -21,9 +21,11 @@ all: build checks signoff
 build:
 	$(PYTHON) -m kulver_gain build $(CELLS) --out build
 
-# own layout check: two dummies at each end of the gain resistor row
+# own layout checks: dummies at both ends of the gain resistor row, and a
+# closed p+ ring around every gate of the input pair
 checks: build
 	$(PYTHON) -m kulver_gain.layout_check dummies build/gds/resistor_array.gds --cell resistor_array
+	$(PYTHON) -m kulver_gain.layout_check guard build/gds/input_pair.gds --cell input_pair
 
 signoff:
 	$(SIGNOFF) run $(CONFIG)

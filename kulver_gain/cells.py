@@ -6,6 +6,7 @@ from .devices import probe, shape_of
 from .geometry import Rect
 from .magic import Layout
 from .primitives.guard_ring import GuardRing
+from .primitives.input_pair import InputPair
 from .primitives.resistor_array import ResistorArray
 from .primitives.switch_array import SwitchArray
 from .spice import Subcircuit
@@ -80,3 +81,18 @@ def gain_switches(kit, probe_dir):
 
 
 CELLS["gain_switches"] = gain_switches
+
+
+# ------------------------------------------------------------------------------
+# input_pair: NMOS input pair of the op-amp, 160/1 each side
+# ------------------------------------------------------------------------------
+
+INPUT_PAIR = InputPair(name="input_pair", finger_width=5.0, length=1.0, fingers=32,
+                       placement="quad", dummies=2)
+
+
+def input_pair(kit, probe_dir):
+    return INPUT_PAIR.layout(kit, probe_dir), INPUT_PAIR.schematic(kit)
+
+
+CELLS["input_pair"] = input_pair

@@ -7,8 +7,10 @@ import json
 from dataclasses import dataclass
 from pathlib import Path
 
-from .geometry import GRID_NM, Rect
+from .geometry import Rect
 from .magic import MagicError, run_magic, _words
+
+LAMBDA_NM = 10         # unit of a .mag file without a magscale line
 
 
 @dataclass(frozen=True)
@@ -32,16 +34,21 @@ def read_mag(path):
     layers = {}
     current = None
     properties = {}
+    # Magic leaves out the magscale line, and writes 10 nm units, when every
+    # coordinate of the cell is even in its 5 nm grid.
+    unit = LAMBDA_NM
     for line in Path(path).read_text().splitlines():
         if line.startswith("<< ") and line.endswith(" >>"):
             current = line[3:-3]
             continue
         words = line.split()
-        if current and words and words[0] == "rect" and len(words) == 5:
-            x0, y0, x1, y1 = (int(word) * GRID_NM for word in words[1:])
+        if not current and words[:1] == ["magscale"] and len(words) == 3:
+            unit = LAMBDA_NM * int(words[1]) // int(words[2])
+        elif current and words and words[0] == "rect" and len(words) == 5:
+            x0, y0, x1, y1 = (int(word) * unit for word in words[1:])
             layers.setdefault(current, []).append(Rect(x0, y0, x1, y1))
         elif current == "properties" and words[:2] == ["string", "FIXED_BBOX"]:
-            properties["FIXED_BBOX"] = Rect(*(int(w) * GRID_NM for w in words[2:6]))
+            properties["FIXED_BBOX"] = Rect(*(int(w) * unit for w in words[2:6]))
     return layers, properties
 
 

@@ -26,6 +26,10 @@ LAYERS = {
     "met3":          (70, 20),
 }
 
+IMPLANTS = {
+    "psdm":          (94, 20),
+}
+
 LABELS = {
     "li":            (67, 5),
     "met1":          (68, 5),
@@ -255,6 +259,85 @@ def check_dummies(gds, cell_name=None, minimum=2):
 
 
 # ------------------------------------------------------------------------------
+# Guard ring
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class GuardResult:
+    cell: str
+    gates: int
+    rings: int
+    enclosed: int
+    failure: str
+
+    @property
+    def passed(self):
+        return not self.failure
+
+
+def _flat(layout, cell, layer):
+    return db.Region(cell.begin_shapes_rec(layout.layer(*layer)))
+
+
+def transistor_gates(layout, cell):
+    """Merged poly over diffusion, one polygon for each finger."""
+    gates = _flat(layout, cell, LAYERS["poly"]) & _flat(layout, cell, LAYERS["diff"])
+    return sorted(gates.merged().each(),
+                  key=lambda gate: (gate.bbox().left, gate.bbox().bottom))
+
+
+def p_tap_rings(layout, cell):
+    """Merged p+ tap, and the area inside the holes of each piece that has one."""
+    tap = _flat(layout, cell, LAYERS["tap"]) & _flat(layout, cell, IMPLANTS["psdm"])
+    pieces = list(tap.merged().each())
+    rings = []
+    for piece in pieces:
+        if piece.holes() == 0:
+            continue
+        inside = db.Region()
+        for hole in range(piece.holes()):
+            inside.insert(db.Polygon(list(piece.each_point_hole(hole))))
+        rings.append(inside.merged())
+    return pieces, rings
+
+
+def _place(polygon, dbu):
+    box = polygon.bbox()
+    return f"({box.center().x * dbu:g}, {box.center().y * dbu:g}) um"
+
+
+def check_guard(gds, cell_name=None):
+    """A closed p+ tap ring with every transistor gate of the cell in its hole."""
+    layout, cell = load_cell(gds, cell_name)
+    gates = transistor_gates(layout, cell)
+    pieces, rings = p_tap_rings(layout, cell)
+
+    enclosed = 0
+    outside = gates
+    for inside in rings:
+        # a gate that touches or crosses the ring is not inside its hole
+        left_out = [gate for gate in gates
+                    if db.Region(gate).not_inside(inside).count()]
+        if len(gates) - len(left_out) >= enclosed:
+            enclosed, outside = len(gates) - len(left_out), left_out
+
+    if not gates:
+        failure = f"no transistor gates in {cell.name}"
+    elif not rings:
+        count = len(pieces)
+        found = (f"only {count} piece{'s' if count > 1 else ''} of p+ tap without a hole"
+                 if count else "and no p+ tap at all")
+        failure = f"no closed p+ tap ring in {cell.name}, {found}"
+    elif outside:
+        failure = (f"no closed p+ tap ring of {cell.name} encloses every gate, "
+                   f"{len(outside)} of {len(gates)} lie outside the ring that encloses "
+                   f"most, the first at {_place(outside[0], layout.dbu)}")
+    else:
+        failure = ""
+    return GuardResult(cell.name, len(gates), len(rings), enclosed, failure)
+
+
+# ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 
@@ -266,6 +349,14 @@ def _dummies(args):
     return result.failure
 
 
+def _guard(args):
+    result = check_guard(args.gds, args.cell)
+    print(f"gates = {result.gates}")
+    print(f"rings = {result.rings}")
+    print(f"enclosed = {result.enclosed}")
+    return result.failure
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="kulver_gain.layout_check")
     sub = parser.add_subparsers(dest="check", required=True)
@@ -274,6 +365,10 @@ def main(argv=None):
     dummies.add_argument("--cell", default=None)
     dummies.add_argument("--min", type=int, default=2)
     dummies.set_defaults(run=_dummies)
+    guard = sub.add_parser("guard", help="closed p+ tap ring around every gate")
+    guard.add_argument("gds")
+    guard.add_argument("--cell", default=None)
+    guard.set_defaults(run=_guard)
     args = parser.parse_args(argv)
 
     try:

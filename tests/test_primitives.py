@@ -150,3 +150,26 @@ def test_guard_ring_kind_must_be_p_or_n():
 def test_guard_ring_too_small_fails():
     with pytest.raises(GuardRingError):
         GuardRing("p", Rect(0, 0, 500, 2000))
+
+
+# ------------------------------------------------------------------------------
+# Device shapes
+# ------------------------------------------------------------------------------
+
+MAG = """magic
+tech sky130A
+{scale}timestamp 1
+<< metal1 >>
+rect -230 -460 230 520
+<< end >>
+"""
+
+
+@pytest.mark.parametrize("scale, unit", [("magscale 1 2\n", 5), ("", 10)])
+def test_read_mag_takes_the_file_scale(tmp_path, scale, unit):
+    from kulver_gain.devices import read_mag
+
+    path = tmp_path / "cell.mag"
+    path.write_text(MAG.format(scale=scale))
+    layers, _ = read_mag(path)
+    assert layers["metal1"] == [Rect(-230 * unit, -460 * unit, 230 * unit, 520 * unit)]

@@ -14,10 +14,12 @@ cap_mim_m3_1).
 ## 1 Status
 
 The gain network is drawn: the unit-resistor array, the gain switch array and
-the guard ring, each clean alone in DRC, LVS and extraction. The op-amp, the
-bias, the restore loop, the control logic and the VGA itself are not built
-yet. Every specification row, cell, fault and view that is not met or not built
-stands in `signoff/pending`, which CI prints at the end of each run.
+the guard ring, each clean alone in DRC, LVS and extraction. The common-centroid
+input pair of the op-amp is drawn and clean in the same way
+(`doc/input_pair.rst`). The rest of the op-amp, the bias, the restore loop, the
+control logic and the VGA itself are not built yet. Every specification row,
+cell, fault and view that is not met or not built stands in `signoff/pending`,
+which CI prints at the end of each run.
 
 ## 2 Commands
 
@@ -28,9 +30,11 @@ A fresh machine needs two commands.
 | `make` | builds every layout and schematic from source into `build/` and runs the sign-off |
 | `make test` | runs the tests |
 
-`make checks` runs the project's own layout check on the built resistor
-array (`python3 -m kulver_gain.layout_check`). The resistor-ratio calculation
-of the gain law is `python3 -m kulver_gain.law`, described in
+`make checks` runs the project's own layout check
+(`python3 -m kulver_gain.layout_check`) on the built cells. It finds the
+dummies at both ends of the resistor array and the closed p+ ring around every
+gate of the input pair. The resistor-ratio calculation of the gain law is
+`python3 -m kulver_gain.law`, described in
 `doc/gain_network.rst`. `make network` runs the gain-law design bench of the network at the five
 corners, and `make views` copies freshly written schematics over the committed
 ones in `cells/`. `make lock` copies the locked specification (outside CI).
