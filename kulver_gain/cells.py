@@ -5,6 +5,7 @@
 from .devices import probe, shape_of
 from .geometry import Rect
 from .magic import Layout
+from .primitives.cascode_mirror import CascodeMirror
 from .primitives.guard_ring import GuardRing
 from .primitives.resistor_array import ResistorArray
 from .primitives.switch_array import SwitchArray
@@ -80,3 +81,22 @@ def gain_switches(kit, probe_dir):
 
 
 CELLS["gain_switches"] = gain_switches
+
+
+# ------------------------------------------------------------------------------
+# fold_mirror: NMOS cascoded mirror of the folded-cascode first stage
+# ------------------------------------------------------------------------------
+
+FOLD_MIRROR = CascodeMirror(
+    name="fold_mirror",
+    bottom_width=2.5, bottom_fingers=4, bottom_length=2.0,
+    cascode_width=5.0, cascode_fingers=4, cascode_length=0.5,
+    dummies=1,
+)
+
+
+def fold_mirror(kit, probe_dir):
+    return FOLD_MIRROR.layout(kit, probe_dir), FOLD_MIRROR.schematic(kit)
+
+
+CELLS["fold_mirror"] = fold_mirror

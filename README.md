@@ -14,9 +14,11 @@ cap_mim_m3_1).
 ## 1 Status
 
 The gain network is drawn: the unit-resistor array, the gain switch array and
-the guard ring, each clean alone in DRC, LVS and extraction. The op-amp, the
-bias, the restore loop, the control logic and the VGA itself are not built
-yet. Every specification row, cell, fault and view that is not met or not built
+the guard ring, each clean alone in DRC, LVS and extraction. Of the op-amp, the
+cascoded mirror of the first stage (`fold_mirror`, described in
+`doc/fold_mirror.rst`) is drawn and clean in the same checks. The rest of the
+op-amp, the bias, the restore loop, the control logic and the VGA itself are
+not built yet. Every specification row, cell, fault and view that is not met or not built
 stands in `signoff/pending`, which CI prints at the end of each run.
 
 ## 2 Commands
