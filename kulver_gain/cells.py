@@ -5,6 +5,7 @@
 from .devices import probe, shape_of
 from .geometry import Rect
 from .magic import Layout
+from .primitives.cascode_mirror import CascodeMirror
 from .primitives.guard_ring import GuardRing
 from .primitives.input_pair import InputPair
 from .primitives.resistor_array import ResistorArray
@@ -96,3 +97,22 @@ def input_pair(kit, probe_dir):
 
 
 CELLS["input_pair"] = input_pair
+
+
+# ------------------------------------------------------------------------------
+# fold_mirror: NMOS cascoded mirror of the folded-cascode first stage
+# ------------------------------------------------------------------------------
+
+FOLD_MIRROR = CascodeMirror(
+    name="fold_mirror",
+    bottom_width=5.0, bottom_fingers=4, bottom_length=2.0,
+    cascode_width=5.0, cascode_fingers=4, cascode_length=0.5,
+    dummies=1,
+)
+
+
+def fold_mirror(kit, probe_dir):
+    return FOLD_MIRROR.layout(kit, probe_dir), FOLD_MIRROR.schematic(kit)
+
+
+CELLS["fold_mirror"] = fold_mirror
