@@ -5,7 +5,7 @@
 PYTHON   ?= python3
 SIGNOFF  ?= signoff
 CONFIG   := signoff/vga.toml
-CELLS    := guard_ring resistor_array gain_switches
+CELLS    := guard_ring resistor_array gain_switches comp_caps
 CORNERS  := tt,ss_cold,ss_hot,ff_cold,ff_hot
 
 export PYTHONPATH := $(CURDIR)

@@ -5,6 +5,7 @@
 from .devices import probe, shape_of
 from .geometry import Rect
 from .magic import Layout
+from .primitives.cap_bank import CapBank
 from .primitives.guard_ring import GuardRing
 from .primitives.resistor_array import ResistorArray
 from .primitives.switch_array import SwitchArray
@@ -80,3 +81,23 @@ def gain_switches(kit, probe_dir):
 
 
 CELLS["gain_switches"] = gain_switches
+
+
+# ------------------------------------------------------------------------------
+# comp_caps: compensation capacitor bank of the op-amp
+# ------------------------------------------------------------------------------
+
+COMP_CAPS = CapBank(
+    name="comp_caps",
+    groups=(("CF", "CAPF", 5), ("K0", "CAP0", 2), ("K1", "CAP1", 4), ("K2", "CAP2", 8)),
+    columns=5,
+    rows=4,
+    side=12.0,
+)
+
+
+def comp_caps(kit, probe_dir):
+    return COMP_CAPS.layout(kit, probe_dir), COMP_CAPS.schematic(kit)
+
+
+CELLS["comp_caps"] = comp_caps

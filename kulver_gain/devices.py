@@ -13,7 +13,7 @@ from .magic import MagicError, run_magic, _words
 
 @dataclass(frozen=True)
 class DeviceShape:
-    """Metal 1 terminals of one generated device, in its own coordinates."""
+    """Terminals of one generated device, in its own coordinates."""
     device: str
     params: tuple
     bbox: Rect
@@ -61,7 +61,8 @@ def _metal_over(layers, via):
 
 
 def _classify(layers):
-    """Sort the metal 1 over each local-interconnect via by what lies below."""
+    """Sort the metal 1 over each local-interconnect via by what lies below,
+    and add the plates of a MiM device."""
     roles = {"diffusion": [], "gate": [], "resistor": []}
     diff = layers.get("ndiffc", []) + layers.get("pdiffc", [])
     poly = layers.get("polycont", [])
@@ -75,7 +76,32 @@ def _classify(layers):
             roles["resistor"].append(_metal_over(layers, via))
     for role in roles:
         roles[role] = sorted(set(roles[role]), key=lambda r: (r.x0, r.y0))
+    roles.update(_plates(layers))
     return {role: shapes for role, shapes in roles.items() if shapes}
+
+
+def _bound(rects):
+    box = rects[0]
+    for rect in rects[1:]:
+        box = box.union(rect)
+    return box
+
+
+def _plates(layers):
+    """Extent of each plate of a MiM device, with the metal 4 over its contacts."""
+    contact = layers.get("mimcapcontact", [])
+    vias = layers.get("via3", [])
+    if not contact or not vias:
+        return {}
+    metal4 = layers.get("metal4", [])
+    top = contact + [r for r in metal4 if any(_touches(r, cut) for cut in contact)]
+    bottom = vias + [r for r in metal4 if any(_touches(r, cut) for cut in vias)]
+    return {
+        "capacitor": [_bound(layers.get("mimcap", []) + contact)],
+        "top":       [_bound(top)],
+        "bottom":    [_bound(bottom)],
+        "plate":     [_bound(layers.get("metal3", []) + vias)],
+    }
 
 
 def probe(kit, requests, folder):

@@ -19,6 +19,7 @@ class Kit:
     devices: dict = field(default_factory=dict)
     min_width_um: dict = field(default_factory=dict)
     min_length_um: dict = field(default_factory=dict)
+    max_width_um: dict = field(default_factory=dict)
 
     @property
     def magic_rc(self):
@@ -58,11 +59,17 @@ def _sky130():
             "sky130_fd_pr__nfet_01v8": 0.42,
             "sky130_fd_pr__pfet_01v8": 0.42,
             "sky130_fd_pr__res_high_po_1p41": 1.41,
+            "sky130_fd_pr__cap_mim_m3_1": 2.0,
         },
         min_length_um={
             "sky130_fd_pr__nfet_01v8": 0.15,
             "sky130_fd_pr__pfet_01v8": 0.15,
             "sky130_fd_pr__res_high_po_1p41": 0.50,
+            "sky130_fd_pr__cap_mim_m3_1": 2.0,
+        },
+        # Magic's generator cuts a larger MiM side back to 30 um and goes on
+        max_width_um={
+            "sky130_fd_pr__cap_mim_m3_1": 30.0,
         },
     )
 

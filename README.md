@@ -14,10 +14,12 @@ cap_mim_m3_1).
 ## 1 Status
 
 The gain network is drawn: the unit-resistor array, the gain switch array and
-the guard ring, each clean alone in DRC, LVS and extraction. The op-amp, the
-bias, the restore loop, the control logic and the VGA itself are not built
-yet. Every specification row, cell, fault and view that is not met or not built
-stands in `signoff/pending`, which CI prints at the end of each run.
+the guard ring, each clean alone in DRC, LVS and extraction. The MiM
+compensation bank of the op-amp is drawn and clean in the same way
+(`doc/comp_caps.rst`). The rest of the op-amp, the bias, the restore loop, the
+control logic and the VGA itself are not built yet. Every specification row,
+cell, fault and view that is not met or not built stands in `signoff/pending`,
+which CI prints at the end of each run.
 
 ## 2 Commands
 
