@@ -5,6 +5,7 @@
 from .devices import probe, shape_of
 from .geometry import Rect
 from .magic import Layout
+from .primitives.cap_bank import CapBank
 from .primitives.cascode_mirror import CascodeMirror
 from .primitives.guard_ring import GuardRing
 from .primitives.input_pair import InputPair
@@ -116,3 +117,38 @@ def fold_mirror(kit, probe_dir):
 
 
 CELLS["fold_mirror"] = fold_mirror
+
+
+# ------------------------------------------------------------------------------
+# comp_caps: compensation capacitor bank of the op-amp
+# ------------------------------------------------------------------------------
+
+COMP_CAPS = CapBank(
+    name="comp_caps",
+    groups=(("CF", "CAPF", 3), ("K0", "CAP0", 2), ("K1", "CAP1", 4), ("K2", "CAP2", 8)),
+    columns=5,
+    rows=4,
+    side=13.0,
+)
+
+
+def comp_caps(kit, probe_dir):
+    return COMP_CAPS.layout(kit, probe_dir), COMP_CAPS.schematic(kit)
+
+
+CELLS["comp_caps"] = comp_caps
+
+
+# ------------------------------------------------------------------------------
+# aux_pair: auxiliary pair of the op-amp, 10/1 each side
+# ------------------------------------------------------------------------------
+
+AUX_PAIR = InputPair(name="aux_pair", finger_width=2.5, length=1.0, fingers=4,
+                     placement="quad", dummies=2)
+
+
+def aux_pair(kit, probe_dir):
+    return AUX_PAIR.layout(kit, probe_dir), AUX_PAIR.schematic(kit)
+
+
+CELLS["aux_pair"] = aux_pair

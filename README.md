@@ -15,12 +15,12 @@ cap_mim_m3_1).
 
 The gain network is drawn: the unit-resistor array, the gain switch array and
 the guard ring, each clean alone in DRC, LVS and extraction. Of the op-amp, the
-common-centroid input pair (`doc/input_pair.rst`) and the cascoded mirror of the
-first stage (`doc/fold_mirror.rst`) are drawn and clean in the same checks. The
-rest of the op-amp, the bias, the restore loop, the control logic and the VGA
-itself are not built yet. Every specification row, cell, fault and view that is
-not met or not built stands in `signoff/pending`, which CI prints at the end of
-each run.
+common-centroid input pair (`doc/input_pair.rst`), the cascoded mirror of the
+first stage (`doc/fold_mirror.rst`) and the MiM compensation bank
+(`doc/comp_caps.rst`) are drawn and clean in the same checks. The rest of the
+op-amp, the bias, the restore loop, the control logic and the VGA itself are
+not built yet. Every specification row, cell, fault and view that is not met or
+not built stands in `signoff/pending`, which CI prints at the end of each run.
 
 ## 2 Commands
 
