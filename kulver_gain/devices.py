@@ -10,6 +10,12 @@ from pathlib import Path
 from .geometry import GRID_NM, Rect
 from .magic import MagicError, run_magic, _words
 
+LAMBDA_NM = 10         # one .mag unit when the file gives no magscale
+
+# part of every probe's file name, so that terminals read by an older reader
+# are probed again
+READER = "r2"
+
 
 @dataclass(frozen=True)
 class DeviceShape:
@@ -32,16 +38,23 @@ def read_mag(path):
     layers = {}
     current = None
     properties = {}
+    unit = LAMBDA_NM
     for line in Path(path).read_text().splitlines():
         if line.startswith("<< ") and line.endswith(" >>"):
             current = line[3:-3]
             continue
         words = line.split()
+        # Magic drops magscale 1 2 from a cell that fits the 10 nm grid
+        if current is None and words[:1] == ["magscale"] and len(words) == 3:
+            unit = LAMBDA_NM * int(words[1]) // int(words[2])
+            if unit % GRID_NM:
+                raise MagicError(f"{path}: magscale {words[1]} {words[2]} is off "
+                                 f"the {GRID_NM} nm grid")
         if current and words and words[0] == "rect" and len(words) == 5:
-            x0, y0, x1, y1 = (int(word) * GRID_NM for word in words[1:])
+            x0, y0, x1, y1 = (int(word) * unit for word in words[1:])
             layers.setdefault(current, []).append(Rect(x0, y0, x1, y1))
         elif current == "properties" and words[:2] == ["string", "FIXED_BBOX"]:
-            properties["FIXED_BBOX"] = Rect(*(int(w) * GRID_NM for w in words[2:6]))
+            properties["FIXED_BBOX"] = Rect(*(int(w) * unit for w in words[2:6]))
     return layers, properties
 
 
@@ -84,7 +97,7 @@ def probe(kit, requests, folder):
     folder.mkdir(parents=True, exist_ok=True)
     keys = {}
     for device, params in requests:
-        text = device + " " + _words(params)
+        text = f"{READER} {device} {_words(params)}"
         keys[(device, tuple(params.items()))] = (
             hashlib.sha1(text.encode()).hexdigest()[:10], device, params)
 
