@@ -5,12 +5,12 @@
 PYTHON   ?= python3
 SIGNOFF  ?= signoff
 CONFIG   := signoff/vga.toml
-CELLS    := guard_ring resistor_array gain_switches
+CELLS    := guard_ring resistor_array gain_switches comp_switches
 CORNERS  := tt,ss_cold,ss_hot,ff_cold,ff_hot
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all build checks signoff test views network lock clean
+.PHONY: all build checks signoff test views network comp_ron lock clean
 
 all: build checks signoff
 
@@ -38,6 +38,9 @@ views: build
 
 network: build
 	$(SIGNOFF) sim $(CONFIG) network --corner $(CORNERS)
+
+comp_ron: build
+	$(SIGNOFF) sim $(CONFIG) comp_ron --corner tt,tt_cold,tt_hot,$(CORNERS)
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

@@ -80,3 +80,27 @@ def gain_switches(kit, probe_dir):
 
 
 CELLS["gain_switches"] = gain_switches
+
+
+# ------------------------------------------------------------------------------
+# comp_switches: transmission gates of the compensation bank on OUT1
+# ------------------------------------------------------------------------------
+
+COMP_SWITCHES = SwitchArray(
+    name="comp_switches",
+    kind="tgate",
+    groups=(("CF", "CAPF", 5, "on"), ("K0", "CAP0", 2, "C0"), ("K1", "CAP1", 4, "C1"),
+            ("K2", "CAP2", 8, "C2")),
+    common="OUT1",
+    unit_width=2.0,
+    unit_width_n=1.0,
+    fingers=1,
+    length=0.15,
+)
+
+
+def comp_switches(kit, probe_dir):
+    return COMP_SWITCHES.layout(kit, probe_dir), COMP_SWITCHES.schematic(kit)
+
+
+CELLS["comp_switches"] = comp_switches

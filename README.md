@@ -14,9 +14,10 @@ cap_mim_m3_1).
 ## 1 Status
 
 The gain network is drawn: the unit-resistor array, the gain switch array and
-the guard ring, each clean alone in DRC, LVS and extraction. The op-amp, the
-bias, the restore loop, the control logic and the VGA itself are not built
-yet. Every specification row, cell, fault and view that is not met or not built
+the guard ring. The transmission-gate switch array of the compensation bank
+(comp_switches, `doc/comp_switches.rst`) is drawn too. Each cell is clean alone
+in DRC, LVS and extraction. The op-amp, the MiM bank, the bias, the restore
+loop, the control logic and the VGA itself are not built yet. Every specification row, cell, fault and view that is not met or not built
 stands in `signoff/pending`, which CI prints at the end of each run.
 
 ## 2 Commands
@@ -32,8 +33,9 @@ A fresh machine needs two commands.
 array (`python3 -m kulver_gain.layout_check`). The resistor-ratio calculation
 of the gain law is `python3 -m kulver_gain.law`, described in
 `doc/gain_network.rst`. `make network` runs the gain-law design bench of the network at the five
-corners, and `make views` copies freshly written schematics over the committed
-ones in `cells/`. `make lock` copies the locked specification (outside CI).
+corners, `make comp_ron` runs the on-resistance bench of the compensation
+switches at the seven corners, and `make views` copies freshly written
+schematics over the committed ones in `cells/`. `make lock` copies the locked specification (outside CI).
 
 ## 3 Tools
 
