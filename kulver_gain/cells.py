@@ -4,6 +4,7 @@
 
 from .devices import probe, shape_of
 from .geometry import Rect
+from . import opamp
 from .magic import Layout
 from .primitives.cap_bank import CapBank
 from .primitives.cascode_mirror import CascodeMirror
@@ -152,3 +153,45 @@ def aux_pair(kit, probe_dir):
 
 
 CELLS["aux_pair"] = aux_pair
+
+
+# ------------------------------------------------------------------------------
+# comp_switches: transmission gates of the compensation bank on OUT1
+# ------------------------------------------------------------------------------
+
+COMP_SWITCHES = SwitchArray(
+    name="comp_switches",
+    kind="tgate",
+    groups=(("CF", "CAPF", 3, "on"), ("K0", "CAP0", 2, "C0"), ("K1", "CAP1", 4, "C1"),
+            ("K2", "CAP2", 8, "C2")),
+    common="OUT1",
+    unit_width=4.0,
+    unit_width_n=2.0,
+    fingers=1,
+    length=0.15,
+)
+
+
+def comp_switches(kit, probe_dir):
+    return COMP_SWITCHES.layout(kit, probe_dir), COMP_SWITCHES.schematic(kit)
+
+
+CELLS["comp_switches"] = comp_switches
+
+
+# ------------------------------------------------------------------------------
+# opamp: two-stage folded-cascode op-amp with its bias and compensation
+# ------------------------------------------------------------------------------
+
+OPAMP_CHILDREN = {
+    "input_pair": INPUT_PAIR,
+    "aux_pair": AUX_PAIR,
+    "fold_mirror": FOLD_MIRROR,
+    "comp_switches": COMP_SWITCHES,
+    "comp_caps": COMP_CAPS,
+}
+
+
+def opamp_schematic(kit):
+    children = {name: cell.schematic(kit) for name, cell in OPAMP_CHILDREN.items()}
+    return opamp.schematic(kit, children)

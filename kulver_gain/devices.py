@@ -7,10 +7,14 @@ import json
 from dataclasses import dataclass
 from pathlib import Path
 
-from .geometry import Rect
+from .geometry import GRID_NM, Rect
 from .magic import MagicError, run_magic, _words
 
-LAMBDA_NM = 10         # unit of a .mag file without a magscale line
+LAMBDA_NM = 10         # one .mag unit when the file gives no magscale
+
+# part of every probe's file name, so that terminals read by an older reader
+# are probed again
+READER = "r2"
 
 
 @dataclass(frozen=True)
@@ -34,17 +38,19 @@ def read_mag(path):
     layers = {}
     current = None
     properties = {}
-    # Magic leaves out the magscale line, and writes 10 nm units, when every
-    # coordinate of the cell is even in its 5 nm grid.
     unit = LAMBDA_NM
     for line in Path(path).read_text().splitlines():
         if line.startswith("<< ") and line.endswith(" >>"):
             current = line[3:-3]
             continue
         words = line.split()
-        if not current and words[:1] == ["magscale"] and len(words) == 3:
+        # Magic drops magscale 1 2 from a cell that fits the 10 nm grid
+        if current is None and words[:1] == ["magscale"] and len(words) == 3:
             unit = LAMBDA_NM * int(words[1]) // int(words[2])
-        elif current and words and words[0] == "rect" and len(words) == 5:
+            if unit % GRID_NM:
+                raise MagicError(f"{path}: magscale {words[1]} {words[2]} is off "
+                                 f"the {GRID_NM} nm grid")
+        if current and words and words[0] == "rect" and len(words) == 5:
             x0, y0, x1, y1 = (int(word) * unit for word in words[1:])
             layers.setdefault(current, []).append(Rect(x0, y0, x1, y1))
         elif current == "properties" and words[:2] == ["string", "FIXED_BBOX"]:
@@ -117,7 +123,7 @@ def probe(kit, requests, folder):
     folder.mkdir(parents=True, exist_ok=True)
     keys = {}
     for device, params in requests:
-        text = device + " " + _words(params)
+        text = f"{READER} {device} {_words(params)}"
         keys[(device, tuple(params.items()))] = (
             hashlib.sha1(text.encode()).hexdigest()[:10], device, params)
 

@@ -6,9 +6,18 @@ from dataclasses import replace
 
 import pytest
 
-from kulver_gain.cells import COMP_CAPS
 from kulver_gain.kit import load_kit
-from kulver_gain.primitives.cap_bank import CapBankError
+from kulver_gain.primitives.cap_bank import CapBank, CapBankError
+
+# A bank of fixed size, so that the placement and schematic cases do not
+# follow the sizing of the cell comp_caps.
+COMP_CAPS = CapBank(
+    name="comp_caps",
+    groups=(("CF", "CAPF", 5), ("K0", "CAP0", 2), ("K1", "CAP1", 4), ("K2", "CAP2", 8)),
+    columns=5,
+    rows=4,
+    side=12.0,
+)
 
 
 @pytest.fixture(scope="module")

@@ -7,10 +7,17 @@ from dataclasses import replace
 
 import pytest
 
-from kulver_gain.cells import FOLD_MIRROR
 from kulver_gain.geometry import GRID_NM
 from kulver_gain.kit import load_kit
-from kulver_gain.primitives.cascode_mirror import CascodeMirrorError
+from kulver_gain.primitives.cascode_mirror import CascodeMirror, CascodeMirrorError
+
+# A mirror of fixed size, apart from the sizing of the cell fold_mirror
+FOLD_MIRROR = CascodeMirror(
+    name="fold_mirror",
+    bottom_width=2.5, bottom_fingers=4, bottom_length=2.0,
+    cascode_width=5.0, cascode_fingers=4, cascode_length=0.5,
+    dummies=1,
+)
 
 BOX = re.compile(r"^box (-?\d+) (-?\d+) (-?\d+) (-?\d+)$", re.MULTILINE)
 

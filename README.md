@@ -16,11 +16,13 @@ cap_mim_m3_1).
 The gain network is drawn: the unit-resistor array, the gain switch array and
 the guard ring, each clean alone in DRC, LVS and extraction. Of the op-amp, the
 common-centroid input pair (`doc/input_pair.rst`), the cascoded mirror of the
-first stage (`doc/fold_mirror.rst`) and the MiM compensation bank
-(`doc/comp_caps.rst`) are drawn and clean in the same checks. The rest of the
-op-amp, the bias, the restore loop, the control logic and the VGA itself are
-not built yet. Every specification row, cell, fault and view that is not met or
-not built stands in `signoff/pending`, which CI prints at the end of each run.
+first stage (`doc/fold_mirror.rst`), the MiM compensation bank
+(`doc/comp_caps.rst`) and its transmission-gate switches
+(`doc/comp_switches.rst`) are drawn and clean in the same checks. The rest of
+the op-amp, the bias, the restore loop, the control logic and the VGA itself
+are not built yet. Every specification row, cell, fault and view that is not
+met or not built stands in `signoff/pending`, which CI prints at the end of
+each run.
 
 ## 2 Commands
 
@@ -37,8 +39,9 @@ dummies at both ends of the resistor array and the closed p+ ring around every
 gate of the input pair. The resistor-ratio calculation of the gain law is
 `python3 -m kulver_gain.law`, described in
 `doc/gain_network.rst`. `make network` runs the gain-law design bench of the network at the five
-corners, and `make views` copies freshly written schematics over the committed
-ones in `cells/`. `make lock` copies the locked specification (outside CI).
+corners, `make comp_ron` runs the on-resistance bench of the compensation
+switches at the seven corners, and `make views` copies freshly written
+schematics over the committed ones in `cells/`. `make lock` copies the locked specification (outside CI).
 
 ## 3 Tools
 
