@@ -4,6 +4,7 @@
 
 import shutil
 import subprocess
+from dataclasses import dataclass
 from pathlib import Path
 
 from .geometry import GRID_NM, Rect
@@ -27,6 +28,10 @@ def _internal(value_nm):
 def _box(rect):
     return "box {} {} {} {}".format(*(_internal(v) for v in
                                       (rect.x0, rect.y0, rect.x1, rect.y1)))
+
+
+# placed point of a child point for each orientation
+TRANSFORMS = {"N": (1, 1), "MX": (1, -1), "MY": (-1, 1), "R180": (-1, -1)}
 
 
 def _words(params):
@@ -74,6 +79,29 @@ class Layout:
             f"getcell ${variable} {ORIENTATIONS[orientation]} child 0 0 "
             f"parent {_internal(x)} {_internal(y)}\nidentify {instance}")
         self.instances.append(instance)
+
+    def instance(self, name, child, bbox, x, y, orientation="N"):
+        """Place a cell of our own with its origin at x, y. child is the
+        cell's Layout, bbox its outline in its own coordinates."""
+        if orientation not in TRANSFORMS:
+            raise MagicError(f"{self.name}: orientation '{orientation}' of {name} is "
+                             f"not one of {' '.join(TRANSFORMS)}")
+        if name in self.instances:
+            raise MagicError(f"{self.name}: instance {name} twice")
+        self.body.append(
+            f"getcell {child.name} {ORIENTATIONS[orientation]} child 0 0 "
+            f"parent {_internal(x)} {_internal(y)}\nidentify {name}")
+        self.instances.append(name)
+        sx, sy = TRANSFORMS[orientation]
+
+        def place(rect):
+            xs = sorted((sx * rect.x0 + x, sx * rect.x1 + x))
+            ys = sorted((sy * rect.y0 + y, sy * rect.y1 + y))
+            return Rect(xs[0], ys[0], xs[1], ys[1])
+
+        pins = {net: [(layer, place(rect)) for layer, rect in shapes]
+                for net, shapes in child.pins.items()}
+        return Placement(name, child.name, place(bbox), pins, place)
 
     def port(self, net, layer, rect):
         """Label a port on a shape drawn in this cell."""
@@ -126,6 +154,22 @@ class Layout:
         if not gds.is_file():
             raise MagicError(f"Magic wrote no GDS for {self.name}")
         return gds
+
+
+@dataclass(frozen=True)
+class Placement:
+    """A placed cell: its outline and pins in the parent's coordinates."""
+    name: str
+    cell: str
+    bbox: Rect
+    pins: dict
+    place: object          # child rectangle to parent rectangle
+
+    def pin(self, port):
+        shapes = self.pins.get(port, [])
+        if len(shapes) != 1:
+            raise MagicError(f"{self.name}: expected one pin {port}, found {len(shapes)}")
+        return shapes[0]
 
 
 def run_magic(kit, script, cwd, timeout=600):
