@@ -6,15 +6,31 @@ import argparse
 import sys
 from pathlib import Path
 
-from .cells import CELLS, HEADER
+from .cells import CELLS, HEADER, NEEDS
 from .kit import load_kit
+
+
+def in_order(names):
+    """Names with the cells that each one places ahead of it."""
+    ordered = []
+
+    def add(name):
+        if name in ordered or name not in CELLS:
+            return
+        for child in NEEDS.get(name, ()):
+            add(child)
+        ordered.append(name)
+
+    for name in names:
+        add(name)
+    return ordered
 
 
 def build(names, out, kit_name):
     kit = load_kit(kit_name)
     out = Path(out)
     (out / "cells").mkdir(parents=True, exist_ok=True)
-    for name in names:
+    for name in in_order(names):
         layout, schematic = CELLS[name](kit, out / "probe")
         spice = out / "cells" / f"{name}.spice"
         spice.write_text(HEADER.format(name=name) + schematic.text())

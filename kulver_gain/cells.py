@@ -2,9 +2,12 @@
 # cells.py     cells of the VGA, from the primitives
 # ------------------------------------------------------------------------------
 
+import sys
+
 from .devices import probe, shape_of
 from .geometry import Rect
 from . import opamp
+from . import opamp_layout
 from .magic import Layout
 from .primitives.cap_bank import CapBank
 from .primitives.cascode_mirror import CascodeMirror
@@ -195,3 +198,25 @@ OPAMP_CHILDREN = {
 def opamp_schematic(kit):
     children = {name: cell.schematic(kit) for name, cell in OPAMP_CHILDREN.items()}
     return opamp.schematic(kit, children)
+
+
+def opamp_cell(kit, probe_dir):
+    makers = {name: CELLS[name] for name in NEEDS["opamp"] if name in CELLS}
+    children = opamp_layout.children(kit, probe_dir, makers)
+    assembly = opamp_layout.OpampLayout(kit, children)
+    layout, _ = assembly.layout()
+    outlines = [name for name, child in children.items() if child.layout is None]
+    if assembly.unrouted and not outlines:
+        raise opamp_layout.OpampLayoutError(
+            f"opamp: nets left unrouted: {', '.join(assembly.unrouted)}")
+    if outlines:
+        print(f"opamp: outlines only for {' '.join(outlines)}; unrouted "
+              f"{', '.join(assembly.unrouted)}", file=sys.stderr)
+    return layout, opamp_schematic(kit)
+
+
+CELLS["opamp"] = opamp_cell
+
+# cells built before the ones that place them
+NEEDS = {"opamp": tuple(name for row in opamp_layout.ROWS for name in row)
+         + (opamp_layout.CAPS,)}

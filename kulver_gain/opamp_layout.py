@@ -1,0 +1,484 @@
+# ------------------------------------------------------------------------------
+# opamp_layout.py     floorplan and routing of the op-amp cell
+# ------------------------------------------------------------------------------
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import opamp
+from .devices import read_mag
+from .geometry import Rect
+from .magic import TRANSFORMS, Layout
+from .route import SKY130, Pin, Router
+
+RAIL        = 2000     # metal 1 VDD and VSS rails
+EDGE        = 1000     # left edge to the first block of a row
+GAP         = 1500     # between blocks of a row
+LEAD        = 300      # metal 2 leads from side pins
+LEAD_SPACE  = 400      # cell outline to a lead beside it
+LEAD_PITCH  = LEAD + LEAD_SPACE
+SUPPLY_LEAD = 300      # metal 1 lead into the n-well ring of comp_switches
+CAPS_GAP    = 1500     # last lead to the capacitor bank
+BAND_GAP    = 235      # strips of one metal 1 band in a .mag
+BAND_PIECE  = 2000     # piece of a ring band given to the router
+BAND_MARGIN = 1200     # band piece to the pins beside it
+WIDE_TRACK  = 500      # tracks of the channel that meets the bank's pins
+WIDE_PITCH  = 1000
+PIN_DEPTH   = 300      # router pin at the end of a lead
+PORT        = 600      # port piece at the edge
+TALL        = 60000    # channel height of the first routing pass
+
+BLOCKS = ("nmos_bank", "pmos_bank", "fold_cascodes", "second_stage", "bias_nmos",
+          "bias_resistors")
+CAPS = "comp_caps"
+
+# bottom row up; the top row is flipped so that its rails meet the VDD rail
+ROWS = (
+    ("nmos_bank", "bias_nmos", "bias_resistors", "comp_switches"),
+    ("input_pair", "aux_pair", "fold_mirror"),
+    ("pmos_bank", "fold_cascodes", "second_stage"),
+)
+ORIENTATION = {"input_pair": "MY", "pmos_bank": "MX", "fold_cascodes": "MX",
+               "second_stage": "MX"}
+
+# leads beside a cell, on its left and right
+LEADS = {"input_pair": (0, 1), "aux_pair": (1, 1), "comp_switches": (0, 3)}
+
+# ring bands given to the router: (band, net), band counted in the placed cell
+BANDS = {
+    "nmos_bank":      (("upper", "VSS"),),
+    "comp_switches":  (("upper", "VSS"),),
+    "input_pair":     (("lower", "VSS"), ("upper", "VSS")),
+    "aux_pair":       (("lower", "VSS"),),
+    "fold_mirror":    (("lower", "VSS"),),
+    "second_stage":   (("lower", "VDD"),),
+}
+
+# sizes of blocks that are not drawn yet, um
+OUTLINES = {
+    "nmos_bank":      (60.0, 20.0),
+    "pmos_bank":      (80.0, 22.0),
+    "fold_cascodes":  (30.0, 12.0),
+    "second_stage":   (30.0, 12.0),
+    "bias_nmos":      (10.0, 10.0),
+    "bias_resistors": (12.0, 36.0),
+}
+
+INSTANCES = {cell: instance for cell, instance, _ in opamp.SUBCELLS}
+INSTANCES.update({name: "X" + name.upper() for name in BLOCKS})
+
+
+class OpampLayoutError(ValueError):
+    pass
+
+
+@dataclass
+class Child:
+    """A cell to place: its Layout (None for an outline), outline, nets and bands."""
+    name: str
+    layout: object
+    bbox: Rect
+    nets: dict                                  # port -> op-amp net
+    bands: list = field(default_factory=list)   # wide metal 1 bands, bottom up
+
+
+# ------------------------------------------------------------------------------
+# Children
+# ------------------------------------------------------------------------------
+
+def gds_outline(gds, cell):
+    import klayout.db as db
+    layout = db.Layout()
+    layout.read(str(gds))
+    if not layout.has_cell(cell):
+        raise OpampLayoutError(f"{gds} holds no cell {cell}")
+    box = layout.cell(cell).bbox()
+    scale = round(layout.dbu * 1000)
+    return Rect(box.left * scale, box.bottom * scale, box.right * scale, box.top * scale)
+
+
+def metal1_bands(mag):
+    """Wide horizontal metal 1 bands of a cell's own paint, bottom up.
+
+    Magic stores a band as several strips where contacts or ties meet it,
+    so strips closer than a band's height are taken as one band.
+    """
+    layers, _ = read_mag(mag)
+    strips = layers.get("metal1", [])
+    if not strips:
+        return []
+    left = min(r.x0 for r in strips)
+    right = max(r.x1 for r in strips)
+    wide = sorted((r for r in strips if 2 * r.width >= right - left), key=lambda r: r.y0)
+    bands = []
+    for strip in wide:
+        if bands and strip.y0 - bands[-1].y1 <= BAND_GAP:
+            band = bands[-1]
+            bands[-1] = Rect(max(band.x0, strip.x0), band.y0, min(band.x1, strip.x1),
+                             max(band.y1, strip.y1))
+        else:
+            bands.append(strip)
+    return bands
+
+
+def children(kit, probe_dir, makers):
+    """Every cell of the op-amp, from the built GDS and .mag files; a block
+    that is not drawn yet is an outline of its planned size."""
+    build_dir = Path(probe_dir).parent
+    nodes = {cell: ports for cell, _, ports in opamp.SUBCELLS}
+    found = {}
+    for name in [cell for row in ROWS for cell in row] + [CAPS]:
+        if name not in makers:
+            if name not in OUTLINES:
+                raise OpampLayoutError(f"opamp: no cell {name}")
+            width, height = (round(value * 1000) for value in OUTLINES[name])
+            found[name] = Child(name, None, Rect(0, 0, width, height), {})
+            continue
+        layout, schematic = makers[name](kit, probe_dir)
+        gds = build_dir / "gds" / f"{name}.gds"
+        mag = build_dir / "mag" / f"{name}.mag"
+        if not gds.is_file() or not mag.is_file():
+            raise OpampLayoutError(f"opamp: build {name} first, {gds} or {mag} is missing")
+        if name in nodes:
+            nets = dict(zip(schematic.ports, nodes[name]))
+        else:
+            nets = {port: port for port in schematic.ports}
+        found[name] = Child(name, layout, gds_outline(gds, name), nets, metal1_bands(mag))
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Floorplan
+# ------------------------------------------------------------------------------
+
+def _clearance(width):
+    via2 = SKY130.vias["via2"]
+    return max(width // 2, via2.size // 2 + via2.lower_grow[1] + SKY130.spacing["metal2"])
+
+
+def _placed(box, x, y, orientation):
+    sx, sy = TRANSFORMS[orientation]
+    xs = sorted((sx * box.x0 + x, sx * box.x1 + x))
+    ys = sorted((sy * box.y0 + y, sy * box.y1 + y))
+    return Rect(xs[0], ys[0], xs[1], ys[1])
+
+
+@dataclass
+class Plan:
+    positions: dict        # cell -> (x, y, orientation)
+    outlines: dict         # cell -> placed Rect
+    ch1: tuple
+    ch2: tuple
+    width: int
+    height: int
+
+
+class OpampLayout:
+    def __init__(self, kit, cells):
+        self.kit = kit
+        self.cells = cells
+        self.unrouted = []
+
+    def _origin(self, name, left, bottom):
+        """Origin that puts the placed outline's lower left corner at left, bottom."""
+        orientation = ORIENTATION.get(name, "N")
+        placed = _placed(self.cells[name].bbox, 0, 0, orientation)
+        return left - placed.x0, bottom - placed.y0, orientation
+
+    def _row(self, row):
+        """Left edge of each cell of a row, and the row's right end."""
+        x = EDGE
+        lefts = {}
+        for name in row:
+            left, right = LEADS.get(name, (0, 0))
+            x += left * LEAD_PITCH
+            lefts[name] = x
+            x += self.cells[name].bbox.width + right * LEAD_PITCH + GAP
+        return lefts, x - GAP
+
+    def _rail_band(self, name):
+        """The band on the rail, as placed: lowest in the bottom row, highest
+        in the flipped top row."""
+        cell = self.cells[name]
+        orientation = ORIENTATION.get(name, "N")
+        if not cell.bands:
+            return None
+        bands = [_placed(band, 0, 0, orientation) for band in cell.bands]
+        return min(bands, key=lambda b: b.y0) if orientation == "N" else max(
+            bands, key=lambda b: b.y1)
+
+    def plan(self, ch1_height, ch2_height, caps_slot):
+        rows = [self._row(row) for row in ROWS]
+        positions = {}
+
+        # bottom row: the rail band's top on the VSS rail's top edge
+        tops = []
+        for name in ROWS[0]:
+            placed = _placed(self.cells[name].bbox, 0, 0, ORIENTATION.get(name, "N"))
+            band = self._rail_band(name)
+            lift = RAIL - (band.y1 if band else placed.y0)
+            x, _, orientation = self._origin(name, rows[0][0][name], 0)
+            positions[name] = (x, lift, orientation)
+            tops.append(placed.y1 + lift)
+        ch1 = (max(tops), max(tops) + ch1_height)
+
+        # middle row on channel 1
+        tops = []
+        for name in ROWS[1]:
+            positions[name] = self._origin(name, rows[1][0][name], ch1[1])
+            tops.append(ch1[1] + self.cells[name].bbox.height)
+        ch2 = (max(tops), max(tops) + ch2_height)
+
+        # top row: the rail band's bottom on the VDD rail's bottom edge
+        depths = {}
+        for name in ROWS[2]:
+            placed = _placed(self.cells[name].bbox, 0, 0, ORIENTATION.get(name, "N"))
+            band = self._rail_band(name)
+            depths[name] = (band.y0 if band else placed.y1) - placed.y0
+        rail = ch2[1] + max(depths.values())
+        for name in ROWS[2]:
+            positions[name] = self._origin(name, rows[2][0][name], rail - depths[name])
+        height = rail + RAIL
+
+        # capacitor bank right of the rows, its lowest pin on track caps_slot
+        caps = self.cells[CAPS]
+        left = max(end for _, end in rows) + CAPS_GAP
+        lowest = min(rect.y0 for shapes in caps.layout.pins.values() for _, rect in shapes)
+        origin = ch1[0] + _clearance(WIDE_TRACK)
+        bottom = origin + caps_slot * WIDE_PITCH - WIDE_TRACK // 2 - lowest
+        positions[CAPS] = (left - caps.bbox.x0, bottom, "N")
+        width = left + caps.bbox.width + EDGE
+
+        outlines = {name: _placed(self.cells[name].bbox, *position)
+                    for name, position in positions.items()}
+        return Plan(positions, outlines, ch1, ch2, width, height)
+
+    # ------------------------------------------------------------------
+    # Layout
+    # ------------------------------------------------------------------
+
+    def layout(self):
+        """Place, route with tall channels, then again with the tracks used."""
+        caps_slot = 0
+        for _ in range(8):
+            plan = self.plan(TALL, TALL, caps_slot)
+            caps = plan.outlines[CAPS]
+            if caps.y0 >= RAIL:
+                break
+            caps_slot += -(-(RAIL - caps.y0) // WIDE_PITCH)
+        _, routing, router = self._draw(plan, caps_slot)
+        used = {name: max(slot for (channel, _), slot in routing.slots.items()
+                          if channel == name) + 1
+                for name in ("ch1", "ch2")}
+        ch1 = 2 * _clearance(WIDE_TRACK) + (used["ch1"] - 1) * WIDE_PITCH
+        ch2 = 2 * _clearance(router.channels["ch2"].width) + (used["ch2"] - 1) * (
+            router.channels["ch2"].pitch)
+        plan = self.plan(ch1, ch2, caps_slot)
+
+        # the rails stay outside the bank
+        caps = plan.outlines[CAPS]
+        if caps.y1 > plan.height - RAIL:
+            plan = self.plan(ch1, ch2 + caps.y1 - (plan.height - RAIL), caps_slot)
+        self.unrouted = []
+        layout, routing, _ = self._draw(plan, caps_slot)
+        self.plan_used = plan
+        return layout, routing
+
+    def _draw(self, plan, caps_slot):
+        layout = Layout("opamp", self.kit)
+        placements = {}
+        for name, (x, y, orientation) in plan.positions.items():
+            cell = self.cells[name]
+            if cell.layout is None:
+                continue
+            placements[name] = layout.instance(INSTANCES[name], cell.layout, cell.bbox,
+                                               x, y, orientation)
+
+        caps_box = plan.outlines[CAPS]
+        router = Router(self.kit.name)
+        ch1 = Rect(0, plan.ch1[0], caps_box.x0, plan.ch1[1])
+        ch2 = Rect(0, plan.ch2[0], caps_box.x0 - CAPS_GAP, plan.ch2[1])
+        router.channel("ch1", ch1, width=WIDE_TRACK, pitch=WIDE_PITCH,
+                       origin=ch1.y0 + _clearance(WIDE_TRACK), reach=ch1.y0)
+        router.channel("ch2", ch2, reach=ch2.y0)
+        for layer in ("metal3", "metal4"):
+            router.keepout(layer, caps_box)
+
+        ports = []
+        pins = {"ch1": [], "ch2": []}
+        facing = ({"upper": "ch1"}, {"lower": "ch1", "upper": "ch2"}, {"lower": "ch2"})
+        for index, row in enumerate(ROWS):
+            for name in row:
+                if name in placements:
+                    self._pins(name, placements[name], facing[index], index, pins,
+                               router, ports, plan)
+        for port, shapes in placements[CAPS].pins.items():
+            for layer, rect in shapes:
+                pins["ch1"].append(Pin(self.cells[CAPS].nets[port], layer, rect))
+        self._connect(router, pins)
+        routing = router.route()
+        routing.draw(layout)
+
+        # rails and ports
+        bottom_rail = Rect(0, 0, plan.width, RAIL)
+        top_rail = Rect(0, plan.height - RAIL, plan.width, plan.height)
+        for net, rail in (("VSS", bottom_rail), ("VDD", top_rail)):
+            router.wire(net, "metal1", rail)
+            layout.port(net, "metal1", rail)
+        for net, layer, rect in ports:
+            layout.port(net, layer, rect)
+        for (channel, net), rect in sorted(routing.exits.items(),
+                                           key=lambda item: item[0][1]):
+            layout.port(net, "metal4" if channel is None else "metal3", rect)
+        return layout, routing, router
+
+    # ------------------------------------------------------------------
+    # Pin access
+    # ------------------------------------------------------------------
+
+    def _pins(self, name, placement, facing, row, pins, router, ports, plan):
+        cell = self.cells[name]
+        box = placement.bbox
+        side = SIDE_PINS.get(name, {})
+        for port, shapes in placement.pins.items():
+            if port in side:
+                continue
+            net = cell.nets[port]
+            for layer, rect in shapes:
+                if layer == "metal1":
+                    continue
+                if rect.y1 >= box.y1 - PORT and "upper" in facing:
+                    pins[facing["upper"]].append(Pin(net, layer, rect))
+                elif rect.y0 <= box.y0 + PORT and "lower" in facing:
+                    pins[facing["lower"]].append(Pin(net, layer, rect))
+                elif rect.y0 <= box.y0 + PORT and row == 0:
+                    # down over the VSS rail to the bottom edge
+                    lead = Rect(rect.x0, 0, rect.x1, rect.y1)
+                    router.wire(net, layer, lead)
+                    ports.append((net, layer, Rect(rect.x0, 0, rect.x1, PORT)))
+                else:
+                    raise OpampLayoutError(f"opamp: pin {port} of {name} at {rect} "
+                                           f"faces no channel")
+        for port, handler in side.items():
+            handler(self, placement, cell, port, pins, router, ports, plan)
+        self._bands(name, placement, facing, pins)
+
+    def _bands(self, name, placement, facing, pins):
+        cell = self.cells[name]
+        for where, net in BANDS.get(name, ()):
+            if not cell.bands or where not in facing:
+                continue
+            bands = [placement.place(band) for band in cell.bands]
+            band = (max(bands, key=lambda b: b.y1) if where == "upper"
+                    else min(bands, key=lambda b: b.y0))
+            channel = facing[where]
+            pins[channel].append(Pin(net, "metal1", _free_spot(
+                band, [pin.rect for pin in pins[channel]])))
+
+    def _side_lead(self, placement, rect, side, slot, target, net, router):
+        """A metal 2 lead from a pin on a cell's side to a channel edge at y = target."""
+        box = placement.bbox
+        if side == "right":
+            x0 = box.x1 + LEAD_SPACE + slot * LEAD_PITCH
+            across = Rect(rect.x1 - LEAD, rect.y0, x0 + LEAD, rect.y1)
+        else:
+            x0 = box.x0 - LEAD_SPACE - slot * LEAD_PITCH - LEAD
+            across = Rect(x0, rect.y0, rect.x0 + LEAD, rect.y1)
+        column = Rect(x0, min(rect.y0, target), x0 + LEAD, max(rect.y1, target))
+        router.wire(net, "metal2", across)
+        router.wire(net, "metal2", column)
+        if target >= rect.y1:
+            return Pin(net, "metal2", Rect(x0, target - PIN_DEPTH, x0 + LEAD, target))
+        return Pin(net, "metal2", Rect(x0, target, x0 + LEAD, target + PIN_DEPTH))
+
+    def _input_pair_inn(self, placement, cell, port, pins, router, ports, plan):
+        layer, rect = placement.pin(port)
+        lead = Rect(0, rect.y0, rect.x0 + LEAD, rect.y1)
+        router.wire(cell.nets[port], "metal2", lead)
+        ports.append((cell.nets[port], "metal2", Rect(0, rect.y0, PORT, rect.y1)))
+
+    def _input_pair_inp(self, placement, cell, port, pins, router, ports, plan):
+        _, rect = placement.pin(port)
+        pins["ch2"].append(self._side_lead(placement, rect, "right", 0, plan.ch2[0],
+                                           cell.nets[port], router))
+
+    def _aux_pair_input(self, placement, cell, port, pins, router, ports, plan):
+        _, rect = placement.pin(port)
+        side = "left" if rect.cx < placement.bbox.cx else "right"
+        pins["ch1"].append(self._side_lead(placement, rect, side, 0, plan.ch1[1],
+                                           cell.nets[port], router))
+
+    def _switches_common(self, placement, cell, port, pins, router, ports, plan):
+        _, rect = placement.pin(port)
+        pins["ch1"].append(self._side_lead(placement, rect, "right", 0, plan.ch1[0],
+                                           cell.nets[port], router))
+
+    def _switches_supply(self, placement, cell, port, pins, router, ports, plan):
+        """VDD from the right band of the n-well ring, on metal 1 under the
+        OUT1 lead, then up on metal 2."""
+        _, ring = placement.pin(port)
+        _, common = placement.pin("OUT1")
+        net = cell.nets[port]
+        via1 = SKY130.vias["via1"]
+        x0 = placement.bbox.x1 + LEAD_SPACE + LEAD_PITCH
+        y0 = common.y1 + 600
+        via = via1.box(x0 + LEAD // 2, y0 + SUPPLY_LEAD // 2)
+        router.wire(net, "metal1", Rect(ring.x1 - 230, y0, via.x1 + via1.lower_grow[0],
+                                        y0 + SUPPLY_LEAD))
+        router.via(net, "via1", via)
+        column = Rect(x0, via.y0 - via1.upper_grow[1], x0 + LEAD, plan.ch1[0])
+        router.wire(net, "metal2", column)
+        pins["ch1"].append(Pin(net, "metal2", Rect(x0, plan.ch1[0] - PIN_DEPTH, x0 + LEAD,
+                                                   plan.ch1[0])))
+
+    # ------------------------------------------------------------------
+    # Nets across channels
+    # ------------------------------------------------------------------
+
+    def _connect(self, router, pins):
+        counts = {name: {} for name in pins}
+        for name, channel_pins in pins.items():
+            for pin in channel_pins:
+                counts[name][pin.net] = counts[name].get(pin.net, 0) + 1
+
+        extra = {"ch1": {}, "ch2": {}}
+        if "OUT" in counts["ch1"]:
+            router.channels["ch1"].exit("OUT", "left")
+            extra["ch1"]["OUT"] = 1
+        if "INP" in counts["ch2"]:
+            router.channels["ch2"].exit("INP", "left")
+            extra["ch2"]["INP"] = 1
+        for net in ("AUXP", "AUXN"):
+            if net in counts["ch1"]:
+                router.join(net, ["ch1"], to=0)
+                extra["ch1"][net] = 1
+        for net in sorted(set(counts["ch1"]) & set(counts["ch2"])):
+            router.join(net, ["ch1", "ch2"])
+            extra["ch1"][net] = extra["ch2"][net] = 1
+
+        # nets whose other ends are not drawn yet stay out of the channels
+        for name, channel_pins in pins.items():
+            total = {net: count + extra[name].get(net, 0)
+                     for net, count in counts[name].items()}
+            lonely = sorted(net for net, count in total.items() if count < 2)
+            self.unrouted.extend(f"{net} in {name}" for net in lonely)
+            router.channels[name].add(*(pin for pin in channel_pins
+                                        if pin.net not in lonely))
+
+
+SIDE_PINS = {
+    "input_pair":    {"GB": OpampLayout._input_pair_inn, "GA": OpampLayout._input_pair_inp},
+    "aux_pair":      {"GA": OpampLayout._aux_pair_input, "GB": OpampLayout._aux_pair_input},
+    "comp_switches": {"OUT1": OpampLayout._switches_common,
+                      "VDD": OpampLayout._switches_supply},
+}
+
+
+def _free_spot(band, taken):
+    """A piece of a band away from the pins already given on that side."""
+    for x0 in range(band.x0 + BAND_MARGIN, band.x1 - BAND_MARGIN - BAND_PIECE, 100):
+        piece = Rect(x0, band.y0, x0 + BAND_PIECE, band.y1)
+        if all(piece.x1 + BAND_MARGIN <= rect.x0 or rect.x1 + BAND_MARGIN <= piece.x0
+               for rect in taken):
+            return piece
+    raise OpampLayoutError(f"opamp: no free piece of the band at {band}")
