@@ -8,6 +8,7 @@ from . import opamp
 from .magic import Layout
 from .primitives.cap_bank import CapBank
 from .primitives.cascode_mirror import CascodeMirror
+from .primitives.device_row import DeviceRow, Mos
 from .primitives.guard_ring import GuardRing
 from .primitives.input_pair import InputPair
 from .primitives.resistor_array import ResistorArray
@@ -195,3 +196,48 @@ OPAMP_CHILDREN = {
 def opamp_schematic(kit):
     children = {name: cell.schematic(kit) for name, cell in OPAMP_CHILDREN.items()}
     return opamp.schematic(kit, children)
+
+
+# ------------------------------------------------------------------------------
+# Block cells of the op-amp, sized from its device table
+# ------------------------------------------------------------------------------
+
+def _mos(*names):
+    """Devices of the op-amp table by name, in the given order."""
+    table = {device.name: device for device in opamp.DEVICES}
+    return tuple(Mos(name, *table[name].nodes, table[name].width, table[name].length,
+                     table[name].fingers) for name in names)
+
+
+def _kind(*names):
+    kinds = {device.kind for device in opamp.DEVICES if device.name in names}
+    if len(kinds) != 1:
+        raise ValueError(f"devices {' '.join(names)} are not all of one kind")
+    return kinds.pop()
+
+
+# ------------------------------------------------------------------------------
+# nmos_bank: NMOS units on VBN, MB1 among the MB2 fingers
+# ------------------------------------------------------------------------------
+
+NMOS_BANK_DEVICES = ("MB1", "MB2", "MB5", "MSU2", "MT", "MTA", "M7")
+
+NMOS_BANK = DeviceRow(
+    name="nmos_bank",
+    kind=_kind(*NMOS_BANK_DEVICES),
+    devices=_mos(*NMOS_BANK_DEVICES),
+    rows=(
+        (("M7", 10), ("MT", 8), ("M7", 10)),
+        (("MT", 8), ("MTA", 2), ("MSU2", 1), ("MB2", 1), ("MB2", 1), ("MB1", 1),
+         ("MB2", 1), ("MB2", 1), ("MB5", 1), ("MSU2", 1), ("MTA", 1), ("MT", 8)),
+        (("M7", 10), ("MT", 8), ("M7", 10)),
+    ),
+    port_order=("VBN", "VBP", "RBS", "VCP", "SU", "TAIL", "TAUX", "OUT", "VSS"),
+)
+
+
+def nmos_bank(kit, probe_dir):
+    return NMOS_BANK.layout(kit, probe_dir), NMOS_BANK.schematic(kit)
+
+
+CELLS["nmos_bank"] = nmos_bank
