@@ -241,3 +241,31 @@ def nmos_bank(kit, probe_dir):
 
 
 CELLS["nmos_bank"] = nmos_bank
+
+
+# ------------------------------------------------------------------------------
+# pmos_bank: PMOS units on VBP, MP1 and MP2 in common centroid
+# ------------------------------------------------------------------------------
+
+PMOS_BANK_DEVICES = ("MB3", "MB4", "MB7", "MP1", "MP2")
+
+PMOS_BANK = DeviceRow(
+    name="pmos_bank",
+    kind=_kind(*PMOS_BANK_DEVICES),
+    devices=_mos(*PMOS_BANK_DEVICES),
+    rows=(
+        (("MP1", 7), ("MP2", 6)),
+        (("MP2", 7), ("MB3", 1), ("MP1", 6)),
+        (("MP1", 6), ("MB4", 1), ("MB7", 1), ("MP2", 7)),
+        (("MP2", 6), ("MP1", 7)),
+    ),
+    port_order=("VBP", "VBN", "VCN", "FA", "FB", "VDD"),
+    left=("VBN", "VCN", "FA"),
+)
+
+
+def pmos_bank(kit, probe_dir):
+    return PMOS_BANK.layout(kit, probe_dir), PMOS_BANK.schematic(kit)
+
+
+CELLS["pmos_bank"] = pmos_bank

@@ -70,6 +70,8 @@ class DeviceRow:
     the size of its end segment, on the rail (ground for nmos, supply for
     pmos), which also holds the ring and the bodies. Signal pins stand on
     metal 2 at the top edge, or the bottom edge for the nets in bottom.
+    Each signal net rises in a channel at a row end, on the left for the
+    nets in left, or shared out by where the net's fingers lie.
     """
     name: str
     kind: str
@@ -78,6 +80,7 @@ class DeviceRow:
     dummies: int = 1
     port_order: tuple = ()
     bottom: tuple = ()
+    left: tuple = ()
     supply: str = "VDD"
     ground: str = "VSS"
 
@@ -140,10 +143,11 @@ class DeviceRow:
             raise DeviceRowError(f"{self.name}: ports must be exactly the nets of the "
                                  f"devices and the rail (missing: {' '.join(missing) or '-'}, "
                                  f"not used: {' '.join(extra) or '-'})")
-        for net in self.bottom:
-            if net not in nets or net == rail:
-                raise DeviceRowError(f"{self.name}: bottom pin {net} is not a signal "
-                                     f"net of the row")
+        for field, chosen in (("bottom pin", self.bottom), ("left riser", self.left)):
+            for net in chosen:
+                if net not in nets or net == rail:
+                    raise DeviceRowError(f"{self.name}: {field} {net} is not a signal "
+                                         f"net of the row")
         return model
 
     def _check_device(self, kit, model, device, rail):
@@ -335,9 +339,13 @@ class DeviceRow:
         left_edge = min(row[0][3].x0 for row in placed)
         right_edge = max(row[-1][3].x1 for row in placed)
         signals = [net for net in ports if net != rail]
-        centre = {net: sum(x for _, x in links[net]) / len(links[net]) for net in signals}
-        nearer = sorted(signals, key=lambda net: centre[net])
-        left = [net for net in signals if net in nearer[:len(nearer) // 2]]
+        if self.left:
+            left = [net for net in signals if net in self.left]
+        else:
+            centre = {net: sum(x for _, x in links[net]) / len(links[net])
+                      for net in signals}
+            nearer = sorted(signals, key=lambda net: centre[net])
+            left = [net for net in signals if net in nearer[:len(nearer) // 2]]
         right = [net for net in signals if net not in left]
         riser_x = {}
         for position, net in enumerate(left):
