@@ -269,3 +269,29 @@ def pmos_bank(kit, probe_dir):
 
 
 CELLS["pmos_bank"] = pmos_bank
+
+
+# ------------------------------------------------------------------------------
+# fold_cascodes: PMOS cascodes of the folding nodes, interdigitated
+# ------------------------------------------------------------------------------
+
+FOLD_CASCODE_DEVICES = ("MP3", "MP4")
+
+FOLD_CASCODES = DeviceRow(
+    name="fold_cascodes",
+    kind=_kind(*FOLD_CASCODE_DEVICES),
+    devices=_mos(*FOLD_CASCODE_DEVICES),
+    rows=(
+        (("MP3", 4), ("MP4", 4), ("MP4", 4), ("MP3", 4)),
+        (("MP4", 4), ("MP3", 4), ("MP3", 4), ("MP4", 4)),
+    ),
+    port_order=("IN", "OUT1", "FA", "FB", "VCP", "VDD"),
+    left=("IN", "FA"),
+)
+
+
+def fold_cascodes(kit, probe_dir):
+    return FOLD_CASCODES.layout(kit, probe_dir), FOLD_CASCODES.schematic(kit)
+
+
+CELLS["fold_cascodes"] = fold_cascodes
