@@ -295,3 +295,26 @@ def fold_cascodes(kit, probe_dir):
 
 
 CELLS["fold_cascodes"] = fold_cascodes
+
+
+# ------------------------------------------------------------------------------
+# second_stage: M6 with the VCP diode and the start-up pull-up
+# ------------------------------------------------------------------------------
+
+SECOND_STAGE_DEVICES = ("M6", "MB6", "MSU1")
+
+SECOND_STAGE = DeviceRow(
+    name="second_stage",
+    kind=_kind(*SECOND_STAGE_DEVICES),
+    devices=_mos(*SECOND_STAGE_DEVICES),
+    rows=((("M6", 16), ("MSU1", 1), ("MB6", 1)),),
+    port_order=("OUT", "OUT1", "VCP", "SU", "VDD", "VSS"),
+    left=("OUT", "OUT1"),
+)
+
+
+def second_stage(kit, probe_dir):
+    return SECOND_STAGE.layout(kit, probe_dir), SECOND_STAGE.schematic(kit)
+
+
+CELLS["second_stage"] = second_stage
