@@ -14,7 +14,7 @@ LAMBDA_NM = 10         # one .mag unit when the file gives no magscale
 
 # part of every probe's file name, so that terminals read by an older reader
 # are probed again
-READER = "r2"
+READER = "r3"
 
 
 @dataclass(frozen=True)
@@ -134,12 +134,18 @@ def probe(kit, requests, folder):
         for tag, device, params in missing:
             lines += ["box 0 0 0 0",
                       f"magic::gencell sky130::{device} g{tag} {_words(params)}",
+                      f"cellname rename [instance list celldef g{tag}] probe_{tag}",
                       f"set def [instance list celldef g{tag}]",
                       f"set f [open {folder}/{tag}.name w]",
                       "puts $f $def", "close $f"]
         lines += [f"cd {folder}", "writeall force", "quit -noprompt"]
         script = folder / "probe.tcl"
         script.write_text("\n".join(lines) + "\n")
+        # Each generated cell is renamed after its probe, as in Layout.device.
+        # A probe cell left by an older reader can still hold a cell of the
+        # generator's own name at the same place, which Magic refuses to
+        # place twice, so it is removed.
+        (folder / "probe.mag").unlink(missing_ok=True)
         run_magic(kit, script, folder)
         for tag, device, params in missing:
             name = (folder / f"{tag}.name").read_text().strip()

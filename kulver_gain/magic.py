@@ -64,9 +64,14 @@ class Layout:
         if key not in self._generated:
             index = len(self._generated)
             self._generated[key] = f"gen{index}"
+            # Magic names a generated cell by a 30-bit hash of its parameters,
+            # and different sizes can get the same name (nfet 5/1 with two
+            # fingers and 1/1 with one), so each is renamed after its parent.
             self.body.append(
                 "box 0 0 0 0\n"
                 f"magic::gencell sky130::{device} __gen{index} {_words(params)}\n"
+                f"cellname rename [instance list celldef __gen{index}] "
+                f"{self.name}_gen{index}\n"
                 f"set gen{index} [instance list celldef __gen{index}]\n"
                 f"select cell __gen{index}\ndelete")
         variable = self._generated[key]
