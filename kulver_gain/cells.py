@@ -318,3 +318,25 @@ def second_stage(kit, probe_dir):
 
 
 CELLS["second_stage"] = second_stage
+
+
+# ------------------------------------------------------------------------------
+# bias_nmos: the VCN diode and the start-up injector
+# ------------------------------------------------------------------------------
+
+BIAS_NMOS_DEVICES = ("MB8", "MSU3")
+
+BIAS_NMOS = DeviceRow(
+    name="bias_nmos",
+    kind=_kind(*BIAS_NMOS_DEVICES),
+    devices=_mos(*BIAS_NMOS_DEVICES),
+    port_order=("VCN", "VBP", "SU", "VSS"),
+    left=("VCN",),
+)
+
+
+def bias_nmos(kit, probe_dir):
+    return BIAS_NMOS.layout(kit, probe_dir), BIAS_NMOS.schematic(kit)
+
+
+CELLS["bias_nmos"] = bias_nmos
