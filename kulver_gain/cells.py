@@ -12,6 +12,7 @@ from .primitives.device_row import DeviceRow, Mos
 from .primitives.guard_ring import GuardRing
 from .primitives.input_pair import InputPair
 from .primitives.resistor_array import ResistorArray
+from .primitives.resistor_row import ResistorRow
 from .primitives.switch_array import SwitchArray
 from .spice import Subcircuit
 
@@ -340,3 +341,26 @@ def bias_nmos(kit, probe_dir):
 
 
 CELLS["bias_nmos"] = bias_nmos
+
+
+# ------------------------------------------------------------------------------
+# bias_resistors: Rb of the bias core and the nulling resistor Rz
+# ------------------------------------------------------------------------------
+
+def _resistors(*names):
+    table = {device.name: device for device in opamp.DEVICES}
+    return tuple((name, *table[name].nodes, table[name].length) for name in names)
+
+
+BIAS_RESISTORS = ResistorRow(
+    name="bias_resistors",
+    units=_resistors("RB", "RZ"),
+    port_order=("RBS", "OUT1", "Z", "VSS"),
+)
+
+
+def bias_resistors(kit, probe_dir):
+    return BIAS_RESISTORS.layout(kit, probe_dir), BIAS_RESISTORS.schematic(kit)
+
+
+CELLS["bias_resistors"] = bias_resistors
