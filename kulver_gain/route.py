@@ -630,7 +630,10 @@ class Router:
                         kind = "short" if gap <= 0 else "spacing"
                         raise RouteError(f"{kind} on {layer} between {net} at {rect} "
                                          f"and {other_net} at {other}")
-                    if net == other_net and 0 < gap < space[layer]:
+                    if (net == other_net and 0 < gap < space[layer]
+                            and not any(_inside(_bridge(rect, other), whole)
+                                        for whole, whole_net, _ in items
+                                        if whole_net == net)):
                         raise RouteError(f"gap of {gap} nm on {layer} between two "
                                          f"pieces of {net} at {rect} and {other}")
         for layer, rect, net in others:
@@ -652,6 +655,13 @@ class Router:
                     continue
                 raise RouteError(f"{own_net} on {layer} at {own} enters the keep-out "
                                  f"at {keep}")
+
+
+def _bridge(a, b):
+    """The rectangle between two rectangles that do not touch."""
+    xs = sorted((a.x0, a.x1, b.x0, b.x1))
+    ys = sorted((a.y0, a.y1, b.y0, b.y1))
+    return Rect(xs[1], ys[1], xs[2], ys[2])
 
 
 def _inside(inner, outer):

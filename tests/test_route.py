@@ -286,3 +286,17 @@ def test_narrow_metal2_pin_fails():
 def test_unknown_kit_fails():
     with pytest.raises(RouteError, match="nokit"):
         Router("nokit")
+
+
+def test_riser_beside_a_stub_on_one_track_routes():
+    router = Router()
+    low = router.channel("low", Rect(0, 0, 20000, 4000))
+    high = router.channel("high", Rect(0, 10000, 20000, 14000))
+    low.add(Pin("V", "metal2", Rect(3000, -500, 3300, 0)),
+            Pin("V", "metal2", Rect(12000, -500, 12300, 0)))
+    high.add(Pin("V", "metal2", Rect(3400, 14000, 3700, 14500)),
+             Pin("V", "metal2", Rect(15000, 14000, 15300, 14500)))
+    # via2 and via3 patches 125 nm apart, joined by the track around them
+    router.join("V", ["low", "high"], x=3675)
+    routing = router.route()
+    assert_clean(routing)
