@@ -12,8 +12,10 @@ from .magic import TRANSFORMS, Layout
 from .route import SKY130, Pin, Router
 
 RAIL        = 2000     # metal 1 VDD and VSS rails
-EDGE        = 1000     # left edge to the first block of a row
+STRAP       = 1500     # metal 1 VSS straps from the rail to the middle row
+EDGE        = 2500     # left edge to the first block of a row
 GAP         = 1500     # between blocks of a row
+STRAP_GAP   = 2700     # between blocks of the bottom row, for a strap
 LEAD        = 300      # metal 2 leads from side pins
 LEAD_SPACE  = 400      # cell outline to a lead beside it
 LEAD_PITCH  = LEAD + LEAD_SPACE
@@ -185,7 +187,7 @@ class OpampLayout:
         placed = _placed(self.cells[name].bbox, 0, 0, orientation)
         return left - placed.x0, bottom - placed.y0, orientation
 
-    def _row(self, row):
+    def _row(self, row, gap):
         """Left edge of each cell of a row, and the row's right end."""
         x = EDGE
         lefts = {}
@@ -193,8 +195,8 @@ class OpampLayout:
             left, right = LEADS.get(name, (0, 0))
             x += left * LEAD_PITCH
             lefts[name] = x
-            x += self.cells[name].bbox.width + right * LEAD_PITCH + GAP
-        return lefts, x - GAP
+            x += self.cells[name].bbox.width + right * LEAD_PITCH + gap
+        return lefts, x - gap
 
     def _rail_band(self, name):
         """The band on the rail, as placed: lowest in the bottom row, highest
@@ -208,7 +210,7 @@ class OpampLayout:
             bands, key=lambda b: b.y1)
 
     def plan(self, ch1_height, ch2_height, caps_slot):
-        rows = [self._row(row) for row in ROWS]
+        rows = [self._row(row, gap) for row, gap in zip(ROWS, (STRAP_GAP, GAP, GAP))]
         positions = {}
 
         # bottom row: the rail band's top on the VSS rail's top edge
@@ -316,6 +318,7 @@ class OpampLayout:
             for layer, rect in shapes:
                 pins["ch1"].append(Pin(self.cells[CAPS].nets[port], layer, rect))
         self._connect(router, pins)
+        self._straps(plan, placements, router)
         routing = router.route()
         routing.draw(layout)
 
@@ -430,6 +433,31 @@ class OpampLayout:
         router.wire(net, "metal2", column)
         pins["ch1"].append(Pin(net, "metal2", Rect(x0, plan.ch1[0] - PIN_DEPTH, x0 + LEAD,
                                                    plan.ch1[0])))
+
+    def _straps(self, plan, placements, router):
+        """Metal 1 from the VSS rail to the ring of every middle-row cell, up
+        the left edge or a gap of the bottom row and across channel 1."""
+        bottom = [plan.outlines[name] for name in ROWS[0]]
+        columns = [0] + [(left.x1 + right.x0 - STRAP) // 2 // 5 * 5
+                         for left, right in zip(bottom, bottom[1:])]
+        jog = (plan.ch1[0] + plan.ch1[1] - STRAP) // 2 // 5 * 5
+        for name in ROWS[1]:
+            placement = placements.get(name)
+            cell = self.cells[name]
+            if placement is None or not cell.bands:
+                continue
+            band = min((placement.place(b) for b in cell.bands), key=lambda b: b.y0)
+            target = min(max(band.cx - STRAP // 2, band.x0 + STRAP), band.x1 - 2 * STRAP)
+            column = min(columns, key=lambda x: abs(x - target))
+            columns.remove(column)
+            if band.x0 + STRAP <= column <= band.x1 - 2 * STRAP:
+                router.wire("VSS", "metal1", Rect(column, 0, column + STRAP, band.y1))
+                continue
+            x = band.x0 + STRAP if column < band.x0 else band.x1 - 2 * STRAP
+            router.wire("VSS", "metal1", Rect(column, 0, column + STRAP, jog + STRAP))
+            router.wire("VSS", "metal1", Rect(min(column, x), jog, max(column, x) + STRAP,
+                                              jog + STRAP))
+            router.wire("VSS", "metal1", Rect(x, jog, x + STRAP, band.y1))
 
     # ------------------------------------------------------------------
     # Nets across channels
