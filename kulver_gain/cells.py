@@ -204,15 +204,10 @@ def opamp_schematic(kit):
 
 def opamp_cell(kit, probe_dir):
     makers = {name: CELLS[name] for name in NEEDS["opamp"] if name in CELLS}
-    children = opamp_layout.children(kit, probe_dir, makers)
-    assembly = opamp_layout.OpampLayout(kit, children)
+    assembly = opamp_layout.OpampLayout(kit, opamp_layout.children(kit, probe_dir, makers))
     layout, _ = assembly.layout()
-    outlines = [name for name, child in children.items() if child.layout is None]
-    if assembly.unrouted and not outlines:
-        raise opamp_layout.OpampLayoutError(
-            f"opamp: nets left unrouted: {', '.join(assembly.unrouted)}")
-    if outlines:
-        print(f"opamp: outlines only for {' '.join(outlines)}; unrouted "
+    if assembly.outlines():
+        print(f"opamp: outlines only for {' '.join(assembly.outlines())}; unrouted "
               f"{', '.join(assembly.unrouted)}", file=sys.stderr)
     return layout, opamp_schematic(kit)
 

@@ -259,15 +259,16 @@ class OpampLayout:
     # Layout
     # ------------------------------------------------------------------
 
+    def outlines(self):
+        return [name for name, cell in self.cells.items() if cell.layout is None]
+
     def layout(self):
         """Place, route with tall channels, then again with the tracks used."""
         caps_slot = 0
-        for _ in range(8):
+        plan = self.plan(TALL, TALL, caps_slot)
+        if plan.outlines[CAPS].y0 < RAIL:
+            caps_slot = -(-(RAIL - plan.outlines[CAPS].y0) // WIDE_PITCH)
             plan = self.plan(TALL, TALL, caps_slot)
-            caps = plan.outlines[CAPS]
-            if caps.y0 >= RAIL:
-                break
-            caps_slot += -(-(RAIL - caps.y0) // WIDE_PITCH)
         _, routing, router = self._draw(plan, caps_slot)
         used = {name: max(slot for (channel, _), slot in routing.slots.items()
                           if channel == name) + 1
@@ -283,7 +284,10 @@ class OpampLayout:
             plan = self.plan(ch1, ch2 + caps.y1 - (plan.height - RAIL), caps_slot)
         self.unrouted = []
         layout, routing, _ = self._draw(plan, caps_slot)
-        self.plan_used = plan
+        if self.unrouted and not self.outlines():
+            raise OpampLayoutError(f"opamp: nets left unrouted: "
+                                   f"{', '.join(self.unrouted)}")
+        self.final = plan
         return layout, routing
 
     def _draw(self, plan, caps_slot):
