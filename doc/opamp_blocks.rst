@@ -1,0 +1,138 @@
+.. ------------------------------------------------------------------------------
+.. opamp_blocks.rst     block cells of the op-amp, datasheet section
+.. ------------------------------------------------------------------------------
+
+=====================
+Op-amp block cells
+=====================
+
+1  Design
+=========
+
+Every transistor and resistor of the op-amp that is not inside one of the
+subcells (input_pair, aux_pair, fold_mirror, comp_switches, comp_caps) is
+drawn in one of six block cells. Each block takes its devices by name from
+``kulver_gain.opamp.DEVICES``, the table that also writes the op-amp
+schematic, so a size changed there changes the block and the op-amp alike.
+The blocks and their contents are listed in the table below. Sizes are W/L
+per finger in um.
+
+==============  =================================================  =====================================
+Cell            Devices                                            Arrangement
+==============  =================================================  =====================================
+nmos_bank       MB1 1, MB2 4, MB5 1, MSU2 2, MT 32, MTA 3, M7 40   three rows, MB2 MB2 MB1 MB2 MB2 in
+                (nfet 5/1)                                         the middle row, MT and M7 split
+                                                                   into groups of 8 and 10
+pmos_bank       MB3 1, MB4 1, MB7 1, MP1 26, MP2 26 (pfet 6/2)     four rows, MP1 and MP2 in common
+                                                                   centroid (7 6, 6 7, 6 7, 7 6)
+fold_cascodes   MP3 16, MP4 16 (pfet 5/0.5)                        two rows of four-finger groups,
+                                                                   ABBA and BAAB
+second_stage    M6 16 (pfet 5/0.35), MSU1 1 (0.42/8),              one row
+                MB6 1 (2/2)
+bias_nmos       MB8 1 (nfet 1.5/4), MSU3 1 (1/1)                   one row
+bias_resistors  RB (res_high_po 1.41 x 30), RZ (1.41 x 1)          one row
+==============  =================================================  =====================================
+
+The ports are listed in the table below, in the order of the schematics. Every
+signal pin is a metal 2 line 0.3 um wide at the top edge of the cell. The rail
+(VSS for the NMOS cells and the resistors, VDD for the PMOS cells) is a metal 1
+band 1 um tall along the whole bottom edge.
+
+==============  ==========================================  ======
+Cell            Ports                                       Rail
+==============  ==========================================  ======
+nmos_bank       VBN VBP RBS VCP SU TAIL TAUX OUT VSS        VSS
+pmos_bank       VBP VBN VCN FA FB VDD                       VDD
+fold_cascodes   IN OUT1 FA FB VCP VDD                       VDD
+second_stage    OUT OUT1 VCP SU VDD VSS                     VDD
+bias_nmos       VCN VBP SU VSS                              VSS
+bias_resistors  RBS OUT1 Z VSS                              VSS
+==============  ==========================================  ======
+
+2  Device row
+=============
+
+The five MOS cells are drawn by the primitive ``DeviceRow``
+(``kulver_gain/primitives/device_row.py``). Its parameters are given in the
+table below.
+
+============  ================================================================
+Parameter     Meaning and limit
+============  ================================================================
+kind          nmos (nfet_01v8) or pmos (pfet_01v8)
+devices       ``Mos`` entries: name, drain, gate, source, finger width,
+              length and finger count; names differ, fingers are positive
+              whole numbers, drain and source differ, and no device has both
+              gate and drain on the rail
+rows          (device, fingers) groups of each row, bottom row first; every
+              device's fingers are used exactly; empty puts all devices in
+              one row
+dummies       dummy fingers at each row end, at least 1
+port_order    the schematic's ports, exactly the nets and the rail
+bottom        nets whose pins go to the bottom edge instead
+left          nets that rise in the left channel; others are shared out
+============  ================================================================
+
+Widths and lengths must be at least the kit's minimum and whole numbers of
+10 nm, because the kit's generator draws each device about its centre. Lengths
+below 0.26 um are refused, because the generator then alternates the gate
+contacts of a multi-finger device between top and bottom.
+
+Each group of a row is one multi-finger device from Magic's generator, with its
+gate contacts below the fingers. Sources and drains alternate from the outer
+end of the group, so that groups on the two halves of a row are mirror images.
+The dummy groups at the row ends have the size of their neighbours and their
+gates tied over their own stripes. Below each row lies a zone of metal 2 gate
+buses, reached by a metal 1 stub from each group's gate bar, and above it a
+zone of metal 2 source and drain buses, reached by the metal 1 stripes. The
+rail bus is nearest the row and 0.8 um tall.
+
+Every signal net rises on metal 1 in a channel at the left or right end of the
+rows, with a via on each of its buses, and turns to metal 2 beyond the last
+zone to cross the ring to its pin. The rail buses run out to the ring on both
+sides. A closed p+ ring (NMOS) or an n+ ring in an n-well (PMOS) on the rail
+encloses everything. A tap strip of the same kind crosses between neighbouring
+rows on local interconnect only, because every diffusion must lie within 15 um
+of a tap.
+
+3  Resistor row
+===============
+
+bias_resistors is drawn by the primitive ``ResistorRow``
+(``kulver_gain/primitives/resistor_row.py``). Each unit is one res_high_po
+of 1.41 um width with its own length, and the units stand side by side at a
+pitch of 2 um with their bottom terminals in line. A dummy unit of the end
+unit's length stands at each end with both terminals strapped to the ring. A
+terminal on VSS is strapped to the nearer ring band, and every other terminal
+leaves on its own metal 2 line to the top edge. The line of a bottom terminal
+passes over its unit, 0.4 um to the left of the top terminal's line. A net may
+therefore appear on one terminal only. A closed p+ ring on VSS encloses the
+row.
+
+4  Sign-off
+===========
+
+Every block is clean alone in the kit's DRC (KLayout and Magic), LVS and
+extraction under ``signoff run signoff/vga.toml``, with resistance extraction
+(parasitics = "rc"). The size and extracted wiring capacitance of each block
+are given in the table below.
+
+==============  ================  ======================  ==============
+Cell            Size (um)         Wiring capacitance      Resistors
+==============  ================  ======================  ==============
+nmos_bank       53.48 x 35.44     188.4 fF                6603
+pmos_bank       49.65 x 48.89     451.6 fF                6524
+fold_cascodes   24.94 x 25.63     164.9 fF                1379
+second_stage    33.42 x 14.95     98.6 fF                 816
+bias_nmos       16.83 x 9.66      9.0 fF                  162
+bias_resistors  9.65 x 37.73      10.3 fF                 94
+==============  ================  ======================  ==============
+
+The folding nodes carry 47.9 fF (FA) and 48.2 fF (FB) of wiring capacitance in
+pmos_bank, and 28.6 fF and 29.2 fF in fold_cascodes. The PMOS cells have no
+substrate tap, so their extracted netlists hold the n-well capacitance to a
+node called untied_substrate, which becomes VSS once the cell stands in the
+op-amp beside the NMOS cells.
+
+The schematics list the dummy fingers, but LVS drops devices whose terminals
+are all on one net, so it would not notice a missing dummy.

@@ -18,11 +18,12 @@ the guard ring, each clean alone in DRC, LVS and extraction. Of the op-amp, the
 common-centroid input pair (`doc/input_pair.rst`), the cascoded mirror of the
 first stage (`doc/fold_mirror.rst`), the MiM compensation bank
 (`doc/comp_caps.rst`) and its transmission-gate switches
-(`doc/comp_switches.rst`) are drawn and clean in the same checks. The rest of
-the op-amp, the bias, the restore loop, the control logic and the VGA itself
-are not built yet. Every specification row, cell, fault and view that is not
-met or not built stands in `signoff/pending`, which CI prints at the end of
-each run.
+(`doc/comp_switches.rst`) are drawn and clean in the same checks, and so are
+the six block cells that hold the rest of the op-amp's devices and its bias
+(`doc/opamp_blocks.rst`). The op-amp as a whole, the restore loop, the control
+logic and the VGA itself are not built yet. Every specification row, cell,
+fault and view that is not met or not built stands in `signoff/pending`, which
+CI prints at the end of each run.
 
 ## 2 Commands
 
