@@ -45,6 +45,23 @@ def test_unknown_orientation_fails(kit):
         Layout("cell", kit).device("M1", kit.device("nmos"), {"w": 1}, 0, 0, "R45")
 
 
+def test_generated_cells_with_one_magic_name_stay_apart(kit, tmp_path):
+    # Magic's parameter hash names both of these sky130_fd_pr__nfet_01v8_L9AS9X
+    import klayout.db as db
+    nmos = kit.device("nmos")
+    layout = Layout("collide", kit)
+    layout.device("M1", nmos, {"w": 5.0, "l": 1.0, "nf": 2, "guard": 0, "topc": 0,
+                               "botc": 1}, 0, 0)
+    layout.device("M2", nmos, {"w": 1.0, "l": 1.0, "nf": 1, "guard": 0, "topc": 0,
+                               "botc": 1}, 10000, 0)
+    gds = db.Layout()
+    gds.read(str(layout.build(tmp_path)))
+    children = {gds.cell(index).name: gds.cell(index).bbox()
+                for index in gds.top_cell().each_child_cell()}
+    assert sorted(children) == ["collide_gen0", "collide_gen1"]
+    assert children["collide_gen0"].height() > 3 * children["collide_gen1"].height()
+
+
 def test_subcircuit_refuses_multiplier(kit):
     circuit = Subcircuit("cell", ["A", "B"])
     with pytest.raises(SpiceError):
