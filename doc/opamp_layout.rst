@@ -1,0 +1,141 @@
+.. ------------------------------------------------------------------------------
+.. opamp_layout.rst     op-amp cell layout, datasheet section
+.. ------------------------------------------------------------------------------
+
+==================
+Op-amp cell layout
+==================
+
+1  Floorplan
+============
+
+The cell opamp places the five subcells (input_pair, aux_pair, fold_mirror,
+comp_switches, comp_caps) and the six block cells of ``doc/opamp_blocks.rst``
+as Magic instances, and routes every net of the op-amp schematic between them.
+The cells stand in three rows between a VSS rail along the bottom edge and a
+VDD rail along the top, with the MiM bank comp_caps on the right. The rows are
+listed in the table below, from the bottom.
+
+======  ===================================================  ===========
+Row     Cells, left to right                                 Orientation
+======  ===================================================  ===========
+bottom  nmos_bank, bias_nmos, bias_resistors, comp_switches  as drawn
+middle  input_pair, aux_pair, fold_mirror                    input_pair mirrored left to right
+top     pmos_bank, fold_cascodes, second_stage               upside down
+======  ===================================================  ===========
+
+Every cell of the bottom row stands with its lowest metal 1 band (its VSS rail
+or ring band) ending on the top edge of the VSS rail. The top row is turned
+upside down, so that the rail of each PMOS block lies on the VDD rail and its
+pins face down. The middle row stands on the routing channel below it.
+input_pair is mirrored so that its INN gate line leaves on the left, 2.5 um
+from the cell edge. comp_caps is placed so that its six pins, metal 3 line ends
+at its left edge, fall on tracks of the lower channel, and it lies wholly
+between the rails.
+
+The layout is built by ``python3 -m kulver_gain build opamp``, which builds
+the subcells and blocks first and reads their outlines from their GDS and their
+metal 1 bands from their .mag files. A block that is not built yet is placed
+as an empty outline of the planned size, and its nets are reported as
+unrouted. Once every block exists, any unrouted net stops the build.
+
+2  Ports
+========
+
+The ports are listed in the table below, in the order of the schematic.
+
+=====  =========  ======  =====================================================
+Port   Direction  Layer   Pin
+=====  =========  ======  =====================================================
+INP    input      metal3  left edge, end of a track of the upper channel
+INN    input      metal2  left edge, the input pair's gate line led straight out
+AUXP   input      metal4  bottom edge, riser from the lower channel
+AUXN   input      metal4  bottom edge, riser from the lower channel
+OUT    output     metal3  left edge, end of a track of the lower channel
+C0     input      metal2  bottom edge, comp_switches pin led down over the rail
+C1     input      metal2  bottom edge
+C2     input      metal2  bottom edge
+VDD    supply     metal1  rail along the top edge, 2 um
+VSS    supply     metal1  rail along the bottom edge, 2 um
+=====  =========  ======  =====================================================
+
+3  Routing
+==========
+
+The nets are routed by the channel router of ``kulver_gain/route.py`` in the
+two channels between the rows. Each pin on the edge of a cell that faces a
+channel gets a metal 2 stub of 0.3 um straight into the channel, with a via1
+where the pin is on metal 1. Each net has one metal 3 track in each channel
+that it uses, joined to its stubs by via2. A net with pins in both channels is
+joined by a metal 4 riser with a via3 on each track, which crosses the middle
+row. The channels are given in the table below.
+
+=======  ==========================  ===========  ===========
+Channel  Between                     Track width  Track pitch
+=======  ==========================  ===========  ===========
+ch1      bottom and middle row       0.5 um       1.0 um
+ch2      middle and top row          0.4 um       0.7 um
+=======  ==========================  ===========  ===========
+
+ch1 takes the pitch of the bank's pins, which its tracks meet end on. Tracks
+are assigned from the bottom by the left-edge rule, so nets whose spans do not
+meet share a track, and a net whose stub rises from below where another net's
+stub comes down from above takes the lower track. Metal 3 and metal 4 are kept
+out of the bank's outline, apart from the track ends over its own pins. The
+lowest and highest track of a channel keep 0.33 um from its edges, so that a
+via2 at either keeps the metal 2 spacing from the cells beside the channel.
+
+Side pins get metal 2 leads beside their cell: the INP gate line of input_pair
+up into ch2, the gate lines of aux_pair down into ch1 (and from there on metal
+4 to the bottom edge), and the OUT1 bus of comp_switches (net Z) up into ch1.
+The n-well ring of comp_switches, which is enclosed by the cell, is reached by
+metal 1 from its right side and then on metal 2 up into ch1.
+
+The router refuses, with a message naming the nets, two nets fixed on one
+track, stubs that overlap or lie closer than the metal 2 spacing on one edge,
+stubs whose order across a channel no track order can serve, a pin on any
+layer but metal 1, 2 or 3, a pin that does not reach the channel, a net with a
+single connection in a channel, more nets than a channel has tracks, and a
+riser that finds no free place. Before it returns, it checks every pair of its
+shapes, the caller's wires and the pins against the kit's width and spacing of
+metal 1 to 4, and refuses the routing at the first short or spacing error.
+
+4  Supplies
+===========
+
+The bottom and top rows sit on the 2 um metal 1 rails. Each cell of the middle
+row gets a metal 1 strap of 1.5 um from the VSS rail to the lower band of its
+p+ ring, up the left edge or a gap of the bottom row and across ch1, so the
+fold mirror's current does not flow through the channel tracks. VSS and VDD are
+also routed as nets in the channels: VSS to the bank's dummies and the start-up
+pull-up gate in second_stage, VDD to the n-well ring of comp_switches.
+
+5  Sign-off
+===========
+
+opamp is clean in the kit's DRC (KLayout and Magic), LVS and extraction with
+resistance (parasitics = "rc") under ``signoff run signoff/vga.toml``. LVS
+compares the flat extraction with the hierarchical schematic, which carries
+the subcircuits of the five subcells in its text. The cell is 236.73 um wide
+and 118.33 um tall (28,012 um2), and its extracted wiring capacitance is
+1,944 fF, of which 1,841 fF lies inside the placed cells when each is
+extracted alone.
+
+The capacitance of the signal nets in ``build/extracted/opamp.spice``
+(``signoff extract signoff/vga.toml opamp``) is given in the table below, as
+the sum of every capacitor between a piece of the net and a piece of VSS, and
+of every capacitor from the net to any other net.
+
+====  ================  =========
+Net   To VSS            Total
+====  ================  =========
+INN   9.9 fF            41.4 fF
+OUT1  6.4 fF            58.3 fF
+OUT   143.9 fF          474.0 fF
+FA    10.3 fF           144.2 fF
+FB    8.8 fF            137.5 fF
+Z     7.4 fF            53.7 fF
+====  ================  =========
+
+Most of the capacitance of OUT lies in the bank, whose bottom plates are on
+OUT, and most of that of INN, FA and FB in input_pair and pmos_bank.

@@ -20,8 +20,9 @@ first stage (`doc/fold_mirror.rst`), the MiM compensation bank
 (`doc/comp_caps.rst`) and its transmission-gate switches
 (`doc/comp_switches.rst`) are drawn and clean in the same checks, and so are
 the six block cells that hold the rest of the op-amp's devices and its bias
-(`doc/opamp_blocks.rst`). The op-amp as a whole, the restore loop, the control
-logic and the VGA itself are not built yet. Every specification row, cell,
+(`doc/opamp_blocks.rst`). The op-amp cell places all of them and is routed
+and clean in the same checks (`doc/opamp_layout.rst`). The restore loop, the
+control logic and the VGA itself are not built yet. Every specification row, cell,
 fault and view that is not met or not built stands in `signoff/pending`, which
 CI prints at the end of each run.
 
@@ -65,7 +66,7 @@ which is the normal state while the VGA is being built.
 
 | Folder | Contents |
 |---|---|
-| `kulver_gain/` | the library: kit data, Magic Tcl and SPICE writers, primitives, cells, measurements and checks |
+| `kulver_gain/` | the library: kit data, Magic Tcl and SPICE writers, primitives, the channel router, cells, measurements and checks |
 | `cells/` | schematics of the signed-off cells, written by `python3 -m kulver_gain build` and committed |
 | `benches/` | ngspice benches |
 | `signoff/` | `vga.toml`, the locked `vga.limits.toml` and `pending` |
