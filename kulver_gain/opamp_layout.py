@@ -5,11 +5,14 @@
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import klayout.db as db
+
 from . import opamp
 from .devices import read_mag
 from .geometry import Rect
 from .magic import TRANSFORMS, Layout
-from .route import SKY130, Pin, Router
+from .primitives.guard_ring import METAL as RING_BAND
+from .route import SKY130, Pin, Router, clearance
 
 RAIL        = 2000     # metal 1 VDD and VSS rails
 STRAP       = 1500     # metal 1 VSS straps from the rail to the middle row
@@ -56,14 +59,14 @@ BANDS = {
     "second_stage":   (("lower", "VDD"),),
 }
 
-# sizes of blocks that are not drawn yet, um
+# outlines of blocks that are not built, um
 OUTLINES = {
-    "nmos_bank":      (60.0, 20.0),
-    "pmos_bank":      (80.0, 22.0),
-    "fold_cascodes":  (30.0, 12.0),
-    "second_stage":   (30.0, 12.0),
-    "bias_nmos":      (10.0, 10.0),
-    "bias_resistors": (12.0, 36.0),
+    "nmos_bank":      (53.48, 35.44),
+    "pmos_bank":      (49.65, 48.89),
+    "fold_cascodes":  (24.94, 25.63),
+    "second_stage":   (33.42, 14.95),
+    "bias_nmos":      (16.83, 9.66),
+    "bias_resistors": (9.65, 37.73),
 }
 
 INSTANCES = {cell: instance for cell, instance, _ in opamp.SUBCELLS}
@@ -89,7 +92,6 @@ class Child:
 # ------------------------------------------------------------------------------
 
 def gds_outline(gds, cell):
-    import klayout.db as db
     layout = db.Layout()
     layout.read(str(gds))
     if not layout.has_cell(cell):
@@ -152,11 +154,6 @@ def children(kit, probe_dir, makers):
 # ------------------------------------------------------------------------------
 # Floorplan
 # ------------------------------------------------------------------------------
-
-def _clearance(width):
-    via2 = SKY130.vias["via2"]
-    return max(width // 2, via2.size // 2 + via2.lower_grow[1] + SKY130.spacing["metal2"])
-
 
 def _placed(box, x, y, orientation):
     sx, sy = TRANSFORMS[orientation]
@@ -246,7 +243,7 @@ class OpampLayout:
         caps = self.cells[CAPS]
         left = max(end for _, end in rows) + CAPS_GAP
         lowest = min(rect.y0 for shapes in caps.layout.pins.values() for _, rect in shapes)
-        origin = ch1[0] + _clearance(WIDE_TRACK)
+        origin = ch1[0] + clearance(WIDE_TRACK)
         bottom = origin + caps_slot * WIDE_PITCH - WIDE_TRACK // 2 - lowest
         positions[CAPS] = (left - caps.bbox.x0, bottom, "N")
         width = left + caps.bbox.width + EDGE
@@ -273,8 +270,8 @@ class OpampLayout:
         used = {name: max(slot for (channel, _), slot in routing.slots.items()
                           if channel == name) + 1
                 for name in ("ch1", "ch2")}
-        ch1 = 2 * _clearance(WIDE_TRACK) + (used["ch1"] - 1) * WIDE_PITCH
-        ch2 = 2 * _clearance(router.channels["ch2"].width) + (used["ch2"] - 1) * (
+        ch1 = 2 * clearance(WIDE_TRACK) + (used["ch1"] - 1) * WIDE_PITCH
+        ch2 = 2 * clearance(router.channels["ch2"].width) + (used["ch2"] - 1) * (
             router.channels["ch2"].pitch)
         plan = self.plan(ch1, ch2, caps_slot)
 
@@ -305,7 +302,7 @@ class OpampLayout:
         ch1 = Rect(0, plan.ch1[0], caps_box.x0, plan.ch1[1])
         ch2 = Rect(0, plan.ch2[0], caps_box.x0 - CAPS_GAP, plan.ch2[1])
         router.channel("ch1", ch1, width=WIDE_TRACK, pitch=WIDE_PITCH,
-                       origin=ch1.y0 + _clearance(WIDE_TRACK), reach=ch1.y0)
+                       origin=ch1.y0 + clearance(WIDE_TRACK), reach=ch1.y0)
         router.channel("ch2", ch2, reach=ch2.y0)
         for layer in ("metal3", "metal4"):
             router.keepout(layer, caps_box)
@@ -323,14 +320,15 @@ class OpampLayout:
                 pins["ch1"].append(Pin(self.cells[CAPS].nets[port], layer, rect))
         self._connect(router, pins)
         self._straps(plan, placements, router)
+        rails = (("VSS", Rect(0, 0, plan.width, RAIL)),
+                 ("VDD", Rect(0, plan.height - RAIL, plan.width, plan.height)))
+        for net, rail in rails:
+            router.wire(net, "metal1", rail)
         routing = router.route()
         routing.draw(layout)
 
-        # rails and ports
-        bottom_rail = Rect(0, 0, plan.width, RAIL)
-        top_rail = Rect(0, plan.height - RAIL, plan.width, plan.height)
-        for net, rail in (("VSS", bottom_rail), ("VDD", top_rail)):
-            router.wire(net, "metal1", rail)
+        # ports
+        for net, rail in rails:
             layout.port(net, "metal1", rail)
         for net, layer, rect in ports:
             layout.port(net, layer, rect)
@@ -399,7 +397,7 @@ class OpampLayout:
         return Pin(net, "metal2", Rect(x0, target, x0 + LEAD, target + PIN_DEPTH))
 
     def _input_pair_inn(self, placement, cell, port, pins, router, ports, plan):
-        layer, rect = placement.pin(port)
+        _, rect = placement.pin(port)
         lead = Rect(0, rect.y0, rect.x0 + LEAD, rect.y1)
         router.wire(cell.nets[port], "metal2", lead)
         ports.append((cell.nets[port], "metal2", Rect(0, rect.y0, PORT, rect.y1)))
@@ -430,8 +428,8 @@ class OpampLayout:
         x0 = placement.bbox.x1 + LEAD_SPACE + LEAD_PITCH
         y0 = common.y1 + 600
         via = via1.box(x0 + LEAD // 2, y0 + SUPPLY_LEAD // 2)
-        router.wire(net, "metal1", Rect(ring.x1 - 230, y0, via.x1 + via1.lower_grow[0],
-                                        y0 + SUPPLY_LEAD))
+        end = via.x1 + via1.lower_grow[0]
+        router.wire(net, "metal1", Rect(ring.x1 - RING_BAND, y0, end, y0 + SUPPLY_LEAD))
         router.via(net, "via1", via)
         column = Rect(x0, via.y0 - via1.upper_grow[1], x0 + LEAD, plan.ch1[0])
         router.wire(net, "metal2", column)

@@ -65,6 +65,13 @@ END    = 250           # track beyond its last via centre
 REACH  = 1000          # pin edge to channel edge
 
 
+def clearance(width, rules=SKY130):
+    """Channel edge to the centre of its outer track: a via2 there keeps the
+    metal 2 spacing from the cells beside the channel."""
+    via2 = rules.vias["via2"]
+    return max(width // 2, via2.size // 2 + via2.lower_grow[1] + rules.spacing["metal2"])
+
+
 def _gap(a, b):
     """Larger of the x and y gaps between two rectangles, negative if they overlap."""
     return max(a.x0 - b.x1, b.x0 - a.x1, a.y0 - b.y1, b.y0 - a.y1)
@@ -209,22 +216,17 @@ class Router:
     # ------------------------------------------------------------------
 
     def _origin(self, channel):
-        via2 = self.rules.vias["via2"]
-        reach_down = via2.size // 2 + via2.lower_grow[1]
-        clearance = max(channel.width // 2, reach_down + self.rules.spacing["metal2"])
-        lowest = channel.area.y0 + clearance
+        lowest = channel.area.y0 + clearance(channel.width, self.rules)
         if channel.origin is None:
             return lowest
         if channel.origin < lowest:
             raise RouteError(f"channel {channel.name}: lowest track at {channel.origin} "
-                             f"is closer than {clearance} nm to the channel edge")
+                             f"is closer than {lowest - channel.area.y0} nm to the "
+                             f"channel edge")
         return channel.origin
 
     def _capacity(self, channel, origin):
-        via2 = self.rules.vias["via2"]
-        reach = via2.size // 2 + via2.lower_grow[1]
-        clearance = max(channel.width // 2, reach + self.rules.spacing["metal2"])
-        top = channel.area.y1 - clearance
+        top = channel.area.y1 - clearance(channel.width, self.rules)
         if top < origin:
             return 0
         return (top - origin) // channel.pitch + 1
