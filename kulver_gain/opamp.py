@@ -76,7 +76,7 @@ DEVICES = (
     _nmos_bank("M7", "OUT", 40, "second-stage sink"),
 
     # nulling resistor in series with the compensation switches
-    Device("RZ", "resistor", ("OUT1", "Z"), 1.41, 1.0, 1, "nulling resistor"),
+    Device("RZ", "resistor", ("OUT1", "Z"), 1.41, 1.0, 2, "nulling resistor, two in parallel"),
 )
 
 # subcells: cell name, instance, nodes in the cell's port order
