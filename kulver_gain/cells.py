@@ -107,7 +107,7 @@ CELLS["input_pair"] = input_pair
 
 FOLD_MIRROR = CascodeMirror(
     name="fold_mirror",
-    bottom_width=5.0, bottom_fingers=4, bottom_length=2.0,
+    bottom_width=5.0, bottom_fingers=8, bottom_length=2.0,
     cascode_width=5.0, cascode_fingers=4, cascode_length=0.5,
     dummies=1,
 )

@@ -54,9 +54,9 @@ DEVICES = (
 
     # cascode bias
     _nmos_bank("MB5", "VCP", 1, "VCP branch sink"),
-    Device("MB6", "pmos", ("VCP", "VCP", "VDD"), 2.0, 2.0, 1, "VCP diode"),
+    Device("MB6", "pmos", ("VCP", "VCP", "VDD"), 1.5, 2.0, 1, "VCP diode"),
     _pmos_bank("MB7", "VCN", 1, "VCN branch source"),
-    Device("MB8", "nmos", ("VCN", "VCN", "VSS"), 1.5, 4.0, 1, "VCN diode"),
+    Device("MB8", "nmos", ("VCN", "VCN", "VSS"), 1.0, 4.0, 1, "VCN diode"),
 
     # start-up
     Device("MSU1", "pmos", ("SU", "VSS", "VDD"), 0.42, 8.0, 1, "start-up pull-up"),
@@ -72,7 +72,7 @@ DEVICES = (
     Device("MP4", "pmos", ("OUT1", "VCP", "FB"), 5.0, 0.5, 16, "folding cascode, INP side"),
 
     # second stage
-    Device("M6", "pmos", ("OUT", "OUT1", "VDD"), 5.0, 0.35, 16, "second stage"),
+    Device("M6", "pmos", ("OUT", "OUT1", "VDD"), 5.0, 0.35, 20, "second stage"),
     _nmos_bank("M7", "OUT", 40, "second-stage sink"),
 
     # nulling resistor in series with the compensation switches

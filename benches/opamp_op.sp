@@ -1,0 +1,99 @@
+* opamp_op: drain-source margins of the op-amp signal path at the baseline
+* ------------------------------------------------------------------------------
+* opamp_op.sp     |VDS| - |VDSAT| of the signal path, schematic run
+* ------------------------------------------------------------------------------
+* Design bench for signoff sim --schematic only, because the extraction
+* renumbers the devices that the probes name. One finger stands for each
+* device. The op-amp runs in the VGA connection at gain code 0 with
+* VIN = VREF.
+
+.param vref = 1.2
+
+Vdd   VDD  0 {vdd}
+Vss   VSS  0 0
+Vref  VREF_SOURCE 0 {vref}
+Rref  VREF_SOURCE VREF 1
+Vin   VIN  VREF 0
+
+Xop   VIN INN VREF VREF VOUT C0 C1 C2 VDD VSS opamp
+Xres  INN VOUT N0 B0 B1 B2 B3 B4 VSS resistor_array
+Xsw   N0 B0 B1 B2 B3 B4 VREF G0 G1 G2 G3 G4 VDD VSS gain_switches
+CL    VOUT 0 2p
+
+VG0   G0 0 0
+VG1   G1 0 0
+VG2   G2 0 0
+VG3   G3 0 0
+VG4   G4 0 0
+VC0   C0 0 0
+VC1   C1 0 0
+VC2   C2 0 0
+
+.control
+op
+let margin_pair_inp = abs(@m.xop.xpair.xm_a_1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xop.xpair.xm_a_1.msky130_fd_pr__nfet_01v8[vdsat])
+echo "margin_pair_inp_v = $&margin_pair_inp"
+let margin_pair_inn = abs(@m.xop.xpair.xm_b_1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xop.xpair.xm_b_1.msky130_fd_pr__nfet_01v8[vdsat])
+echo "margin_pair_inn_v = $&margin_pair_inn"
+let margin_tail = abs(@m.xop.xmt_1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xop.xmt_1.msky130_fd_pr__nfet_01v8[vdsat])
+echo "margin_tail_v = $&margin_tail"
+let margin_source_inn = abs(@m.xop.xmp1_1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xop.xmp1_1.msky130_fd_pr__pfet_01v8[vdsat])
+echo "margin_source_inn_v = $&margin_source_inn"
+let margin_source_inp = abs(@m.xop.xmp2_1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xop.xmp2_1.msky130_fd_pr__pfet_01v8[vdsat])
+echo "margin_source_inp_v = $&margin_source_inp"
+let margin_cascode_inn = abs(@m.xop.xmp3_1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xop.xmp3_1.msky130_fd_pr__pfet_01v8[vdsat])
+echo "margin_cascode_inn_v = $&margin_cascode_inn"
+let margin_cascode_inp = abs(@m.xop.xmp4_1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xop.xmp4_1.msky130_fd_pr__pfet_01v8[vdsat])
+echo "margin_cascode_inp_v = $&margin_cascode_inp"
+let margin_mirror_in = abs(@m.xop.xmir.xma_1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xop.xmir.xma_1.msky130_fd_pr__nfet_01v8[vdsat])
+echo "margin_mirror_in_v = $&margin_mirror_in"
+let margin_mirror_out = abs(@m.xop.xmir.xmb_1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xop.xmir.xmb_1.msky130_fd_pr__nfet_01v8[vdsat])
+echo "margin_mirror_out_v = $&margin_mirror_out"
+let margin_mirror_cascode_in = abs(@m.xop.xmir.xmca_1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xop.xmir.xmca_1.msky130_fd_pr__nfet_01v8[vdsat])
+echo "margin_mirror_cascode_in_v = $&margin_mirror_cascode_in"
+let margin_mirror_cascode_out = abs(@m.xop.xmir.xmcb_1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xop.xmir.xmcb_1.msky130_fd_pr__nfet_01v8[vdsat])
+echo "margin_mirror_cascode_out_v = $&margin_mirror_cascode_out"
+let margin_second = abs(@m.xop.xm6_1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xop.xm6_1.msky130_fd_pr__pfet_01v8[vdsat])
+echo "margin_second_v = $&margin_second"
+let margin_sink = abs(@m.xop.xm7_1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xop.xm7_1.msky130_fd_pr__nfet_01v8[vdsat])
+echo "margin_sink_v = $&margin_sink"
+let least = margin_pair_inp
+if margin_pair_inn < least
+  let least = margin_pair_inn
+end
+if margin_tail < least
+  let least = margin_tail
+end
+if margin_source_inn < least
+  let least = margin_source_inn
+end
+if margin_source_inp < least
+  let least = margin_source_inp
+end
+if margin_cascode_inn < least
+  let least = margin_cascode_inn
+end
+if margin_cascode_inp < least
+  let least = margin_cascode_inp
+end
+if margin_mirror_in < least
+  let least = margin_mirror_in
+end
+if margin_mirror_out < least
+  let least = margin_mirror_out
+end
+if margin_mirror_cascode_in < least
+  let least = margin_mirror_cascode_in
+end
+if margin_mirror_cascode_out < least
+  let least = margin_mirror_cascode_out
+end
+if margin_second < least
+  let least = margin_second
+end
+if margin_sink < least
+  let least = margin_sink
+end
+echo "margin_least_v = $&least"
+.endc
+.end

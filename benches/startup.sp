@@ -1,0 +1,61 @@
+* startup: bias start-up of the op-amp from a 1 us supply ramp
+* ------------------------------------------------------------------------------
+* startup.sp     time for the supply current to reach its conducting value
+* ------------------------------------------------------------------------------
+* The extracted opamp runs in the VGA connection at gain code 0. VREF and VIN
+* ramp with the supply. The reference is the supply current of the conducting
+* operating point at full supply, which must be at least a minimum current, so that a
+* bias cell stuck at zero can not set its own reference (0.2 mA). The run lasts twice
+* the limit of the startup row, and a current that never settles into the
+* 10 % band prints the run length.
+
+.param vref    = 1.2
+.param ramp    = 1u
+
+Vdd   VDD  0 dc {vdd} pwl(0 0 {ramp} {vdd})
+Vss   VSS  0 0
+Vref  VREF_SOURCE 0 dc {vref} pwl(0 0 {ramp} {vref})
+Rref  VREF_SOURCE VREF 1
+Vin   VIN  VREF 0
+
+Xop   VIN INN VREF VREF VOUT C0 C1 C2 VDD VSS opamp
+Xres  INN VOUT N0 B0 B1 B2 B3 B4 VSS resistor_array
+Xsw   N0 B0 B1 B2 B3 B4 VREF G0 G1 G2 G3 G4 VDD VSS gain_switches
+CL    VOUT 0 2p
+
+VG0   G0 0 0
+VG1   G1 0 0
+VG2   G2 0 0
+VG3   G3 0 0
+VG4   G4 0 0
+VC0   C0 0 0
+VC1   C1 0 0
+VC2   C2 0 0
+
+.control
+* ------------------------------------------------------------------------------
+* Conducting current at full supply
+* ------------------------------------------------------------------------------
+let imin = 0.2e-3
+set imin_text = "$&imin"
+op
+let iop = -i(vdd)
+set iop_text = "$&iop"
+let iop_ma = 1000 * iop
+echo "iop_ma = $&iop_ma"
+
+* ------------------------------------------------------------------------------
+* Supply ramp
+* ------------------------------------------------------------------------------
+tran 2n 20u
+let isup = -i(vdd)
+let tstop = time[length(time) - 1]
+let outside = abs(isup - $iop_text) gt 0.1 * $iop_text
+let tlast = vecmax(time * outside)
+let dead = $iop_text lt $imin_text
+let settle = 1e6 * (dead * tstop + (1 - dead) * tlast)
+let ifinal = 1000 * isup[length(isup) - 1]
+echo "ifinal_ma = $&ifinal"
+echo "settle_us = $&settle"
+.endc
+.end
