@@ -116,6 +116,7 @@ class Netlist:
     """Resistors and FETs of the flattened netlists, nets merged by name."""
     resistors: list = field(default_factory=list)
     switches: list = field(default_factory=list)
+    wires: list = field(default_factory=list)
 
 
 @dataclass
@@ -170,7 +171,7 @@ def _definitions(text, origin):
             if current is not None:
                 raise LawError(f"{where}: .end inside {current.name}")
             ended = True
-        elif keyword[0] in "xc":
+        elif keyword[0] in "xcr":
             (current or top).lines.append((where, tokens))
         else:
             raise LawError(f"{where}: cannot read '{' '.join(tokens)}'")
@@ -264,6 +265,15 @@ def _flatten(definition, nets, prefix, library, netlist, stack):
                 raise LawError(f"{where}: cannot read capacitor '{' '.join(tokens)}'")
             number(tokens[3], where)
             continue
+        if tokens[0][0] in "rR":
+            # only the extractor's wire pieces, never a lumped resistor
+            if (len(tokens) != 4 or "=" in tokens[3] or not tokens[0].lower().startswith("rw")
+                    or not any("__" in node for node in tokens[1:3])):
+                raise LawError(f"{where}: cannot read '{' '.join(tokens)}'")
+            if number(tokens[3], where) < 0:
+                raise LawError(f"{where}: wire {tokens[0]} has a negative resistance")
+            netlist.wires.append((net(tokens[1]), net(tokens[2])))
+            continue
         if len(tokens) < 2:
             raise LawError(f"{where}: cannot read '{' '.join(tokens)}'")
         name, nodes, model, params = _split_instance(where, tokens)
@@ -331,7 +341,48 @@ def parse(texts):
     netlist = Netlist()
     for top in tops:
         _flatten(top, {}, "", library, netlist, (top.name,))
-    return netlist
+    return _joined(netlist)
+
+
+# Resistance extraction splits a net into pieces named NET__n joined by wire
+# resistors. The law counts the resistor devices only, so every piece is put
+# back on its net, and the wiring shows as deviation from the simulated gain.
+def _joined(netlist):
+    parent = {}
+
+    def find(net):
+        parent.setdefault(net, net)
+        while parent[net] != net:
+            parent[net] = parent[parent[net]]
+            net = parent[net]
+        return net
+
+    for a, b in netlist.wires:
+        a, b = find(a), find(b)
+        if a == b:
+            continue
+        # the piece without the extractor's suffix names the net
+        if "__" in a and "__" not in b:
+            a, b = b, a
+        parent[b] = a
+
+    named = {}
+    for net in list(parent):
+        root = find(net)
+        if "__" not in net:
+            named.setdefault(root, set()).add(net)
+    for root, names in named.items():
+        if len(names) > 1:
+            raise LawError(f"wiring joins the nets {', '.join(sorted(names))}")
+
+    def rename(net):
+        return find(net) if net in parent else net
+
+    resistors = [Resistor(r.name, tuple(rename(end) for end in r.ends), r.width_um,
+                          r.length_um, r.count, r.where) for r in netlist.resistors]
+    switches = [Switch(s.name, s.model, rename(s.drain), rename(s.source), s.width_um,
+                       s.length_um, s.count, s.where) for s in netlist.switches]
+    return Netlist(resistors, switches, list(netlist.wires))
 
 
 def read(paths):

@@ -113,6 +113,28 @@ def test_hand_case_source_resistance():
     assert network.gains() == pytest.approx((3.833789, 5.186740), rel=HAND_TOLERANCE)
 
 
+# The same network with its nets split into pieces joined by wire resistors,
+# as an R and C extraction writes it. The law counts the devices only.
+def test_hand_case_with_wire_pieces():
+    network = hand_network(CASES / "law_hand_wires.spice")
+    assert network.gains() == pytest.approx(HAND_GAINS, rel=HAND_TOLERANCE)
+
+
+@pytest.mark.parametrize("line, message", [
+    ("R0 INN INN__1 12.5", "cannot read"),
+    ("Rw9 INN VOUT__1 1.0", "wiring joins the nets INN, VOUT"),
+    ("Rw9 INN VOUT 1.0", "cannot read"),
+    ("Rw9 INN__1 INN__2 12.5 tc=1", "cannot read"),
+    ("Rw9 INN__1 INN__2 -1", "negative"),
+])
+def test_bad_wire_fails(tmp_path, line, message):
+    text = (CASES / "law_hand_wires.spice").read_text().replace("Rw0 INN INN__1 12.5", line)
+    path = tmp_path / "wires.spice"
+    path.write_text(text)
+    with pytest.raises(law.LawError, match=message):
+        hand_network(path)
+
+
 @pytest.mark.parametrize("source", [-1.0, float("nan"), float("inf")])
 def test_bad_source_resistance_fails(source):
     with pytest.raises(law.LawError):

@@ -34,8 +34,12 @@ def run(command):
 def bench():
     run([sys.executable, "-m", "kulver_gain", "build", "resistor_array",
          "gain_switches", "--out", "build"])
-    run(["signoff", "extract", "signoff/vga.toml", "resistor_array", "gain_switches"])
-    run(["signoff", "sim", "signoff/vga.toml", "network", "--corner", "tt"])
+    # capacitance-only extraction, so that the wiring resistance, which the law
+    # leaves out, does not count as deviation here
+    run(["signoff", "extract", "signoff/vga.toml", "-D", "network_parasitics=c",
+         "resistor_array", "gain_switches"])
+    run(["signoff", "sim", "signoff/vga.toml", "-D", "network_parasitics=c", "network",
+         "--corner", "tt"])
     values = {}
     for line in (RUN / "run.log").read_text().splitlines():
         match = FIGURE.match(line.strip())
