@@ -1,6 +1,6 @@
-* startup: bias start-up of the op-amp from a 1 us supply ramp
+* opamp_startup: bias start-up of the op-amp from a 1 us supply ramp
 * ------------------------------------------------------------------------------
-* startup.sp     time for the supply current to reach its conducting value
+* opamp_startup.sp     time for the supply current to reach its conducting value
 * ------------------------------------------------------------------------------
 * The extracted opamp runs in the VGA connection at gain code 0. VREF and VIN
 * ramp with the supply. The reference is the supply current of the conducting
