@@ -8,9 +8,11 @@ from . import opamp
 from .magic import Layout
 from .primitives.cap_bank import CapBank
 from .primitives.cascode_mirror import CascodeMirror
+from .primitives.device_row import DeviceRow, Mos
 from .primitives.guard_ring import GuardRing
 from .primitives.input_pair import InputPair
 from .primitives.resistor_array import ResistorArray
+from .primitives.resistor_row import ResistorRow
 from .primitives.switch_array import SwitchArray
 from .spice import Subcircuit
 
@@ -195,3 +197,170 @@ OPAMP_CHILDREN = {
 def opamp_schematic(kit):
     children = {name: cell.schematic(kit) for name, cell in OPAMP_CHILDREN.items()}
     return opamp.schematic(kit, children)
+
+
+# ------------------------------------------------------------------------------
+# Block cells of the op-amp, sized from its device table
+# ------------------------------------------------------------------------------
+
+def _mos(*names):
+    """Devices of the op-amp table by name, in the given order."""
+    table = {device.name: device for device in opamp.DEVICES}
+    return tuple(Mos(name, *table[name].nodes, table[name].width, table[name].length,
+                     table[name].fingers) for name in names)
+
+
+def _kind(*names):
+    kinds = {device.kind for device in opamp.DEVICES if device.name in names}
+    if len(kinds) != 1:
+        raise ValueError(f"devices {' '.join(names)} are not all of one kind")
+    return kinds.pop()
+
+
+# ------------------------------------------------------------------------------
+# nmos_bank: NMOS units on VBN, MB1 among the MB2 fingers
+# ------------------------------------------------------------------------------
+
+NMOS_BANK_DEVICES = ("MB1", "MB2", "MB5", "MSU2", "MT", "MTA", "M7")
+
+NMOS_BANK = DeviceRow(
+    name="nmos_bank",
+    kind=_kind(*NMOS_BANK_DEVICES),
+    devices=_mos(*NMOS_BANK_DEVICES),
+    rows=(
+        (("M7", 10), ("MT", 8), ("M7", 10)),
+        (("MT", 8), ("MTA", 2), ("MSU2", 1), ("MB2", 1), ("MB2", 1), ("MB1", 1),
+         ("MB2", 1), ("MB2", 1), ("MB5", 1), ("MSU2", 1), ("MTA", 1), ("MT", 8)),
+        (("M7", 10), ("MT", 8), ("M7", 10)),
+    ),
+    port_order=("VBN", "VBP", "RBS", "VCP", "SU", "TAIL", "TAUX", "OUT", "VSS"),
+)
+
+
+def nmos_bank(kit, probe_dir):
+    return NMOS_BANK.layout(kit, probe_dir), NMOS_BANK.schematic(kit)
+
+
+CELLS["nmos_bank"] = nmos_bank
+
+
+# ------------------------------------------------------------------------------
+# pmos_bank: PMOS units on VBP, MP1 and MP2 in common centroid
+# ------------------------------------------------------------------------------
+
+PMOS_BANK_DEVICES = ("MB3", "MB4", "MB7", "MP1", "MP2")
+
+PMOS_BANK = DeviceRow(
+    name="pmos_bank",
+    kind=_kind(*PMOS_BANK_DEVICES),
+    devices=_mos(*PMOS_BANK_DEVICES),
+    rows=(
+        (("MP1", 7), ("MP2", 6)),
+        (("MP2", 7), ("MB3", 1), ("MP1", 6)),
+        (("MP1", 6), ("MB4", 1), ("MB7", 1), ("MP2", 7)),
+        (("MP2", 6), ("MP1", 7)),
+    ),
+    port_order=("VBP", "VBN", "VCN", "FA", "FB", "VDD"),
+    left=("VBN", "VCN", "FA"),
+)
+
+
+def pmos_bank(kit, probe_dir):
+    return PMOS_BANK.layout(kit, probe_dir), PMOS_BANK.schematic(kit)
+
+
+CELLS["pmos_bank"] = pmos_bank
+
+
+# ------------------------------------------------------------------------------
+# fold_cascodes: PMOS cascodes of the folding nodes, interdigitated
+# ------------------------------------------------------------------------------
+
+FOLD_CASCODE_DEVICES = ("MP3", "MP4")
+
+FOLD_CASCODES = DeviceRow(
+    name="fold_cascodes",
+    kind=_kind(*FOLD_CASCODE_DEVICES),
+    devices=_mos(*FOLD_CASCODE_DEVICES),
+    rows=(
+        (("MP3", 4), ("MP4", 4), ("MP4", 4), ("MP3", 4)),
+        (("MP4", 4), ("MP3", 4), ("MP3", 4), ("MP4", 4)),
+    ),
+    port_order=("IN", "OUT1", "FA", "FB", "VCP", "VDD"),
+    left=("IN", "FA"),
+)
+
+
+def fold_cascodes(kit, probe_dir):
+    return FOLD_CASCODES.layout(kit, probe_dir), FOLD_CASCODES.schematic(kit)
+
+
+CELLS["fold_cascodes"] = fold_cascodes
+
+
+# ------------------------------------------------------------------------------
+# second_stage: M6 with the VCP diode and the start-up pull-up
+# ------------------------------------------------------------------------------
+
+SECOND_STAGE_DEVICES = ("M6", "MB6", "MSU1")
+
+SECOND_STAGE = DeviceRow(
+    name="second_stage",
+    kind=_kind(*SECOND_STAGE_DEVICES),
+    devices=_mos(*SECOND_STAGE_DEVICES),
+    rows=((("M6", 16), ("MSU1", 1), ("MB6", 1)),),
+    port_order=("OUT", "OUT1", "VCP", "SU", "VDD", "VSS"),
+    left=("OUT", "OUT1"),
+)
+
+
+def second_stage(kit, probe_dir):
+    return SECOND_STAGE.layout(kit, probe_dir), SECOND_STAGE.schematic(kit)
+
+
+CELLS["second_stage"] = second_stage
+
+
+# ------------------------------------------------------------------------------
+# bias_nmos: the VCN diode and the start-up injector
+# ------------------------------------------------------------------------------
+
+BIAS_NMOS_DEVICES = ("MB8", "MSU3")
+
+BIAS_NMOS = DeviceRow(
+    name="bias_nmos",
+    kind=_kind(*BIAS_NMOS_DEVICES),
+    devices=_mos(*BIAS_NMOS_DEVICES),
+    port_order=("VCN", "VBP", "SU", "VSS"),
+    left=("VCN",),
+)
+
+
+def bias_nmos(kit, probe_dir):
+    return BIAS_NMOS.layout(kit, probe_dir), BIAS_NMOS.schematic(kit)
+
+
+CELLS["bias_nmos"] = bias_nmos
+
+
+# ------------------------------------------------------------------------------
+# bias_resistors: Rb of the bias core and the nulling resistor Rz
+# ------------------------------------------------------------------------------
+
+def _resistors(*names):
+    table = {device.name: device for device in opamp.DEVICES}
+    return tuple((name, *table[name].nodes, table[name].length) for name in names)
+
+
+BIAS_RESISTORS = ResistorRow(
+    name="bias_resistors",
+    units=_resistors("RB", "RZ"),
+    port_order=("RBS", "OUT1", "Z", "VSS"),
+)
+
+
+def bias_resistors(kit, probe_dir):
+    return BIAS_RESISTORS.layout(kit, probe_dir), BIAS_RESISTORS.schematic(kit)
+
+
+CELLS["bias_resistors"] = bias_resistors
