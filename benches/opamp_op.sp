@@ -4,8 +4,9 @@
 * ------------------------------------------------------------------------------
 * Design bench for signoff sim --schematic only, because the extraction
 * renumbers the devices that the probes name. One finger stands for each
-* device. The op-amp runs in the VGA connection at gain code 0 with
-* VIN = VREF.
+* device. The op-amp runs in the VGA connection at gain code 0, first with
+* VIN = VREF and then with VIN 0.267 V lower, which takes VOUT to the bottom
+* of its 1.0 V swing.
 
 .param vref = 1.2
 
@@ -32,31 +33,18 @@ VC2   C2 0 0
 .control
 op
 let margin_pair_inp = abs(@m.xop.xpair.xm_a_1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xop.xpair.xm_a_1.msky130_fd_pr__nfet_01v8[vdsat])
-echo "margin_pair_inp_v = $&margin_pair_inp"
 let margin_pair_inn = abs(@m.xop.xpair.xm_b_1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xop.xpair.xm_b_1.msky130_fd_pr__nfet_01v8[vdsat])
-echo "margin_pair_inn_v = $&margin_pair_inn"
 let margin_tail = abs(@m.xop.xmt_1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xop.xmt_1.msky130_fd_pr__nfet_01v8[vdsat])
-echo "margin_tail_v = $&margin_tail"
 let margin_source_inn = abs(@m.xop.xmp1_1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xop.xmp1_1.msky130_fd_pr__pfet_01v8[vdsat])
-echo "margin_source_inn_v = $&margin_source_inn"
 let margin_source_inp = abs(@m.xop.xmp2_1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xop.xmp2_1.msky130_fd_pr__pfet_01v8[vdsat])
-echo "margin_source_inp_v = $&margin_source_inp"
 let margin_cascode_inn = abs(@m.xop.xmp3_1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xop.xmp3_1.msky130_fd_pr__pfet_01v8[vdsat])
-echo "margin_cascode_inn_v = $&margin_cascode_inn"
 let margin_cascode_inp = abs(@m.xop.xmp4_1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xop.xmp4_1.msky130_fd_pr__pfet_01v8[vdsat])
-echo "margin_cascode_inp_v = $&margin_cascode_inp"
 let margin_mirror_in = abs(@m.xop.xmir.xma_1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xop.xmir.xma_1.msky130_fd_pr__nfet_01v8[vdsat])
-echo "margin_mirror_in_v = $&margin_mirror_in"
 let margin_mirror_out = abs(@m.xop.xmir.xmb_1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xop.xmir.xmb_1.msky130_fd_pr__nfet_01v8[vdsat])
-echo "margin_mirror_out_v = $&margin_mirror_out"
 let margin_mirror_cascode_in = abs(@m.xop.xmir.xmca_1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xop.xmir.xmca_1.msky130_fd_pr__nfet_01v8[vdsat])
-echo "margin_mirror_cascode_in_v = $&margin_mirror_cascode_in"
 let margin_mirror_cascode_out = abs(@m.xop.xmir.xmcb_1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xop.xmir.xmcb_1.msky130_fd_pr__nfet_01v8[vdsat])
-echo "margin_mirror_cascode_out_v = $&margin_mirror_cascode_out"
 let margin_second = abs(@m.xop.xm6_1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xop.xm6_1.msky130_fd_pr__pfet_01v8[vdsat])
-echo "margin_second_v = $&margin_second"
 let margin_sink = abs(@m.xop.xm7_1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xop.xm7_1.msky130_fd_pr__nfet_01v8[vdsat])
-echo "margin_sink_v = $&margin_sink"
 let least = margin_pair_inp
 if margin_pair_inn < least
   let least = margin_pair_inn
@@ -94,6 +82,89 @@ end
 if margin_sink < least
   let least = margin_sink
 end
+echo "margin_pair_inp_v = $&margin_pair_inp"
+echo "margin_pair_inn_v = $&margin_pair_inn"
+echo "margin_tail_v = $&margin_tail"
+echo "margin_source_inn_v = $&margin_source_inn"
+echo "margin_source_inp_v = $&margin_source_inp"
+echo "margin_cascode_inn_v = $&margin_cascode_inn"
+echo "margin_cascode_inp_v = $&margin_cascode_inp"
+echo "margin_mirror_in_v = $&margin_mirror_in"
+echo "margin_mirror_out_v = $&margin_mirror_out"
+echo "margin_mirror_cascode_in_v = $&margin_mirror_cascode_in"
+echo "margin_mirror_cascode_out_v = $&margin_mirror_cascode_out"
+echo "margin_second_v = $&margin_second"
+echo "margin_sink_v = $&margin_sink"
 echo "margin_least_v = $&least"
+
+* bottom of the code-0 swing, VOUT near 0.2 V
+alter Vin dc = -0.267
+op
+let vout_low = v(vout)
+echo "vout_low_v = $&vout_low"
+let margin_pair_inp_low = abs(@m.xop.xpair.xm_a_1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xop.xpair.xm_a_1.msky130_fd_pr__nfet_01v8[vdsat])
+let margin_pair_inn_low = abs(@m.xop.xpair.xm_b_1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xop.xpair.xm_b_1.msky130_fd_pr__nfet_01v8[vdsat])
+let margin_tail_low = abs(@m.xop.xmt_1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xop.xmt_1.msky130_fd_pr__nfet_01v8[vdsat])
+let margin_source_inn_low = abs(@m.xop.xmp1_1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xop.xmp1_1.msky130_fd_pr__pfet_01v8[vdsat])
+let margin_source_inp_low = abs(@m.xop.xmp2_1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xop.xmp2_1.msky130_fd_pr__pfet_01v8[vdsat])
+let margin_cascode_inn_low = abs(@m.xop.xmp3_1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xop.xmp3_1.msky130_fd_pr__pfet_01v8[vdsat])
+let margin_cascode_inp_low = abs(@m.xop.xmp4_1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xop.xmp4_1.msky130_fd_pr__pfet_01v8[vdsat])
+let margin_mirror_in_low = abs(@m.xop.xmir.xma_1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xop.xmir.xma_1.msky130_fd_pr__nfet_01v8[vdsat])
+let margin_mirror_out_low = abs(@m.xop.xmir.xmb_1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xop.xmir.xmb_1.msky130_fd_pr__nfet_01v8[vdsat])
+let margin_mirror_cascode_in_low = abs(@m.xop.xmir.xmca_1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xop.xmir.xmca_1.msky130_fd_pr__nfet_01v8[vdsat])
+let margin_mirror_cascode_out_low = abs(@m.xop.xmir.xmcb_1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xop.xmir.xmcb_1.msky130_fd_pr__nfet_01v8[vdsat])
+let margin_second_low = abs(@m.xop.xm6_1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xop.xm6_1.msky130_fd_pr__pfet_01v8[vdsat])
+let margin_sink_low = abs(@m.xop.xm7_1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xop.xm7_1.msky130_fd_pr__nfet_01v8[vdsat])
+let least_low = margin_pair_inp_low
+if margin_pair_inn_low < least_low
+  let least_low = margin_pair_inn_low
+end
+if margin_tail_low < least_low
+  let least_low = margin_tail_low
+end
+if margin_source_inn_low < least_low
+  let least_low = margin_source_inn_low
+end
+if margin_source_inp_low < least_low
+  let least_low = margin_source_inp_low
+end
+if margin_cascode_inn_low < least_low
+  let least_low = margin_cascode_inn_low
+end
+if margin_cascode_inp_low < least_low
+  let least_low = margin_cascode_inp_low
+end
+if margin_mirror_in_low < least_low
+  let least_low = margin_mirror_in_low
+end
+if margin_mirror_out_low < least_low
+  let least_low = margin_mirror_out_low
+end
+if margin_mirror_cascode_in_low < least_low
+  let least_low = margin_mirror_cascode_in_low
+end
+if margin_mirror_cascode_out_low < least_low
+  let least_low = margin_mirror_cascode_out_low
+end
+if margin_second_low < least_low
+  let least_low = margin_second_low
+end
+if margin_sink_low < least_low
+  let least_low = margin_sink_low
+end
+echo "margin_pair_inp_low_v = $&margin_pair_inp_low"
+echo "margin_pair_inn_low_v = $&margin_pair_inn_low"
+echo "margin_tail_low_v = $&margin_tail_low"
+echo "margin_source_inn_low_v = $&margin_source_inn_low"
+echo "margin_source_inp_low_v = $&margin_source_inp_low"
+echo "margin_cascode_inn_low_v = $&margin_cascode_inn_low"
+echo "margin_cascode_inp_low_v = $&margin_cascode_inp_low"
+echo "margin_mirror_in_low_v = $&margin_mirror_in_low"
+echo "margin_mirror_out_low_v = $&margin_mirror_out_low"
+echo "margin_mirror_cascode_in_low_v = $&margin_mirror_cascode_in_low"
+echo "margin_mirror_cascode_out_low_v = $&margin_mirror_cascode_out_low"
+echo "margin_second_low_v = $&margin_second_low"
+echo "margin_sink_low_v = $&margin_sink_low"
+echo "margin_least_low_v = $&least_low"
 .endc
 .end

@@ -308,7 +308,7 @@ SECOND_STAGE = DeviceRow(
     name="second_stage",
     kind=_kind(*SECOND_STAGE_DEVICES),
     devices=_mos(*SECOND_STAGE_DEVICES),
-    rows=((("M6", 16), ("MSU1", 1), ("MB6", 1)),),
+    rows=((("M6", 20), ("MSU1", 1), ("MB6", 1)),),
     port_order=("OUT", "OUT1", "VCP", "SU", "VDD", "VSS"),
     left=("OUT", "OUT1"),
 )
@@ -349,7 +349,13 @@ CELLS["bias_nmos"] = bias_nmos
 
 def _resistors(*names):
     table = {device.name: device for device in opamp.DEVICES}
-    return tuple((name, *table[name].nodes, table[name].length) for name in names)
+    units = []
+    for name in names:
+        device = table[name]
+        for finger in range(device.fingers):
+            label = name if device.fingers == 1 else f"{name}_{finger + 1}"
+            units.append((label, *device.nodes, device.length))
+    return tuple(units)
 
 
 BIAS_RESISTORS = ResistorRow(

@@ -403,9 +403,20 @@ def test_resistor_layout_pins(kit, probe_dir):
 # Op-amp blocks against the device table
 # ------------------------------------------------------------------------------
 
+def _resistor_devices():
+    """Device names of the resistor units, whose fingers are named NAME_n."""
+    table = {device.name: device for device in opamp.DEVICES}
+    names = []
+    for unit in cells.BIAS_RESISTORS.units:
+        name = unit[0] if unit[0] in table else unit[0].rsplit("_", 1)[0]
+        if name not in names:
+            names.append(name)
+    return names
+
+
 def test_blocks_hold_every_device_of_the_table_once():
     names = [device.name for block in BLOCKS.values() for device in block.devices]
-    names += [unit[0] for unit in cells.BIAS_RESISTORS.units]
+    names += _resistor_devices()
     assert sorted(names) == sorted(device.name for device in opamp.DEVICES)
 
 
@@ -417,7 +428,7 @@ def test_block_instances_equal_the_opamp_schematic(kit, cell):
            if not line.startswith(("XMD_", "XRD_"))]
     assert set(own) <= whole
     names = ([device.name for device in block.devices] if cell in BLOCKS
-             else [unit[0] for unit in block.units])
+             else _resistor_devices())
     table = {device.name: device for device in opamp.DEVICES}
     assert len(own) == len(set(own)) == sum(table[name].fingers for name in names)
 
@@ -427,3 +438,35 @@ def test_block_kind_matches_the_table(cell):
     block = BLOCKS[cell]
     table = {device.name: device for device in opamp.DEVICES}
     assert {table[device.name].kind for device in block.devices} == {block.kind}
+
+
+# ------------------------------------------------------------------------------
+# Parallel resistor units
+# ------------------------------------------------------------------------------
+
+PARALLEL = ResistorRow(
+    name="resistors",
+    units=(("RA", "A", "VSS", 4.0), ("RB_1", "B", "C", 1.0), ("RB_2", "B", "C", 1.0)),
+    port_order=("A", "B", "C", "VSS"),
+)
+
+
+def test_parallel_neighbours_are_accepted(kit):
+    PARALLEL.check(kit)
+
+
+@pytest.mark.parametrize("units, net", [
+    ((("RB_1", "B", "C", 1.0), ("RA", "A", "VSS", 4.0), ("RB_2", "B", "C", 1.0)), "B C"),
+    ((("RA", "A", "VSS", 4.0), ("RB_1", "B", "C", 1.0), ("RB_2", "C", "B", 1.0)), "B C"),
+    ((("RA", "A", "VSS", 4.0), ("RB_1", "B", "C", 1.0), ("RB_2", "B", "C", 2.0)), "C"),
+])
+def test_parallel_units_apart_or_turned_fail(kit, units, net):
+    with pytest.raises(ResistorRowError, match=f"net {net} is on more than one terminal"):
+        replace(PARALLEL, units=units).check(kit)
+
+
+def test_parallel_units_share_one_pin(kit, probe_dir):
+    layout = PARALLEL.layout(kit, probe_dir)
+    assert layout.ports == ["A", "B", "C", "VSS"]
+    for net in ("B", "C"):
+        assert len(layout.pins[net]) == 1

@@ -71,7 +71,7 @@ class ResistorRow:
             raise ResistorRowError(f"{self.name}: at least one dummy unit is needed at "
                                    f"each row end, not {self.dummies}")
         terminals = []
-        for name, bottom, top, length in self.units:
+        for index, (name, bottom, top, length) in enumerate(self.units):
             for net in (bottom, top):
                 if not isinstance(net, str) or not NET.match(net):
                     raise ResistorRowError(f"{self.name}: {name} has a bad net name "
@@ -88,16 +88,29 @@ class ResistorRow:
             if nm(length) % (2 * kit.grid_nm):
                 raise ResistorRowError(f"{self.name}: {name} length {length} um is not "
                                        f"a whole number of {2 * kit.grid_nm} nm steps")
-            terminals += [net for net in (bottom, top) if net != self.ground]
-        twice = sorted({net for net in terminals if terminals.count(net) > 1})
-        if twice:
-            raise ResistorRowError(f"{self.name}: net {' '.join(twice)} is on more than "
+            terminals += [(net, side, index, length)
+                          for net, side in ((bottom, "bottom"), (top, "top"))
+                          if net != self.ground]
+        apart = sorted({net for net, side, index, length in terminals
+                        if not self._joinable([t for t in terminals if t[0] == net])})
+        if apart:
+            raise ResistorRowError(f"{self.name}: net {' '.join(apart)} is on more than "
                                    f"one terminal, which the row does not wire together")
         ports = self.ports()
         if len(set(ports)) != len(ports) or set(ports) != set(self.nets()):
             raise ResistorRowError(f"{self.name}: ports {' '.join(ports)} must be exactly "
                                    f"the nets {' '.join(self.nets())}")
         return model
+
+    @staticmethod
+    def _joinable(terminals):
+        """Terminals of one net that a metal 1 strap can join: neighbouring
+        units, all at the bottom or all at the top of units of one length."""
+        sides = {side for _, side, _, _ in terminals}
+        indices = sorted(index for _, _, index, _ in terminals)
+        lengths = {length for _, side, _, length in terminals if side == "top"}
+        return (len(sides) == 1 and indices == list(range(indices[0], indices[-1] + 1))
+                and len(lengths) <= 1)
 
     def columns(self):
         """(name, bottom, top, length) of every unit from the left, dummies included."""
@@ -157,6 +170,7 @@ class ResistorRow:
 
         # terminals: ground to the ring, every other net up to the top edge
         pins = {}
+        joined = {}
         for name, bottom, top, x, low, high in placed:
             if name == "dummy":
                 layout.paint("metal1", Rect(x - STRAP // 2, bottom_band.y0,
@@ -172,6 +186,15 @@ class ResistorRow:
                                      top_band.y1)
                     layout.paint("metal1", strap)
                     continue
+                # a unit in parallel with its left neighbour joins it on metal 1
+                if net in pins:
+                    previous = joined[net]
+                    layout.paint("metal1", Rect(previous.cx, max(previous.y0, terminal.y0),
+                                                terminal.cx, min(previous.y1, terminal.y1)))
+                    joined[net] = terminal
+                    continue
+                joined[net] = terminal
+
                 # the bottom terminal's line passes over the top terminal
                 line_x = x + shift
                 height = min(TERMINAL_VIA, terminal.height - 200)
