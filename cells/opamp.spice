@@ -98,10 +98,18 @@ XMA_1 A IN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2
 XMA_2 A IN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2
 XMA_3 A IN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2
 XMA_4 A IN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2
+XMA_5 A IN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2
+XMA_6 A IN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2
+XMA_7 A IN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2
+XMA_8 A IN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2
 XMB_1 B IN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2
 XMB_2 B IN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2
 XMB_3 B IN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2
 XMB_4 B IN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2
+XMB_5 B IN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2
+XMB_6 B IN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2
+XMB_7 B IN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2
+XMB_8 B IN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2
 XMCA_1 IN VCN A VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5
 XMCA_2 IN VCN A VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5
 XMCA_3 IN VCN A VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5
@@ -225,9 +233,9 @@ XRB RBS VSS VSS sky130_fd_pr__res_high_po_1p41 l=30
 XMB3 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=2
 XMB4 VBN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=2
 XMB5 VCP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
-XMB6 VCP VCP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2
+XMB6 VCP VCP VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=2
 XMB7 VCN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=2
-XMB8 VCN VCN VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=4
+XMB8 VCN VCN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
 XMSU1 SU VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8
 XMSU2_1 SU VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
 XMSU2_2 SU VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
@@ -367,6 +375,10 @@ XM6_13 OUT OUT1 VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.35
 XM6_14 OUT OUT1 VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.35
 XM6_15 OUT OUT1 VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.35
 XM6_16 OUT OUT1 VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.35
+XM6_17 OUT OUT1 VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.35
+XM6_18 OUT OUT1 VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.35
+XM6_19 OUT OUT1 VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.35
+XM6_20 OUT OUT1 VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.35
 XM7_1 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
 XM7_2 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
 XM7_3 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
@@ -407,5 +419,6 @@ XM7_37 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
 XM7_38 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
 XM7_39 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
 XM7_40 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
-XRZ OUT1 Z VSS sky130_fd_pr__res_high_po_1p41 l=1
+XRZ_1 OUT1 Z VSS sky130_fd_pr__res_high_po_1p41 l=1
+XRZ_2 OUT1 Z VSS sky130_fd_pr__res_high_po_1p41 l=1
 .ends opamp

@@ -116,9 +116,9 @@ pull-up gate in second_stage, VDD to the n-well ring of comp_switches.
 opamp is clean in the kit's DRC (KLayout and Magic), LVS and extraction with
 resistance (parasitics = "rc") under ``signoff run signoff/vga.toml``. LVS
 compares the flat extraction with the hierarchical schematic, which carries
-the subcircuits of the five subcells in its text. The cell is 236.73 um wide
-and 118.33 um tall (28,012 um2), and its extracted wiring capacitance is
-1,944 fF, of which 1,841 fF lies inside the placed cells when each is
+the subcircuits of the five subcells in its text. The cell is 245.36 um wide
+and 118.33 um tall (29,033 um2), and its extracted wiring capacitance is
+1,986 fF, of which 1,872 fF lies inside the placed cells when each is
 extracted alone.
 
 The capacitance of the signal nets in ``build/extracted/opamp.spice``
@@ -130,11 +130,11 @@ of every capacitor from the net to any other net.
 Net   To VSS            Total
 ====  ================  =========
 INN   9.9 fF            41.4 fF
-OUT1  6.4 fF            58.3 fF
-OUT   143.9 fF          474.0 fF
+OUT1  7.4 fF            62.1 fF
+OUT   145.5 fF          479.3 fF
 FA    10.3 fF           144.2 fF
 FB    8.8 fF            137.5 fF
-Z     7.4 fF            53.7 fF
+Z     8.1 fF            54.6 fF
 ====  ================  =========
 
 Most of the capacitance of OUT lies in the bank, whose bottom plates are on

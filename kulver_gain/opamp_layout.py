@@ -64,9 +64,9 @@ OUTLINES = {
     "nmos_bank":      (53.48, 35.44),
     "pmos_bank":      (49.65, 48.89),
     "fold_cascodes":  (24.94, 25.63),
-    "second_stage":   (33.42, 14.95),
-    "bias_nmos":      (16.83, 9.66),
-    "bias_resistors": (9.65, 37.73),
+    "second_stage":   (35.98, 14.95),
+    "bias_nmos":      (16.83, 9.16),
+    "bias_resistors": (11.65, 37.73),
 }
 
 INSTANCES = {cell: instance for cell, instance, _ in opamp.SUBCELLS}

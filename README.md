@@ -20,11 +20,11 @@ first stage (`doc/fold_mirror.rst`), the MiM compensation bank
 (`doc/comp_caps.rst`) and its transmission-gate switches
 (`doc/comp_switches.rst`) are drawn and clean in the same checks, and so are
 the six block cells that hold the rest of the op-amp's devices and its bias
-(`doc/opamp_blocks.rst`). The op-amp cell places all of them and is routed
-and clean in the same checks (`doc/opamp_layout.rst`). The restore loop, the
-control logic and the VGA itself are not built yet. Every specification row, cell,
-fault and view that is not met or not built stands in `signoff/pending`, which
-CI prints at the end of each run.
+(`doc/opamp_blocks.rst`). The op-amp cell places all of them, is routed, and
+is clean in the same checks (`doc/opamp_layout.rst`). The restore loop, the
+control logic and the VGA itself are not built yet. Every specification row,
+cell, fault and view that is not met or not built stands in `signoff/pending`,
+which CI prints at the end of each run.
 
 ## 2 Commands
 
