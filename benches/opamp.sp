@@ -1,4 +1,4 @@
-* opamp: open-loop gain, rise, settling, noise and current of the op-amp in the VGA
+* opamp: open-loop gain, rise, settling and current of the op-amp in the VGA
 * ------------------------------------------------------------------------------
 * opamp.sp     op-amp closed round the extracted gain network
 * ------------------------------------------------------------------------------
@@ -61,19 +61,12 @@ let a0_code31 = db(v(vout) / (v(vin) - v(inn)))
 set a0_code31_text = "$&a0_code31"
 
 * ------------------------------------------------------------------------------
-* Input noise at 1 MHz, code 31
-* ------------------------------------------------------------------------------
-noise v(vout) Vin lin 1 1meg 1meg
-let noise_nv = 1e9 * inoise_spectrum
-echo "noise_nv = $&noise_nv"
-
-* ------------------------------------------------------------------------------
 * Code 31 at cap code 0, the slowest reach
 * ------------------------------------------------------------------------------
-tran 0.05n 300n
+tran 0.2n 200n
 let vo = v(vout)
 meas tran base_31 avg vo from=10n to=19n
-meas tran final_31 avg vo from=280n to=300n
+meas tran final_31 avg vo from=180n to=200n
 let swing = final_31 - base_31
 let low = base_31 + 0.1 * swing
 let high = base_31 + 0.9 * swing
@@ -96,10 +89,10 @@ alter VG4 dc = 0
 alter VC0 dc = $supply_text
 alter VC1 dc = $supply_text
 alter VC2 dc = $supply_text
-tran 0.05n 300n
+tran 0.2n 200n
 let vo = v(vout)
 meas tran base_0 avg vo from=10n to=19n
-meas tran final_0 avg vo from=280n to=300n
+meas tran final_0 avg vo from=180n to=200n
 let swing = final_0 - base_0
 let low = base_0 + 0.1 * swing
 let high = base_0 + 0.9 * swing

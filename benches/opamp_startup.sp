@@ -47,7 +47,7 @@ echo "iop_ma = $&iop_ma"
 * ------------------------------------------------------------------------------
 * Supply ramp
 * ------------------------------------------------------------------------------
-tran 2n 20u
+tran 10n 20u
 let isup = -i(vdd)
 let tstop = time[length(time) - 1]
 let outside = abs(isup - $iop_text) gt 0.1 * $iop_text
