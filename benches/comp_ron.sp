@@ -44,7 +44,7 @@ while index < length(nodes)
   let k1 = 1 / mag(i(vk1))
   let k2 = 1 / mag(i(vk2))
   let units = vector(4)
-  let units[0] = 5 * cf
+  let units[0] = 3 * cf
   let units[1] = 2 * k0
   let units[2] = 4 * k1
   let units[3] = 8 * k2

@@ -35,6 +35,12 @@ VC1   C1 0 0
 VC2   C2 0 0
 
 .control
+* KLU solves the op-amp's R and C extraction (about 41,000 wire resistors,
+* most of them on the supply rings) in seconds, where Sparse was still in gmin
+* stepping at the first operating point after four minutes. It is set here
+* and not for every bench, because the 32 AC points of the network bench took
+* four minutes with KLU against six seconds with Sparse.
+option klu
 * ------------------------------------------------------------------------------
 * Supply current at the baseline, gain code 0, cap code 0
 * ------------------------------------------------------------------------------
