@@ -3,8 +3,8 @@
 * opamp_noise.sp     input-referred noise density at 1 MHz, gain code 31
 * ------------------------------------------------------------------------------
 * Design bench, no row, run with signoff sim. ngspice has no noise analysis
-* with KLU, so the solver goes back to Sparse for it, which takes about two
-* minutes on the op-amp's R and C extraction.
+* with KLU, so this bench keeps Sparse, which the other op-amp benches replace by KLU,
+* and takes about two minutes on the op-amp's R and C extraction.
 
 .param vref     = 1.2
 .param vref_ohm = 1
@@ -32,7 +32,6 @@ VC1   C1 0 0
 VC2   C2 0 0
 
 .control
-option sparse
 noise v(vout) Vin lin 1 1meg 1meg
 let noise_nv = 1e9 * inoise_spectrum
 echo "noise_nv = $&noise_nv"
