@@ -3,7 +3,7 @@
 * opamp_noise.sp     input-referred noise density at 1 MHz, gain code 31
 * ------------------------------------------------------------------------------
 * Design bench, no row, run with signoff sim. ngspice has no noise analysis
-* with KLU, so this bench keeps Sparse, which the other op-amp benches replace by KLU,
+* with KLU, which the other op-amp benches use, so this bench stays on Sparse
 * and takes about two minutes on the op-amp's R and C extraction.
 
 .param vref     = 1.2
