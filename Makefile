@@ -8,11 +8,11 @@ CONFIG   := signoff/vga.toml
 CELLS    := guard_ring resistor_array gain_switches input_pair aux_pair fold_mirror \
             comp_caps comp_switches nmos_bank pmos_bank fold_cascodes \
             second_stage bias_nmos bias_resistors opamp
-CORNERS  := tt,ss_cold,ss_hot,ff_cold,ff_hot
+CORNERS  := tt,tt_cold,tt_hot,ss_cold,ss_hot,ff_cold,ff_hot
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all build checks signoff test views network comp_ron lock clean
+.PHONY: all build checks signoff test views network comp_ron opamp lock clean
 
 all: build checks signoff
 
@@ -44,7 +44,13 @@ network: build
 	$(SIGNOFF) sim $(CONFIG) network --corner $(CORNERS)
 
 comp_ron: build
-	$(SIGNOFF) sim $(CONFIG) comp_ron --corner tt,tt_cold,tt_hot,$(CORNERS)
+	$(SIGNOFF) sim $(CONFIG) comp_ron --corner $(CORNERS)
+
+# op-amp figures of the datasheet: the benches on the extraction, and the
+# drain-source margins on the schematic, whose device names the probes need
+opamp: build
+	$(SIGNOFF) sim $(CONFIG) opamp opamp_noise opamp_startup --corner $(CORNERS)
+	$(SIGNOFF) sim $(CONFIG) opamp_op --schematic --corner $(CORNERS)
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
