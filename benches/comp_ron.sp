@@ -24,7 +24,9 @@ VC2   C2   0 {vdd}
 Xdut  CAPF CAP0 CAP1 CAP2 OUT1 C0 C1 C2 VDD VSS comp_switches
 
 .control
-* node voltages: the first-stage output at tt, then its spread over the corners
+* node voltages from 0.55 to 0.9 V, which bracket the first-stage output (0.57
+* to 0.75 V at the baseline and up to 0.83 V at the bottom of the code-0 swing
+* over the corners, from the opamp_op bench)
 compose nodes values 0.6 0.55 0.77 0.9
 set figures = ( ron_unit_ohm ron_unit_550mv_ohm ron_unit_770mv_ohm ron_unit_900mv_ohm )
 let index = 0

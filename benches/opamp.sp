@@ -35,7 +35,7 @@ VC1   C1 0 0
 VC2   C2 0 0
 
 .control
-* KLU solves the op-amp's R and C extraction (about 41,000 wire resistors,
+* KLU solves the op-amp's R and C extraction (about 37,000 wire resistors,
 * most of them on the supply rings) in seconds, where Sparse was still in gmin
 * stepping at the first operating point after four minutes. It is set here
 * and not for every bench, because the 32 AC points of the network bench took
