@@ -11,10 +11,10 @@ Compensation switch array
 
 The compensation capacitance of the op-amp is a fixed part and three switched
 parts on the first-stage output OUT1. The cell comp_switches holds their
-switches. Each unit switch is a transmission gate, one nfet_01v8 of 1.0 um and
-one pfet_01v8 of 2.0 um in parallel at L = 0.15 um, between its group's
+switches. Each unit switch is a transmission gate, one nfet_01v8 of 2.0 um and
+one pfet_01v8 of 4.0 um in parallel at L = 0.15 um, between its group's
 capacitor node and OUT1. Group Kb has 2^(b+1) units and is on when input Cb is
-high, and group CF has 5 units that are always on (nfet gates on VDD, pfet
+high, and group CF has 3 units that are always on (nfet gates on VDD, pfet
 gates on VSS). Every group's on-resistance is the unit's divided by its unit
 count, so that each branch with its capacitor has the same RC product.
 
@@ -27,7 +27,7 @@ The groups are listed in the table below.
 =====  ====  =====  =======
 Group  Node  Units  Control
 =====  ====  =====  =======
-CF     CAPF  5      on
+CF     CAPF  3      on
 K0     CAP0  2      C0
 K1     CAP1  4      C1
 K2     CAP2  8      C2
@@ -37,8 +37,9 @@ K2     CAP2  8      C2
 =======
 
 comp_switches is clean alone in the kit's DRC (KLayout and Magic), LVS and
-extraction under ``signoff run signoff/vga.toml``. It is 20.1 um wide and
-14.9 um tall (297.8 um2).
+extraction with R and C (parasitics = "rc") under ``signoff run
+signoff/vga.toml --only drc,lvs,pex``. Its outline is 19.095 um wide and
+17.85 um tall, and that run gives its area as 340.8 um2.
 
 The ports are given in the table below, in the order of the schematic.
 
@@ -77,25 +78,25 @@ which two buses and their spacing need.
 ================
 
 The design bench ``benches/comp_ron.sp`` (``signoff sim signoff/vga.toml
-comp_ron``) turns every group on, holds OUT1 and the group nodes at one node
-voltage, and reads each group's small-signal resistance at 1 kHz on the
-extracted netlist. The unit figure is the mean of units times group resistance.
-The extraction has no wire resistance, so the four groups give the same unit
-figure to within 0.001 %.
+comp_ron --corner tt,tt_cold,tt_hot,ss_cold,ss_hot,ff_cold,ff_hot -j 3``)
+turns every group on, holds OUT1 and the group nodes at one node voltage, and
+reads each group's small-signal resistance at 1 kHz on the extracted netlist.
+The unit figure is the mean of units times group resistance. The extraction
+holds the wire resistance, and the unit figures of the four groups differ by
+0.73 to 1.24 % over the corners (unit_spread_pct at 0.6 V).
 
-The figures at a node voltage of 0.6 V, the first-stage output at tt, are
-listed in the table below.
+The figures at a node voltage of 0.6 V are listed in the table below.
 
 =========  ==========  ==========  ==========  ==========  =========
 Corner     Unit (ohm)  CF (ohm)    K0 (ohm)    K1 (ohm)    K2 (ohm)
 =========  ==========  ==========  ==========  ==========  =========
-tt         1844        368.8       921.9       461.0       230.5
-tt_cold    1546        309.2       773.0       386.5       193.3
-tt_hot     2075        415.0       1037.5      518.8       259.4
-ss_cold    1964        392.8       981.9       490.9       245.5
-ss_hot     2571        514.1       1285.3      642.7       321.3
-ff_cold    1232        246.5       616.2       308.1       154.1
-ff_hot     1677        335.4       838.5       419.3       209.6
+tt         1029        342.5       513.3       256.8       129.5
+tt_cold    897         298.3       447.0       223.7       112.9
+tt_hot     1132        376.6       564.5       282.4       142.3
+ss_cold    1053        350.4       525.2       262.8       132.5
+ss_hot     1319        438.9       658.0       329.2       165.7
+ff_cold    772         256.7       384.7       192.5       97.4
+ff_hot     973         323.6       484.9       242.7       122.4
 =========  ==========  ==========  ==========  ==========  =========
 
 At 0.6 V the nfet carries nearly all the current, because the pfet has only
@@ -105,12 +106,12 @@ voltage, as the table below shows.
 =========  =========  =========  =========  =========
 Corner     0.55 V     0.60 V     0.77 V     0.90 V
 =========  =========  =========  =========  =========
-tt         1620       1844       3757       9973
-ss_cold    1654       1964       6161       56843
-ss_hot     2256       2571       5082       10209
-ff_hot     1518       1677       2609       3915
+tt         935        1029       1777       4184
+ss_cold    929        1053       2489       16939
+ss_hot     1191       1319       2282       4492
+ff_hot     905        973        1339       1847
 =========  =========  =========  =========  =========
 
-The first-stage output is expected between 0.55 and 0.77 V over the corners,
-where the unit lies between 1.1 and 6.2 kohm. The rise-time calibration sees
-this spread through the nulling resistance of the bank.
+At node voltages of 0.55, 0.60 and 0.77 V the unit lies between 0.71 and
+2.5 kohm over the seven corners. The rise-time calibration sees this spread
+through the nulling resistance of the bank.

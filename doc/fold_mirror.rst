@@ -23,8 +23,8 @@ The device sizes are given in the table below. Every device is nfet_01v8.
 ======  =============  ======  ======  ===========
 Device  Drain, source  W (um)  L (um)  Fingers
 ======  =============  ======  ======  ===========
-MA      A, VSS         10      2       4 of 2.5 um
-MB      B, VSS         10      2       4 of 2.5 um
+MA      A, VSS         40      2       8 of 5 um
+MB      B, VSS         40      2       8 of 5 um
 MCA     IN, A          20      0.5     4 of 5 um
 MCB     OUT, B         20      0.5     4 of 5 um
 ======  =============  ======  ======  ===========
@@ -51,8 +51,8 @@ counts are per device.
 ===============  =====  ===================================================
 Parameter        Value  Limit
 ===============  =====  ===================================================
-bottom_width     2.5    at least 1.1 um, the two metal 2 lanes of the row
-bottom_fingers   4      positive and even
+bottom_width     5.0    at least 1.1 um, the two metal 2 lanes of the row
+bottom_fingers   8      positive and even
 bottom_length    2.0    at least 0.26 um
 cascode_width    5.0    at least 1.8 um, the three metal 2 lanes of the row
 cascode_fingers  4      positive and even
@@ -69,10 +69,10 @@ take. The kit's own minimum sizes are checked as well.
 
 The bottom row is one multi-finger device. Every source stripe is on VSS and
 runs down to the ring, and the drain stripes are shared by two fingers each and
-ordered A B B A, so that the centroids of MA and MB coincide whenever the
-fingers per device are a multiple of four. One dummy finger stands at each end
-with its gate and stripes on VSS. The gates are contacted at the top and joined
-by a metal 1 strap that also carries IN.
+ordered A B B A A B B A, so that the centroids of MA and MB coincide whenever
+the fingers per device are a multiple of four. One dummy finger stands at each
+end with its gate and stripes on VSS. The gates are contacted at the top and
+joined by a metal 1 strap that also carries IN.
 
 The cascode row holds four equal diffusions in the order MCA MCB MCB MCA, each
 with half the fingers of its device, and a dummy diffusion at each end. Each
@@ -92,23 +92,25 @@ top edge, where they are labelled for the op-amp to route to.
 ===========
 
 The cell is clean in the kit's DRC (KLayout and Magic), LVS and extraction
-under ``signoff run signoff/vga.toml``. It measures 25.84 um by 10.93 um
-(282.43 um2) and has 36.4 fF of extracted wiring capacitance.
+with R and C (parasitics = "rc") under ``signoff run signoff/vga.toml --only
+drc,lvs,pex``. Its outline is 44.16 um by 13.43 um, and that run gives an area
+of 593.07 um2 and 60.9 fF of extracted wiring capacitance.
 
 The extracted wiring capacitance of A and B to the other nets is given in the
-table below. The capacitance to VSS and VCN is equal within 2 %. The coupling
-to IN and OUT differs because IN also carries the bottom gates and the strap,
-and OUT carries the lane over the MCB drains. The totals are 12.7 fF on A and
-13.3 fF on B.
+table below, summed over the pieces of each net in the netlist of ``signoff
+extract signoff/vga.toml fold_mirror``. The capacitance to VCN is equal within
+1 %, and A has 10 % less than B to VSS. The coupling to IN and OUT differs
+because IN also carries the bottom gates and the strap, and OUT carries the
+lane over the MCB drains. The totals are 21.5 fF on A and 22.4 fF on B.
 
 ====  ========  ========
 Net   A (fF)    B (fF)
 ====  ========  ========
-IN    3.52      1.79
+IN    6.68      4.63
 OUT   0.24      2.57
-VCN   0.92      0.94
-VSS   3.25      3.26
-B, A  4.78      4.78
+VCN   0.92      0.93
+VSS   5.38      6.00
+B, A  8.28      8.28
 ====  ========  ========
 
 The schematic lists the dummy fingers, but LVS drops devices whose terminals

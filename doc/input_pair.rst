@@ -30,8 +30,9 @@ sides join the rows, drain A on the left and drain B on the right, each beside
 a source jump. A source bar runs above and below the rows at the same distance
 from the outer drain buses.
 
-The wiring capacitance of each port, summed over the coupling capacitors that
-``signoff extract`` gives, is listed in the table below.
+The wiring capacitance of each port is listed in the table below. It is the
+sum of the capacitors on every piece of the net in the R and C extraction
+written by ``signoff extract signoff/vga.toml input_pair``.
 
 ====  ================
 Net   Wiring (fF)
@@ -47,8 +48,9 @@ S     80.58
 =======
 
 The cell input_pair is clean alone in the kit's DRC (KLayout and Magic), LVS
-and extraction under ``signoff run signoff/vga.toml``. It is 53.3 um by
-16.2 um (862 um2).
+and extraction with R and C (parasitics = "rc") under ``signoff run
+signoff/vga.toml --only drc,lvs,pex``. Its outline is 53.25 um by 16.19 um,
+and that run gives its area as 862.1 um2.
 
 The ports are placed on the edges of the cell for the op-amp above, as given
 in the table below. ``Layout.pins`` holds the layer and shape of each.
@@ -82,9 +84,10 @@ dummies          2         dummy fingers at each row end, at least 1
 
 The finger width must hold three metal 2 buses, and below L = 0.3 um the kit's
 generator places gate contacts above and below the fingers in turn, which the
-one-sided gate channel cannot take. A quad section needs a quarter of the
-fingers of a side and an abba section an eighth. A section narrower than 2 um
-leaves no room for the gate line crossover, which the layout refuses.
+one-sided gate channel cannot take. A side is split into two sections in quad
+and four in abba, so its fingers must be a multiple of 4 or 8. A section
+narrower than 2 um leaves no room for the gate line crossover, which the
+layout refuses.
 
 4  Layout check
 ===============

@@ -27,10 +27,10 @@ pmos_bank       MB3 1, MB4 1, MB7 1, MP1 26, MP2 26 (pfet 6/2)     four rows, MP
                                                                    centroid (7 6, 6 7, 6 7, 7 6)
 fold_cascodes   MP3 16, MP4 16 (pfet 5/0.5)                        two rows of four-finger groups,
                                                                    ABBA and BAAB
-second_stage    M6 16 (pfet 5/0.35), MSU1 1 (0.42/8),              one row
-                MB6 1 (2/2)
-bias_nmos       MB8 1 (nfet 1.5/4), MSU3 1 (1/1)                   one row
-bias_resistors  RB (res_high_po 1.41 x 30), RZ (1.41 x 1)          one row
+second_stage    M6 20 (pfet 5/0.35), MSU1 1 (0.42/8),              one row
+                MB6 1 (1.5/2)
+bias_nmos       MB8 1 (nfet 1/4), MSU3 1 (1/1)                     one row
+bias_resistors  RB (res_high_po 1.41 x 30), RZ 2 (1.41 x 1)        one row, RZ units in parallel
 ==============  =================================================  =====================================
 
 The ports are listed in the table below, in the order of the schematics. Every
@@ -103,19 +103,23 @@ bias_resistors is drawn by the primitive ``ResistorRow``
 of 1.41 um width with its own length, and the units stand side by side at a
 pitch of 2 um with their bottom terminals in line. A dummy unit of the end
 unit's length stands at each end with both terminals strapped to the ring. A
-terminal on VSS is strapped to the nearer ring band, and every other terminal
+terminal on VSS is strapped to the nearer ring band, and every other net
 leaves on its own metal 2 line to the top edge. The line of a bottom terminal
-passes over its unit, 0.4 um to the left of the top terminal's line. A net may
-therefore appear on one terminal only. A closed p+ ring on VSS encloses the
+passes over its unit, 0.8 um to the left of the top terminal's line. A net may
+appear on more than one terminal only where these are all bottom terminals, or
+all top terminals of units of one length, on neighbouring units. Such units
+are in parallel and are joined on metal 1, and the net leaves on the line of
+the leftmost, as the two RZ units do. A closed p+ ring on VSS encloses the
 row.
 
 4  Sign-off
 ===========
 
 Every block is clean alone in the kit's DRC (KLayout and Magic), LVS and
-extraction under ``signoff run signoff/vga.toml``, with resistance extraction
-(parasitics = "rc"). The size and extracted wiring capacitance of each block
-are given in the table below.
+extraction under ``signoff run signoff/vga.toml --only drc,lvs,pex``, with
+resistance extraction (parasitics = "rc"). The size of each block's outline,
+and the extracted wiring capacitance and number of wire resistors that the
+same run reports, are given in the table below.
 
 ==============  ================  ======================  ==============
 Cell            Size (um)         Wiring capacitance      Resistors
@@ -123,16 +127,17 @@ Cell            Size (um)         Wiring capacitance      Resistors
 nmos_bank       53.48 x 35.44     188.4 fF                6603
 pmos_bank       49.65 x 48.89     451.6 fF                6524
 fold_cascodes   24.94 x 25.63     164.9 fF                1379
-second_stage    33.42 x 14.95     98.6 fF                 816
-bias_nmos       16.83 x 9.66      9.0 fF                  162
-bias_resistors  9.65 x 37.73      10.3 fF                 94
+second_stage    35.98 x 14.95     108.3 fF                850
+bias_nmos       16.83 x 9.16      8.8 fF                  158
+bias_resistors  11.65 x 37.73     11.0 fF                 135
 ==============  ================  ======================  ==============
 
 The folding nodes carry 47.9 fF (FA) and 48.2 fF (FB) of wiring capacitance in
-pmos_bank, and 28.6 fF and 29.2 fF in fold_cascodes. The PMOS cells have no
-substrate tap, so their extracted netlists hold the n-well capacitance to a
-node called untied_substrate, which becomes VSS once the cell stands in the
-op-amp beside the NMOS cells.
+pmos_bank, and 28.6 fF and 29.2 fF in fold_cascodes, summed over the pieces of
+each net in the netlists of ``signoff extract signoff/vga.toml pmos_bank
+fold_cascodes``. The PMOS cells have no substrate tap, so their extracted
+netlists hold the n-well capacitance to a node called untied_substrate, which
+becomes VSS once the cell stands in the op-amp beside the NMOS cells.
 
 The schematics list the dummy fingers, but LVS drops devices whose terminals
 are all on one net, so it would not notice a missing dummy.

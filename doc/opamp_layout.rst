@@ -114,12 +114,12 @@ pull-up gate in second_stage, VDD to the n-well ring of comp_switches.
 ===========
 
 opamp is clean in the kit's DRC (KLayout and Magic), LVS and extraction with
-resistance (parasitics = "rc") under ``signoff run signoff/vga.toml``. LVS
-compares the flat extraction with the hierarchical schematic, which carries
-the subcircuits of the five subcells in its text. The cell is 245.36 um wide
-and 118.33 um tall (29,033 um2), and its extracted wiring capacitance is
-1,986 fF, of which 1,872 fF lies inside the placed cells when each is
-extracted alone.
+resistance (parasitics = "rc") under ``signoff run signoff/vga.toml --only
+drc,lvs,pex``. LVS compares the flat extraction with the hierarchical
+schematic, which carries the subcircuits of the five subcells in its text. The
+outline is 245.36 um wide and 118.33 um tall. That run gives the cell an area
+of 29,033 um2 and 1,986 fF of extracted wiring capacitance, and its figures
+for the eleven placed cells, each extracted alone, add up to 1,872 fF.
 
 The capacitance of the signal nets in ``build/extracted/opamp.spice``
 (``signoff extract signoff/vga.toml opamp``) is given in the table below, as
