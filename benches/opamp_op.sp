@@ -34,6 +34,18 @@ VC2   C2 0 0
 op
 let out1 = v(xop.out1)
 echo "out1_v = $&out1"
+
+* bias: core current, cascode gates, start-up node and its pull-up current
+let bias_ua = 1e6 * @m.xop.xmb1.msky130_fd_pr__nfet_01v8[id]
+let pullup_ua = 1e6 * abs(@m.xop.xmsu1.msky130_fd_pr__pfet_01v8[id])
+let vcp = v(xop.vcp)
+let vcn = v(xop.vcn)
+let su = v(xop.su)
+echo "bias_ua = $&bias_ua"
+echo "pullup_ua = $&pullup_ua"
+echo "vcp_v = $&vcp"
+echo "vcn_v = $&vcn"
+echo "su_v = $&su"
 let margin_pair_inp = abs(@m.xop.xpair.xm_a_1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xop.xpair.xm_a_1.msky130_fd_pr__nfet_01v8[vdsat])
 let margin_pair_inn = abs(@m.xop.xpair.xm_b_1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xop.xpair.xm_b_1.msky130_fd_pr__nfet_01v8[vdsat])
 let margin_tail = abs(@m.xop.xmt_1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xop.xmt_1.msky130_fd_pr__nfet_01v8[vdsat])

@@ -11,7 +11,7 @@ The design plan of the VGA went through one design review before any design work
 1  Findings
 ===========
 
-The findings and their fixes are listed in the table below, serious ones first. The fix column names the section of the plan that now carries it. At this stage the project contains the gain network cells (resistor_array, gain_switches, guard_ring), the network testbench run at the five corners, the resistor-ratio calculation and the layout check of the resistor dummies. Every other covering run is open and stands in the pending list of the sign-off under the row named in the status column.
+The findings and their fixes are listed in the table below, serious ones first. The fix column names the section of the plan that now carries it. At this stage the project contains the gain network cells (resistor_array, gain_switches, guard_ring), the op-amp cell with its subcells and blocks, the network and op-amp testbenches run at the seven corners of the specification, the resistor-ratio calculation and both halves of the layout check. Every other covering run is open and stands in the pending list of the sign-off under the row named in the status column.
 
 .. list-table:: Findings of the design review
    :header-rows: 1
@@ -27,8 +27,8 @@ The findings and their fixes are listed in the table below, serious ones first. 
      - VIN = VREF = 1.2 V puts the pair's sources at 0.42 to 0.5 V, while a diode-connected pfet_01v8 load (threshold 1.0 V, 1.15 V at ss_cold) holds the drains at 0.4 to 0.65 V. The first-stage gain was 27 to 50 with a 200/1 load and below 1 with a 100/2 load. The code-31 gain reads 1.2 % low at tt and 2.2 % low at ss_cold against the 1.0 % row, and the ratio falls to 1.98 with the long load.
      - serious
      - NMOS-input folded cascode with an NMOS low-voltage cascoded mirror, the same structure for the auxiliary pair and the restore OTA, and no diode PMOS load under a gate near VREF. Open-loop gain at least 74 dB with the network load at every corner (plan, section 4.1).
-     - Operating-point bench of the op-amp at the five corners (drain-source margins, open-loop gain), gain_law and gain_ratio rows.
-     - Open (vga:spec:gain_law, vga:spec:gain_ratio). The operating-point bench is not built yet.
+     - Operating-point bench of the op-amp at the seven corners (drain-source margins, open-loop gain), gain_law and gain_ratio rows.
+     - Partly run. The opamp_op bench on the schematic (signoff sim --schematic) gave a least drain-source margin of 0.105 V over the signal path at VIN = VREF, and the own row opamp_a0 held at 92.9 dB or more on the extraction, both at the seven corners (Op-amp, section 5). Open: vga:spec:gain_law, vga:spec:gain_ratio.
    * - R2 A switch in RF sees the signal.
      - A 1.0 V output step moves INN to 1.113 V at code 31 and 0.933 V at code 0. A 12 um RF switch goes from 760 ohm to 5.96 kohm at tt and to 194 kohm at ss_cold. The small-signal gain at the bottom of the swing moves by +6 % (code 31, tt), x3.6 (code 0, tt) and +161 % (code 31, ss_cold).
      - serious
@@ -39,8 +39,8 @@ The findings and their fixes are listed in the table below, serious ones first. 
      - Adjacent cap codes at the low end differ by 28.5 %, so the nearest pick can sit 13 % from 15.8 ns. Gain code 24 gets 14.0 ns at tt and 10.0 ns at ff_cold. Gain code 23 gets 23.6 ns at ss_hot with 49.6 to 52 ns of settling. Gain code 0 at the top cap code gave 6.8 to 9.1 ns at the fast corners.
      - serious
      - The table is a trim of each part, measured at 27 C on the extracted netlist of each process, and each corner loads the table of its process. The bank is sized by simulation (gain code 0 at cap code 7 reaches 12 ns at ff_cold, gain code 31 at cap code 0 stays under 21 ns at ss_hot). The own settling row is 60 ns (plan, sections 4.3 and 7).
-     - rise_min, rise_max and settle_max at the five corners, and the universal-table study reported in the datasheet.
-     - Open (vga:spec:rise_min, vga:spec:rise_max, vga:spec:settle_max). The study has not been run.
+     - rise_min, rise_max and settle_max at the seven corners, and the universal-table study reported in the datasheet.
+     - Partly run. The own rows opamp_tr_reach_min (13.05 ns at ff_cold) and opamp_tr_reach_max (19.39 ns at ss_hot) hold on the extracted op-amp at the seven corners, with the bank at a span of 5.67 (Op-amp, sections 5 and 6). Open: vga:spec:rise_min, vga:spec:rise_max, vga:spec:settle_max. The study has not been run.
    * - R4 The stuck restore gate is caught only by chance.
      - With the gate held low and HOLD at the balance point, the code-31 offset is 11.5 x N(0, 0.5 to 0.75 mV). All 40 samples stay under 20 mV with a probability of 0.44 to 0.98, and the corner runs carry no mismatch. The correction range was only 5.2 mV at -40 C.
      - serious
@@ -58,13 +58,13 @@ The findings and their fixes are listed in the table below, serious ones first. 
      - minor
      - Feed-forward capacitor across RF, input devices between 120 and 200 um2 within the noise budget (plan, section 4.3).
      - settle_max at the fast corners and the op-amp stability bench.
-     - Open (vga:spec:settle_max). The stability bench is not built yet.
+     - Partly run. The op-amp benches place a 16 x 16 um MiM device across RF, and the own row opamp_settle holds at 52.2 ns or less at the seven corners. With 4 x 4 um a draft run overshot by 85 % at code 0, cap code 0, ff_cold (Op-amp, section 4). Open: vga:spec:settle_max. A loop-gain stability bench over every gain and cap code is not built yet.
    * - R7 A cascoded tail runs out of headroom at the bottom of the code-0 swing.
      - The tail node is 0.19 V at ss_cold with INN at 0.933 V, below the 0.25 to 0.3 V that a cascode needs.
      - minor
      - One wide tail device with Vdsat at most 0.12 V. The cascoded mirror serves the fold (plan, section 4.1).
      - Linearity bench.
-     - Open (stretch:inl, stretch:gain_vs_level).
+     - Partly run. The opamp_op bench with VIN 0.267 V below VREF (VOUT near 0.22 V at code 0) left the single tail device at least 0.111 V of drain-source margin at the seven corners. Open: stretch:inl, stretch:gain_vs_level (linearity bench).
    * - R8 The narrow MSB switch gives a negative DNL.
      - The 15 to 16 step becomes -0.7 to -4 %, a DNL of -1.2 to -2.3 LSB. This passes if the largest signed DNL is printed, and no step passes 7 %.
      - minor
@@ -75,8 +75,8 @@ The findings and their fixes are listed in the table below, serious ones first. 
      - 50 dB of loop gain at code 0 leaves code 31 0.97 % low at 100 kHz against the 1.0 % row.
      - minor
      - Open-loop gain at least 74 dB with the network load, so G/A0 is at most 0.23 % (plan, section 4.2).
-     - gain_law at the five corners.
-     - Open (vga:spec:gain_law).
+     - gain_law at the seven corners.
+     - Partly run. The own row opamp_a0 holds the open-loop gain with the network load at 92.9 dB or more (ff_hot) at the seven corners, so G/A0 at code 31 is below 0.03 %. Open: vga:spec:gain_law.
    * - R10 Ru up to 40 kohm was listed as a noise remedy.
      - It raises the network noise from 2.7 to 3.8 nV/rtHz and halves the INN pole.
      - minor
@@ -104,9 +104,9 @@ A second review of the plan found the four cases below by reading only, and some
      - Result
      - Disposition
    * - 1 The startup row passes a bias cell that never starts. The beta multiplier has a second stable state near zero current. If start-up fails at ss_cold, the bias stays at leakage, and a figure taken to within 10 % of its own final value passes at about 1 us against the 10 us limit. A current still creeping up at the end can pass too. The channel bench starts from a DC operating point, which finds the conducting state, so its rows pass. The 1 ms ramp of the crossing study is equally blind.
-     - None run, because the bias cell and the startup bench are not built yet. The plan gives the figure as the bias current to within 10 % and does not name the reference value (section 9.1).
-     - Not run.
-     - not built yet. The startup figure is the time to come within 10 % of the conducting operating-point current of the same corner, checked against a minimum current, and the bench prints a failing figure if that is never reached. The rule holds for the 1 us and the 1 ms ramp.
+     - The op-amp's start-up bench follows the rule (reference at least 0.2 mA, 20 us run, run length printed when the band is never reached). It was run by signoff run at the seven corners, on the product and on the copy of the planted fault startup_removed, which deletes the start-up device.
+     - The case holds: without the start-up device the bias stays at leakage at every corner, and the copy printed 20 us. The product printed 1.14 to 1.35 us.
+     - fixed for the op-amp by the own row opamp_startup (Op-amp, section 5.2). The locked startup row of the vga cell and the 1 ms ramp of the crossing study are not run yet (vga:spec:startup, unbuilt:study:crossings), and must follow the same rule.
    * - 2 No hold time is set, so the restored baseline can drift past 20 mV unseen. At code 31 HOLD reaches VOUT with a gain of 0.12 x 11.2 = 1.35. A residual of up to 6 mV leaves 14 mV at VOUT, which is 10 mV on HOLD or 21 fC on 2 pF. Leakage of 100 pA at 85 C uses it in 0.2 ms, and 1 nA in 21 us. Signal pulses drive the open-loop restore OTA to its rail.
      - None run, because the restore loop and the sequencer are not built yet. The plan gives a 2 us gate but no longest interval between gates (sections 5 and 6).
      - Not run.
@@ -116,6 +116,56 @@ A second review of the plan found the four cases below by reading only, and some
      - The case holds. The bench gave a ratio of 3.034 with 1 ohm and 2.9999 with 10 ohm.
      - fixed. The VGA allows at most 1 ohm of VREF source resistance (Gain network, section 4), every bench feeds VREF through 1 ohm, and the own row network_ratio_vref holds the ratio at every corner. The crosstalk between channels through a shared VREF belongs to the four-channel tile, which is not built yet (unbuilt:phase2:tile).
    * - 4 The typical part is never run at -40 or 85 C, where its trim table must hold. The corner table has tt at 27 C only, and each process loads its own table, so the tt table is judged only at its calibration temperature. An 18.7 ns entry with a damping factor of 0.7 settles in 58 ns, and +5 % over temperature gives 61 ns against 60 ns. Suggested fix: tt_cold and tt_hot corners in the locked table, which only the owner of the specification can add.
-     - The rise time of the tt table cannot be run before the op-amp and the calibration exist. The network bench was run at tt at -40 C and 85 C for its gain figures only.
+     - The rise time of the tt table cannot be run before the calibration exists. The network bench was run at tt at -40 C and 85 C for its gain figures only.
      - Not run for rise time. The network gave a ratio of 3.039 at -40 C and 3.050 at 85 C.
-     - not built yet. The rise rows of the tt part must also run at -40 C and 85 C with the tt table, as own rows of the project's configuration, because the locked corner table holds tt at 27 C only. Listed under vga:spec:rise_min, vga:spec:rise_max, vga:spec:settle_max and unbuilt:calibration:tables.
+     - fixed by the specification. The locked corner table now holds tt_cold (-40 C) and tt_hot (85 C) at typical process, so every row, the rise rows of the tt table included, runs at seven corners. The rise rows themselves are open (vga:spec:rise_min, vga:spec:rise_max, vga:spec:settle_max, unbuilt:calibration:tables).
+
+3  Review of the first work orders
+==================================
+
+One reader went through the plan, the locked table and the work orders of the op-amp, the VGA channel and the control logic with the rise calibration, and found the five cases below. The table gives each case, the fix, and the test or run that covers it.
+
+.. list-table:: Cases of the review of the work orders
+   :header-rows: 1
+   :widths: 34 30 36
+
+   * - Case
+     - Fix
+     - Covered by
+   * - W1 The CI budget was read from elapsed seconds. The checks in report.json run side by side on max(2, cores) threads, so on 8 cores the channel runs show about an eighth of their CPU time.
+     - Every closing note times .ci/run on a clean clone pinned to two cores, under GNU time (plan, section 9.5).
+     - The closing note of each landing, from this one on.
+   * - W2 The gain law mixed a corner switch with a nominal resistor. With Ru at nominal sheet resistance, G(31) reads 0.50 % high at ff_cold and 0.37 % low at ss_hot, and 23 ohm of metal 2 bus against a 476 ohm shunt can pass unseen.
+     - A replica unit resistor in the channel deck scales every unit, the hand comparison is made at ff_cold, and the buses are drawn so that the wiring moves G(31) by at most 0.2 % (plan, section 9.1).
+     - Not built yet (vga:spec:gain_law). The network cells are now extracted with R and C. The law test (tests/test_law_bench.py) run once on that extraction at tt found the bench 0.36 % away from the law at code 16, against 0.0003 % on the capacitance-only extraction, so the buses must be widened in the VGA work. The law test compares with the capacitance-only extraction (-D network_parasitics=c).
+   * - W3 Each corner is handed its own table, so a tt pick of 13.35 ns becomes 9.75 ns at ff_cold and one of 18.7 ns becomes 24.9 ns at ss_hot.
+     - Not changed. A table is a trim of each part, made at 27 C on the extraction of that part's process, and temperature, which is not trimmed, is checked on every table. The datasheet reports what one table for every part reaches (plan, section 7).
+     - Not built yet (unbuilt:calibration:tables, vga:spec:rise_min, vga:spec:rise_max).
+   * - W4 A command bench is not held to the corner's temperature, so a rise command that reuses the calibration runner at 27 C prints 27 C figures under tt_cold and tt_hot.
+     - The command takes $SIGNOFF_TEMP and fails when ngspice reports another temperature. The calibration is cross-checked at tt_cold (plan, section 7).
+     - Not built yet (the rise bench, vga:spec:rise_min).
+   * - W5 A dead bias could pass the startup row, because limits are inclusive and a 10 us run that prints its length reads 10.0 against 10 us.
+     - The start-up bench runs at least 20 us (plan, section 9.1).
+     - The op-amp's start-up bench runs 20 us. The copy of the fault startup_removed printed 20 us at the seven corners in signoff run, so the row opamp_startup failed on it (Op-amp, section 5.2).
+
+4  Changes found while building the op-amp
+==========================================
+
+Three choices of the plan did not hold when the op-amp was sized with the kit's models. Each case below was found by simulation, and the fix was checked by the op-amp benches on the extraction. No limit was eased.
+
+.. list-table:: Changes of the op-amp work
+   :header-rows: 1
+   :widths: 34 30 36
+
+   * - Case
+     - Fix
+     - Covered by
+   * - C1 The transmission gates alone do not make a usable nulling resistor. At OUT1 (0.57 to 0.83 V) only their nfet conducts, so their resistance follows neither Rb nor the MiM corner. With branches of equal RC and no other resistor, a draft run gave 12.4 ns at ff_cold and 30.3 ns at ss_hot for one and the same step (gain code 0, cap code 7), so no bank met both reach conditions of plan section 4.3.
+     - A res_high_po nulling resistor RZ (two units of 1.41 x 1 um, 334 ohm) between OUT1 and the switches, which tracks the bias resistor, and wider gates (Op-amp, sections 4 and 6).
+     - The own rows opamp_tr_reach_min, opamp_tr_reach_max and opamp_settle at the seven corners.
+   * - C2 The corner spread of the rise time is about 2.0 (ss_hot over ff_cold), not the 1.82 of the plan, because the MiM corners add to those of Rb. With a span of 3.8 a draft run left the code-31 reach at 22.7 ns at ss_hot against 21 ns.
+     - The fixed part of the bank is 3 units against 2, 4 and 8, a span of 5.67. Adjacent cap codes now differ by up to 5/3 at the low end, which the calibration must absorb (Op-amp, section 6).
+     - The own rows opamp_tr_reach_min and opamp_tr_reach_max. The effect on the calibrated window is open (unbuilt:calibration:tables).
+   * - C3 The noise at 1 MHz, code 31, is 8.5 to 10.9 nV/rtHz on the extraction, above the plan's budget of 7 nV/rtHz, with the input pair at 160/1 against the planned 200/1.
+     - None yet. The figure is below the 15 nV/rtHz of the noise row, and the pair can be lengthened if the Monte Carlo run of the channel bench needs it.
+     - The opamp_noise bench (Op-amp, section 5.1). The noise rows are open (vga:spec:noise_in, vga:spec:noise_in_mc).

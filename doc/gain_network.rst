@@ -74,20 +74,24 @@ alone.
 
 The design bench ``benches/network.sp`` drives the extracted resistor_array
 and gain_switches with an ideal amplifier of gain 1e7 in place of the op-amp,
-which is not drawn yet. VREF is fed through 1 ohm, the largest source
+so that the network is measured alone. VREF is fed through 1 ohm, the largest source
 resistance that the VGA allows (section 4). The bench runs one AC point at
 1 kHz for each of the 32 codes, and reads the resistance of the unit switch and
 of the unit resistor of B0 through ammeters between the cells, with every bit
 on.
 
-The figures below come from ``make network`` (``signoff sim`` of the bench at
-the five corners of the specification) on the layouts of this landing.
+The figures below come from ``signoff sim signoff/vga.toml -D
+network_parasitics=c network`` at the seven corners of the specification, on
+the capacitance-only extraction of the layouts of the op-amp landing. Section 6
+gives the same bench on the R and C extraction, which the sign-off uses.
 
 =========  ======  ======  =====  ============  ============  ========  ======
 Corner     G(0)    G(31)   Ratio  Largest step  Least step    DNL       x
                                   (%)           (%)           (LSB)
 =========  ======  ======  =====  ============  ============  ========  ======
 tt         3.675   11.199  3.047  6.614         2.211         0.0017    0.027
+tt_cold    3.638   11.057  3.039  6.588         2.209         0.0014    0.042
+tt_hot     3.689   11.251  3.050  6.623         2.213         0.0014    0.022
 ss_cold    3.613   10.963  3.034  6.571         2.207         0.0016    0.052
 ss_hot     3.684   11.235  3.050  6.620         2.214         0.0013    0.024
 ff_cold    3.654   11.115  3.042  6.598         2.210         0.0017    0.036
@@ -100,8 +104,9 @@ expects (3.03 to 3.06). The largest step is always the first one, from code 0
 to code 1, and stays below 7 % by 0.38 points at the worst corner. The DNL is
 below 0.002 LSB because the network is linear in code by construction.
 
-A 40-sample mismatch run at tt (``signoff sim signoff/vga.toml network
---corner tt --samples 40``) gave a ratio of 3.045 to 3.051, a largest step of
+A 40-sample mismatch run at tt on the capacitance-only extraction of the
+first landing (``signoff sim signoff/vga.toml network --corner tt --samples
+40``) gave a ratio of 3.045 to 3.051, a largest step of
 6.56 % to 6.64 %, a least step of 2.197 % to 2.223 % and a DNL of 0.005 to
 0.021 LSB. This run is not a specification row, because the gain rows with
 samples belong to the channel bench of the whole VGA.
@@ -126,11 +131,47 @@ resistance of each unit from its drawn length and width, and takes the switch
 resistance from a given unit on-resistance scaled by the drawn width. The VREF
 source resistance is added in series with the shunt.
 
-It was compared with the network bench at the five corners, using the unit
+It was compared with the network bench at the five corners of the first
+landing, on the capacitance-only extraction, using the unit
 switch resistance and the unit resistor of the same run. The largest deviation
 over the 32 codes was 0.0003 % (tt) to 0.0006 % (ss_cold and ff_cold). The
 test ``tests/test_law_bench.py`` repeats the comparison at tt in every CI run
-with a bar of 0.01 %, and shows that a factor of two in the switch resistance
+with a bar of 0.01 %, on the capacitance-only extraction of the same cells
+(``-D network_parasitics=c``), and shows that a factor of two in the switch resistance
 and a missing VREF source resistance each move the result well past that bar.
 The calculation is also compared with a hand calculation on a three-resistor
 network with one switch (``tests/test_law.py``).
+
+The reader takes the extractor's wire pieces (NET__n, joined by wire
+resistors Rw) back onto their nets and leaves the wiring out of the law, so on
+an R and C extraction the wiring shows as deviation from the simulated gain.
+
+6  R and C extraction
+=====================
+
+Every cell of the sign-off is now extracted with R and C. The figures below
+come from ``signoff sim signoff/vga.toml network`` at the seven corners on the
+same layouts as section 3, with the wiring resistance of both cells in the
+netlist.
+
+=========  ======  ======  =====  ============  ============  ========  ======
+Corner     G(0)    G(31)   Ratio  Largest step  Least step    DNL       x
+                                  (%)           (%)           (LSB)
+=========  ======  ======  =====  ============  ============  ========  ======
+tt         3.660   11.141  3.044  6.629         2.220         0.063     0.030
+tt_cold    3.623   11.000  3.036  6.604         2.217         0.064     0.045
+tt_hot     3.673   11.194  3.047  6.638         2.220         0.062     0.025
+ss_cold    3.599   10.913  3.032  6.585         2.214         0.056     0.055
+ss_hot     3.671   11.185  3.047  6.633         2.220         0.055     0.027
+ff_cold    3.636   11.047  3.038  6.617         2.219         0.075     0.039
+ff_hot     3.673   11.189  3.046  6.640         2.221         0.072     0.025
+=========  ======  ======  =====  ============  ============  ========  ======
+
+The wiring lowers G(31) by 0.45 % (ss_hot) to 0.61 % (ff_cold) against the
+capacitance-only extraction, and G(0) by 0.36 % to 0.50 %, so the ratio loses
+up to 0.12 % and is 3.032 at ss_cold. The bench's x then includes the bus
+resistance between the ammeters and the switches. The own row
+network_ratio_vref holds at every corner on this extraction. The wiring moves
+G(31) by more than the 0.2 % that the VGA's gain law allows for it, so the
+buses of resistor_array and gain_switches must be widened or strapped before
+the gain_law row is run.

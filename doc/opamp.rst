@@ -1,0 +1,284 @@
+.. ------------------------------------------------------------------------------
+.. opamp.rst     op-amp of the VGA, datasheet section
+.. ------------------------------------------------------------------------------
+
+======
+Op-amp
+======
+
+1  Design
+=========
+
+The op-amp of the VGA is a two-stage amplifier whose first stage is an
+NMOS-input folded cascode. The input pair (input_pair, 160/1 each side) sits on
+one wide tail device MT. PMOS current sources MP1 and MP2 hold the pair's
+drains, the folding nodes FA and FB, near 1.3 to 1.5 V. PMOS cascodes MP3 and
+MP4 fold the signal into the NMOS low-voltage cascoded mirror (fold_mirror),
+whose output OUT1 drives the PMOS common-source second stage M6. M7 is its NMOS
+sink. The auxiliary pair (aux_pair, 10/1 each side, tail MTA) shares the
+folding nodes, and its inputs AUXP and AUXN are ports for the restore loop.
+INP is the pair side whose drain folds into the mirror output, so the amplifier
+is non-inverting from INP to OUT.
+
+The compensation is a Miller capacitor from OUT1 to OUT, made of the MiM bank
+comp_caps and its transmission-gate switches comp_switches, with the nulling
+resistor RZ between OUT1 and the common node Z of the switches. The bias is a
+constant-gm cell with K = 4 and a res_high_po resistor RB, with a start-up
+circuit. The cell has no ideal element and no bias pin.
+
+The ports of the cell are listed in the table below.
+
+=====  =========  ===========================================================
+Port   Direction  Description
+=====  =========  ===========================================================
+INP    input      non-inverting input (VIN of the VGA)
+INN    input      inverting input, the gain network's common node
+AUXP   input      auxiliary pair, side that folds with INP
+AUXN   input      auxiliary pair, side that folds with INN
+OUT    output     drives 2 pF and the gain network
+C0     input      compensation code, bit 0 (high switches K0 in)
+C1     input      compensation code, bit 1
+C2     input      compensation code, bit 2
+VDD    supply     1.8 V
+VSS    supply     ground and substrate
+=====  =========  ===========================================================
+
+2  Devices
+==========
+
+Every device outside the subcells is listed once, in ``DEVICES`` of
+``kulver_gain/opamp.py``. The op-amp schematic and the six block cells of the
+op-amp block cells section are both written from that table. The devices are
+given in the table below, as fingers of W/L in um.
+
+=========  ======  ==================  =======  ===================================
+Device     Kind    W/L per finger      Fingers  Role
+=========  ======  ==================  =======  ===================================
+MT         nfet    5/1                 32       tail
+MP1, MP2   pfet    6/2                 26 each  folding current sources
+MP3, MP4   pfet    5/0.5               16 each  folding cascodes
+M6         pfet    5/0.35              20       second stage
+M7         nfet    5/1                 40       second-stage sink
+MTA        nfet    5/1                 3        auxiliary tail
+MB1        nfet    5/1                 1        bias core, diode
+MB2        nfet    5/1                 4        bias core, K = 4, source on RB
+MB3, MB4   pfet    6/2                 1 each   bias core mirror, MB3 the diode
+MB5, MB6   nfet,   5/1, 1.5/2          1 each   VCP branch, MB6 the diode
+           pfet
+MB7, MB8   pfet,   6/2, 1/4            1 each   VCN branch, MB8 the diode
+           nfet
+MSU1       pfet    0.42/8              1        start-up pull-up, gate on VSS
+MSU2       nfet    5/1                 2        start-up sense, gate on VBN
+MSU3       nfet    1/1                 1        start-up injector into VBP
+RB         poly    1.41 x 30           1        bias resistor, res_high_po
+RZ         poly    1.41 x 1            2        nulling resistor, in parallel
+=========  ======  ==================  =======  ===================================
+
+The subcells are listed in the table below.
+
+=============  =================================================================
+Cell           Content
+=============  =================================================================
+input_pair     32 fingers of 5/1 each side, cross-coupled quad, ring on VSS
+aux_pair       4 fingers of 2.5/1 each side, cross-coupled quad
+fold_mirror    bottom devices 8 fingers of 5/2, cascodes 4 fingers of 5/0.5
+comp_switches  transmission gates of nfet 2 um and pfet 4 um at L = 0.15 um
+comp_caps      cap_mim_m3_1 units of 13 x 13 um, ringed by dummy units
+=============  =================================================================
+
+3  Bias
+=======
+
+MB1 and MB2 (K = 4) with RB between MB2's source and VSS set the bias current,
+and the PMOS mirror MB3 and MB4 closes the loop. Every NMOS device whose gate
+is VBN is a whole number of 5/1 units, and every PMOS device whose gate is VBP a
+whole number of 6/2 units, so the branch currents are ratios of unit counts:
+32 units in the tail, 40 in the sink, 3 in the auxiliary tail and 26 in each
+folding source. The folding branches get the difference of the sources and the
+pair. MB6 sets VCP and MB8 sets VCN, each fed by one unit.
+
+The start-up device MSU3 pulls VBP low while SU is high. MSU1, a long PMOS with
+its gate on VSS, pulls SU up, and MSU2 pulls it down once VBN rises, which
+turns MSU3 off.
+
+The bias figures are given in the table below. They come from ``signoff sim
+signoff/vga.toml opamp_op --schematic`` (operating point at VIN = VREF).
+
+=======  ===========  =======  =======  =======  =============
+Corner   Core (uA)    VCP (V)  VCN (V)  SU (mV)  MSU1 (uA)
+=======  ===========  =======  =======  =======  =============
+tt       8.95         0.235    1.147    5.6      1.40
+tt_cold  7.58         0.243    1.069    5.4      1.44
+tt_hot   10.02        0.233    1.220    5.9      1.39
+ss_cold  6.51         0.259    1.066    5.4      1.30
+ss_hot   8.61         0.260    1.203    5.7      1.21
+ff_cold  9.19         0.215    1.083    5.2      1.60
+ff_hot   12.15        0.194    1.256    5.8      1.57
+=======  ===========  =======  =======  =======  =============
+
+4  Compensation
+===============
+
+The bank has a fixed part CF of 3 units and binary parts K0, K1 and K2 of 2, 4
+and 8 units, so the span from cap code 0 to cap code 7 is 17/3 and each code
+step adds 2 units. Every unit capacitor has one unit transmission gate, so every
+branch has the same RC product. Group values, strays and on-resistances are
+given in the MiM capacitor bank and compensation switch sections. The gates
+conduct through their nfet alone at OUT1 (0.57 to 0.83 V), where the pfet has
+too little gate drive.
+
+RZ is two res_high_po units of 1.41 x 1 um in parallel, 334 ohm by the unit
+formula of the gain network section. It carries most of the nulling
+resistance, because a resistor of the same kind as RB tracks the bias, which
+sets gm6, over the corners, and the gates alone do not (section 6).
+
+The feed-forward capacitor across RF belongs to the vga cell. The benches put a
+kit MiM device of 16 x 16 um (about 0.51 pF by the kit's 2 fF/um2) between
+OUT and INN in its place. With 4 x 4 um the code-0, cap-code-0 step
+overshot by 85 % at ff_cold in the draft sizing runs of section 6.
+
+5  Figures
+==========
+
+The op-amp is measured in closed loop on the extracted op-amp, resistor_array
+and gain_switches, joined as in the VGA, with VREF at 1.2 V through 1 ohm, 2 pF
+at OUT and AUXP, AUXN on VREF (``benches/opamp.sp``). The open-loop gain is
+OUT over INP minus INN at 100 Hz, the rise time is 10 to 90 % of a 5 mV input
+step, and settling is to 1 % of the step from its start. The own rows of the
+op-amp are given in the table below, with their limits.
+
+==================  =======================================  ========
+Row                 Figure                                   Limit
+==================  =======================================  ========
+opamp_a0            open-loop gain, least of codes 0 and 31  >= 74 dB
+opamp_tr_reach_min  rise, gain code 0 at cap code 7          >= 12 ns
+opamp_tr_reach_max  rise, gain code 31 at cap code 0         <= 21 ns
+opamp_settle        1 % settling of both steps, larger       <= 60 ns
+opamp_startup       start-up of the bias, section 5.2        <= 10 us
+==================  =======================================  ========
+
+5.1  Closed-loop figures
+------------------------
+
+The figures below come from ``signoff run signoff/vga.toml`` on this landing
+(opamp bench, extracted netlists with R and C), except the noise, which comes
+from ``signoff sim signoff/vga.toml opamp_noise`` on the same layout. The
+supply current is that of the op-amp at the baseline (VIN = VREF). Every row
+holds at every corner.
+
+=======  ========  =========  =========  ==========  =========  ========  ===========
+Corner   A0 code   A0 code    Rise g0,   Rise g31,   Settling   Current   Noise at
+         0 (dB)    31 (dB)    k7 (ns)    k0 (ns)     (ns)       (mA)      1 MHz (nV)
+=======  ========  =========  =========  ==========  =========  ========  ===========
+tt       100.0     97.7       18.57      13.93       37.8       0.920     9.71
+tt_cold  102.4     98.8       18.10      13.41       36.6       0.780     8.86
+tt_hot   97.7      95.8       19.27      14.59       39.2       1.027     10.48
+ss_cold  103.6     99.7       23.92      17.75       48.8       0.665     9.19
+ss_hot   99.4      97.4       25.57      19.39       52.2       0.876     10.92
+ff_cold  100.9     97.5       13.05      9.56        26.2       0.957     8.51
+ff_hot   94.7      92.9       13.89      10.40       28.0       1.260     10.00
+=======  ========  =========  =========  ==========  =========  ========  ===========
+
+The least open-loop gain is 92.9 dB, so the gain error G/A0 at code 31 is
+below 0.03 %. The reach rows hold by 1.05 ns (ff_cold) and 1.61 ns (ss_hot),
+and settling by 7.8 ns. The noise is above the plan's budget of 7 nV/rtHz and
+below the 15 nV/rtHz limit of the noise row of the VGA. A draft noise run at tt
+on the schematic with per-device contributions, which is not kept, gave the
+input pair 59 % of the noise power, the fold mirror 19 %, the folding sources
+8 %, the auxiliary pair 6 % and the gain network 7 %.
+
+5.2  Start-up
+-------------
+
+The start-up bench (``benches/opamp_startup.sp``) ramps VDD, VREF and VIN from
+0 in 1 us and runs for 20 us. The figure is the last time at which the supply
+current lies outside 10 % of the current of the conducting operating point of
+the same corner, which must be at least 0.2 mA. A run that never enters the
+band prints the run length. The figures below come from ``signoff run
+signoff/vga.toml`` on this landing.
+
+=======  ==========  ==========
+Corner   Conducting  Settled
+         (mA)        (us)
+=======  ==========  ==========
+tt       0.920       1.27
+tt_cold  0.780       1.31
+tt_hot   1.027       1.22
+ss_cold  0.665       1.35
+ss_hot   0.876       1.29
+ff_cold  0.957       1.32
+ff_hot   1.260       1.14
+=======  ==========  ==========
+
+The planted fault startup_removed deletes MSU3 from the device table and from
+bias_nmos. In the same sign-off run its copy printed 20 us at all seven
+corners, so the row catches it.
+
+5.3  Drain-source margin
+------------------------
+
+The least |VDS| - |VDSAT| over the signal path (input pair, tail, folding
+sources and cascodes, fold mirror, M6 and M7) is given in the table below, at
+VIN = VREF and at the bottom of the code-0 swing (VIN 0.267 V lower, VOUT near
+0.22 V). It comes from ``signoff sim signoff/vga.toml opamp_op --schematic``
+on the schematic, because the extraction renumbers the devices that the probes
+name.
+
+=======  ===========  ===================  ============  ==================  ===========
+Corner   At VREF (V)  Device               Bottom (V)    Device              Tail at
+                                                                             bottom (V)
+=======  ===========  ===================  ============  ==================  ===========
+tt       0.148        MP1                  0.104         M7                  0.123
+tt_cold  0.112        MP1                  0.109         MP1                 0.126
+tt_hot   0.148        MCA                  0.076         M7                  0.117
+ss_cold  0.105        MP1                  0.102         MP1                 0.122
+ss_hot   0.170        MP2                  0.084         M7                  0.118
+ff_cold  0.121        MP1                  0.118         MP1                 0.125
+ff_hot   0.110        MCA                  0.066         M7                  0.111
+=======  ===========  ===================  ============  ==================  ===========
+
+Every device of the signal path is in saturation with at least 0.105 V at the
+baseline. At the bottom of the swing the sink M7 has the least margin, 66 mV
+at ff_hot, and the single tail device keeps at least 0.111 V. OUT1 sits at
+0.57 to 0.75 V at the baseline and rises to 0.83 V at the bottom of the swing.
+
+6  Sizing notes
+===============
+
+The sizes were found with schematic runs of a draft netlist and then of the
+committed schematic, at the seven corners. The draft runs are not kept.
+
+The plan let the transmission gates be the nulling resistor. With branches of
+equal RC product and no RZ, the gates' on-resistance moved the code-0 rise at
+cap code 7 from 12.4 ns at ff_cold to 30.3 ns at ss_hot with a 0.42/0.6 gate,
+because it follows neither RB nor the MiM corner, so no bank met both reach
+rows. RZ of res_high_po in series with wider gates brought that spread back to
+about that of RB Cc.
+
+With RZ in place the ratio of the slow to the fast corner was about 2.0
+against the 1.82 of the plan, because the MiM corners add to the RB corners.
+A span of 3.8 then left the code-31 reach over 21 ns at ss_hot, and the bank
+was moved to CF = 3 units (span 5.67), which leaves adjacent cap codes up to
+5/3 apart at the low end.
+
+The first finger-level schematic had the fold mirror's bottom devices within
+4 to 27 mV of triode. The mirror was widened to 40/2, VCN raised (MB8 1/4),
+VCP lowered (MB6 1.5/2) and M6 widened to 20 fingers to lift OUT1, which gave
+the margins of section 5.3.
+
+7  Solver
+=========
+
+The op-amp's R and C extraction holds about 37,000 wire resistors, most of
+them on the supply rings. The opamp and opamp_startup benches select KLU in
+their control section. ngspice has no noise analysis with KLU, so the noise
+bench stays on Sparse and takes about two minutes per corner. The network
+bench keeps Sparse as well, because its 32 AC points took four minutes with
+KLU against six seconds with Sparse.
+
+8  Not covered yet
+==================
+
+The following were not run for the op-amp: a Monte Carlo run, the crossing
+study, the linearity bench, a loop-gain stability bench at every gain and cap
+code, and the restore loop that drives AUXP and AUXN.
