@@ -13,18 +13,18 @@ cap_mim_m3_1).
 
 ## 1 Status
 
-The gain network is drawn: the unit-resistor array, the gain switch array and
-the guard ring, each clean alone in DRC, LVS and extraction. Of the op-amp, the
-common-centroid input pair (`doc/input_pair.rst`), the cascoded mirror of the
-first stage (`doc/fold_mirror.rst`), the MiM compensation bank
-(`doc/comp_caps.rst`) and its transmission-gate switches
-(`doc/comp_switches.rst`) are drawn and clean in the same checks, and so are
-the six block cells that hold the rest of the op-amp's devices and its bias
-(`doc/opamp_blocks.rst`). The op-amp cell places all of them, is routed, and
-is clean in the same checks (`doc/opamp_layout.rst`). The restore loop, the
-control logic and the VGA itself are not built yet. Every specification row,
-cell, fault and view that is not met or not built stands in `signoff/pending`,
-which CI prints at the end of each run.
+The gain network and the op-amp are drawn. The network is the unit-resistor
+array and the gain switch array (`doc/gain_network.rst`). The op-amp
+(`doc/opamp.rst`) is a folded-cascode two-stage amplifier with its own
+constant-gm bias, start-up and switched compensation, assembled from the input
+pair, the auxiliary pair, the cascoded mirror, the MiM bank, its switches and
+six block cells, and routed by the project's channel router
+(`doc/opamp_layout.rst`). Every cell is clean alone in DRC, LVS and extraction
+with R and C. The op-amp's own rows (open-loop gain, rise-time reach, settling
+and start-up) hold on its extraction at the seven corners. The restore loop,
+the control logic and the VGA itself are not built yet. Every specification
+row, cell, fault and view that is not met or not built stands in
+`signoff/pending`, which CI prints at the end of each run.
 
 ## 2 Commands
 
@@ -39,11 +39,17 @@ A fresh machine needs two commands.
 (`python3 -m kulver_gain.layout_check`) on the built cells. It finds the
 dummies at both ends of the resistor array and the closed p+ ring around every
 gate of the input pair. The resistor-ratio calculation of the gain law is
-`python3 -m kulver_gain.law`, described in
-`doc/gain_network.rst`. `make network` runs the gain-law design bench of the network at the five
-corners, `make comp_ron` runs the on-resistance bench of the compensation
-switches at the seven corners, and `make views` copies freshly written
-schematics over the committed ones in `cells/`. `make lock` copies the locked specification (outside CI).
+`python3 -m kulver_gain.law`, described in `doc/gain_network.rst`.
+
+The targets below are outside CI. Their benches run at the seven corners.
+
+| Command | What it runs |
+|---|---|
+| `make network` | gain-law bench of the network |
+| `make comp_ron` | on-resistance of the compensation switches |
+| `make opamp` | op-amp benches on the extraction, and its drain-source margins on the schematic |
+| `make views` | copies freshly written schematics over the committed ones in `cells/` |
+| `make lock` | copies the locked specification |
 
 ## 3 Tools
 
@@ -54,7 +60,7 @@ The project needs the following tools on the PATH.
 | `signoff` | the sign-off: `signoff run signoff/vga.toml` runs the kit's DRC, LVS, extraction, the benches on the extracted netlists at every corner, and the planted faults |
 | Magic 8.3 | device generators, layout, extraction inside signoff |
 | netgen | LVS inside signoff |
-| ngspice 45 | benches |
+| ngspice 45 | benches (the op-amp benches select its KLU solver) |
 | KLayout (Python module `klayout`) | the project's own layout check |
 | Python 3.11 with pytest | the library and its tests |
 
