@@ -22,6 +22,13 @@ from .spice import Subcircuit
 HEADER = "* {name}: written by kulver_gain.cells from its parameters, not from the layout\n"
 
 
+def _from(generator):
+    """A cell whose layout and schematic both come from one generator."""
+    def cell(kit, probe_dir):
+        return generator.layout(kit, probe_dir), generator.schematic(kit)
+    return cell
+
+
 # ------------------------------------------------------------------------------
 # guard_ring: the ring primitive around one nfet_01v8
 # ------------------------------------------------------------------------------
@@ -66,11 +73,7 @@ GAIN_RESISTORS = ResistorArray(
 )
 
 
-def resistor_array(kit, probe_dir):
-    return GAIN_RESISTORS.layout(kit, probe_dir), GAIN_RESISTORS.schematic(kit)
-
-
-CELLS["resistor_array"] = resistor_array
+CELLS["resistor_array"] = _from(GAIN_RESISTORS)
 
 
 # ------------------------------------------------------------------------------
@@ -84,11 +87,7 @@ GAIN_SWITCHES = SwitchArray(
 )
 
 
-def gain_switches(kit, probe_dir):
-    return GAIN_SWITCHES.layout(kit, probe_dir), GAIN_SWITCHES.schematic(kit)
-
-
-CELLS["gain_switches"] = gain_switches
+CELLS["gain_switches"] = _from(GAIN_SWITCHES)
 
 
 # ------------------------------------------------------------------------------
@@ -99,11 +98,7 @@ INPUT_PAIR = InputPair(name="input_pair", finger_width=5.0, length=1.0, fingers=
                        placement="quad", dummies=2)
 
 
-def input_pair(kit, probe_dir):
-    return INPUT_PAIR.layout(kit, probe_dir), INPUT_PAIR.schematic(kit)
-
-
-CELLS["input_pair"] = input_pair
+CELLS["input_pair"] = _from(INPUT_PAIR)
 
 
 # ------------------------------------------------------------------------------
@@ -118,11 +113,7 @@ FOLD_MIRROR = CascodeMirror(
 )
 
 
-def fold_mirror(kit, probe_dir):
-    return FOLD_MIRROR.layout(kit, probe_dir), FOLD_MIRROR.schematic(kit)
-
-
-CELLS["fold_mirror"] = fold_mirror
+CELLS["fold_mirror"] = _from(FOLD_MIRROR)
 
 
 # ------------------------------------------------------------------------------
@@ -138,11 +129,7 @@ COMP_CAPS = CapBank(
 )
 
 
-def comp_caps(kit, probe_dir):
-    return COMP_CAPS.layout(kit, probe_dir), COMP_CAPS.schematic(kit)
-
-
-CELLS["comp_caps"] = comp_caps
+CELLS["comp_caps"] = _from(COMP_CAPS)
 
 
 # ------------------------------------------------------------------------------
@@ -153,11 +140,7 @@ AUX_PAIR = InputPair(name="aux_pair", finger_width=2.5, length=1.0, fingers=4,
                      placement="quad", dummies=2)
 
 
-def aux_pair(kit, probe_dir):
-    return AUX_PAIR.layout(kit, probe_dir), AUX_PAIR.schematic(kit)
-
-
-CELLS["aux_pair"] = aux_pair
+CELLS["aux_pair"] = _from(AUX_PAIR)
 
 
 # ------------------------------------------------------------------------------
@@ -177,11 +160,7 @@ COMP_SWITCHES = SwitchArray(
 )
 
 
-def comp_switches(kit, probe_dir):
-    return COMP_SWITCHES.layout(kit, probe_dir), COMP_SWITCHES.schematic(kit)
-
-
-CELLS["comp_switches"] = comp_switches
+CELLS["comp_switches"] = _from(COMP_SWITCHES)
 
 
 # ------------------------------------------------------------------------------
@@ -257,11 +236,7 @@ NMOS_BANK = DeviceRow(
 )
 
 
-def nmos_bank(kit, probe_dir):
-    return NMOS_BANK.layout(kit, probe_dir), NMOS_BANK.schematic(kit)
-
-
-CELLS["nmos_bank"] = nmos_bank
+CELLS["nmos_bank"] = _from(NMOS_BANK)
 
 
 # ------------------------------------------------------------------------------
@@ -285,11 +260,7 @@ PMOS_BANK = DeviceRow(
 )
 
 
-def pmos_bank(kit, probe_dir):
-    return PMOS_BANK.layout(kit, probe_dir), PMOS_BANK.schematic(kit)
-
-
-CELLS["pmos_bank"] = pmos_bank
+CELLS["pmos_bank"] = _from(PMOS_BANK)
 
 
 # ------------------------------------------------------------------------------
@@ -311,11 +282,7 @@ FOLD_CASCODES = DeviceRow(
 )
 
 
-def fold_cascodes(kit, probe_dir):
-    return FOLD_CASCODES.layout(kit, probe_dir), FOLD_CASCODES.schematic(kit)
-
-
-CELLS["fold_cascodes"] = fold_cascodes
+CELLS["fold_cascodes"] = _from(FOLD_CASCODES)
 
 
 # ------------------------------------------------------------------------------
@@ -334,11 +301,7 @@ SECOND_STAGE = DeviceRow(
 )
 
 
-def second_stage(kit, probe_dir):
-    return SECOND_STAGE.layout(kit, probe_dir), SECOND_STAGE.schematic(kit)
-
-
-CELLS["second_stage"] = second_stage
+CELLS["second_stage"] = _from(SECOND_STAGE)
 
 
 # ------------------------------------------------------------------------------
@@ -356,11 +319,7 @@ BIAS_NMOS = DeviceRow(
 )
 
 
-def bias_nmos(kit, probe_dir):
-    return BIAS_NMOS.layout(kit, probe_dir), BIAS_NMOS.schematic(kit)
-
-
-CELLS["bias_nmos"] = bias_nmos
+CELLS["bias_nmos"] = _from(BIAS_NMOS)
 
 
 # ------------------------------------------------------------------------------
@@ -385,8 +344,4 @@ BIAS_RESISTORS = ResistorRow(
 )
 
 
-def bias_resistors(kit, probe_dir):
-    return BIAS_RESISTORS.layout(kit, probe_dir), BIAS_RESISTORS.schematic(kit)
-
-
-CELLS["bias_resistors"] = bias_resistors
+CELLS["bias_resistors"] = _from(BIAS_RESISTORS)
