@@ -55,6 +55,10 @@ echo "iop_ma = $&iop_ma"
 * ------------------------------------------------------------------------------
 tran 10n 20u
 let isup = -i(vdd)
+
+* ------------------------------------------------------------------------------
+* Figures
+* ------------------------------------------------------------------------------
 let tstop = time[length(time) - 1]
 let outside = abs(isup - $iop_text) gt 0.1 * $iop_text
 let tlast = vecmax(time * outside)
