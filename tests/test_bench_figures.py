@@ -110,3 +110,43 @@ def test_missing_reference_prints_no_figure(tmp_path):
     values, output = run("opamp_startup.sp", inputs, tmp_path)
     assert "settle_us" not in values
     assert "rror" in output
+
+
+# ------------------------------------------------------------------------------
+# opamp_op.sp: least drain-source margin
+# ------------------------------------------------------------------------------
+
+def least_chain():
+    """The lines of opamp_op.sp that pick the least margin at VIN = VREF."""
+    lines = (ROOT / "benches" / "opamp_op.sp").read_text().splitlines()
+    start = lines.index("let least = margin_pair_inp")
+    end = start + 1
+    while lines[end].startswith(("if ", "  let least", "end")):
+        end += 1
+    return lines[start:end]
+
+
+def margin_names():
+    return re.findall(r"if (margin_\w+) < least", "\n".join(least_chain()))
+
+
+def test_least_chain_covers_every_margin():
+    lines = (ROOT / "benches" / "opamp_op.sp").read_text().splitlines()
+    measured = [line.split()[1] for line in lines
+                if line.startswith("let margin_") and not line.split()[1].endswith("_low")]
+    assert ["margin_pair_inp"] + margin_names() == measured
+
+
+@pytest.mark.parametrize("place", ["first", "middle", "last"])
+def test_least_margin_wherever_it_stands(tmp_path, place):
+    names = ["margin_pair_inp"] + margin_names()
+    smallest = {"first": 0, "middle": len(names) // 2, "last": len(names) - 1}[place]
+    inputs = [f"let {name} = {0.05 if index == smallest else 0.2 + 0.01 * index}"
+              for index, name in enumerate(names)]
+    deck = ["* least margin", "V1 a 0 1", "R1 a 0 1", ".control", *inputs, *least_chain(),
+            'echo "least = $&least"', ".endc", ".end"]
+    path = tmp_path / "least.sp"
+    path.write_text("\n".join(deck) + "\n")
+    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True,
+                            text=True, timeout=60)
+    assert "least = 0.05" in result.stdout
