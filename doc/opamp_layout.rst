@@ -35,9 +35,8 @@ between the rails.
 
 The layout is built by ``python3 -m kulver_gain build opamp``, which builds
 the subcells and blocks first and reads their outlines from their GDS and their
-metal 1 bands from their .mag files. A block that is not built yet is placed
-as an empty outline of the planned size, and its nets are reported as
-unrouted. Once every block exists, any unrouted net stops the build.
+metal 1 bands from their .mag files. A missing cell or an unrouted net stops
+the build.
 
 2  Ports
 ========

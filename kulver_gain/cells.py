@@ -2,7 +2,6 @@
 # cells.py     cells of the VGA, from the primitives
 # ------------------------------------------------------------------------------
 
-import sys
 
 from .devices import probe, shape_of
 from .geometry import Rect
@@ -182,12 +181,9 @@ def opamp_schematic(kit):
 
 
 def opamp_cell(kit, probe_dir):
-    makers = {name: CELLS[name] for name in NEEDS["opamp"] if name in CELLS}
+    makers = {name: CELLS[name] for name in NEEDS["opamp"]}
     assembly = opamp_layout.OpampLayout(kit, opamp_layout.children(kit, probe_dir, makers))
     layout, _ = assembly.layout()
-    if assembly.outlines():
-        print(f"opamp: outlines only for {' '.join(assembly.outlines())}; unrouted "
-              f"{', '.join(assembly.unrouted)}", file=sys.stderr)
     return layout, opamp_schematic(kit)
 
 

@@ -59,16 +59,6 @@ BANDS = {
     "second_stage":   (("lower", "VDD"),),
 }
 
-# outlines of blocks that are not built, um
-OUTLINES = {
-    "nmos_bank":      (53.48, 35.44),
-    "pmos_bank":      (49.65, 48.89),
-    "fold_cascodes":  (24.94, 25.63),
-    "second_stage":   (35.98, 14.95),
-    "bias_nmos":      (16.83, 9.16),
-    "bias_resistors": (11.65, 37.73),
-}
-
 INSTANCES = {cell: instance for cell, instance, _ in opamp.SUBCELLS}
 INSTANCES.update({name: "X" + name.upper() for name in BLOCKS})
 
@@ -79,7 +69,7 @@ class OpampLayoutError(ValueError):
 
 @dataclass
 class Child:
-    """A cell to place: its Layout (None for an outline), outline, nets and bands."""
+    """A cell to place: its Layout, outline, nets and bands."""
     name: str
     layout: object
     bbox: Rect
@@ -126,18 +116,13 @@ def metal1_bands(mag):
 
 
 def children(kit, probe_dir, makers):
-    """Every cell of the op-amp, from the built GDS and .mag files; a block
-    that is not drawn yet is an outline of its planned size."""
+    """Every cell of the op-amp, from the built GDS and .mag files."""
     build_dir = Path(probe_dir).parent
     nodes = {cell: ports for cell, _, ports in opamp.SUBCELLS}
     found = {}
     for name in [cell for row in ROWS for cell in row] + [CAPS]:
         if name not in makers:
-            if name not in OUTLINES:
-                raise OpampLayoutError(f"opamp: no cell {name}")
-            width, height = (round(value * 1000) for value in OUTLINES[name])
-            found[name] = Child(name, None, Rect(0, 0, width, height), {})
-            continue
+            raise OpampLayoutError(f"opamp: no cell {name}")
         layout, schematic = makers[name](kit, probe_dir)
         gds = build_dir / "gds" / f"{name}.gds"
         mag = build_dir / "mag" / f"{name}.mag"
@@ -256,9 +241,6 @@ class OpampLayout:
     # Layout
     # ------------------------------------------------------------------
 
-    def outlines(self):
-        return [name for name, cell in self.cells.items() if cell.layout is None]
-
     def layout(self):
         """Place, route with tall channels, then again with the tracks used."""
         caps_slot = 0
@@ -281,7 +263,7 @@ class OpampLayout:
             plan = self.plan(ch1, ch2 + caps.y1 - (plan.height - RAIL), caps_slot)
         self.unrouted = []
         layout, routing, _ = self._draw(plan, caps_slot)
-        if self.unrouted and not self.outlines():
+        if self.unrouted:
             raise OpampLayoutError(f"opamp: nets left unrouted: "
                                    f"{', '.join(self.unrouted)}")
         self.final = plan
@@ -292,8 +274,6 @@ class OpampLayout:
         placements = {}
         for name, (x, y, orientation) in plan.positions.items():
             cell = self.cells[name]
-            if cell.layout is None:
-                continue
             placements[name] = layout.instance(INSTANCES[name], cell.layout, cell.bbox,
                                                x, y, orientation)
 

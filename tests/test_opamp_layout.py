@@ -12,8 +12,8 @@ from kulver_gain.__main__ import in_order
 from kulver_gain.geometry import Rect
 from kulver_gain.kit import load_kit
 from kulver_gain.magic import Layout
-from kulver_gain.opamp_layout import (CAPS, RAIL, ROWS, Child, OpampLayout,
-                                      OpampLayoutError, metal1_bands)
+from kulver_gain.opamp_layout import (CAPS, RAIL, ROWS, Child, OpampLayout, OpampLayoutError,
+                                      children, metal1_bands)
 from kulver_gain.route import SKY130
 
 # Stand-ins of the op-amp's cells with the outlines, pins and metal 1 bands
@@ -347,15 +347,9 @@ def test_missing_connection_fails(kit):
         assembly.layout()
 
 
-def test_outline_leaves_nets_unrouted_without_failing(kit):
-    cells = stand_ins(kit)
-    box = cells["bias_resistors"].bbox
-    cells["bias_resistors"] = Child("bias_resistors", None,
-                                    Rect(0, 0, box.width, box.height), {})
-    assembly = OpampLayout(kit, cells)
-    assembly.layout()
-    assert assembly.outlines() == ["bias_resistors"]
-    assert assembly.unrouted == ["RBS in ch1", "Z in ch1"]
+def test_missing_cell_fails(kit, tmp_path):
+    with pytest.raises(OpampLayoutError, match="no cell nmos_bank"):
+        children(kit, tmp_path / "probe", {})
 
 
 def test_pin_facing_no_channel_fails(kit):
