@@ -34,6 +34,14 @@ def _box(rect):
 TRANSFORMS = {"N": (1, 1), "MX": (1, -1), "MY": (-1, 1), "R180": (-1, -1)}
 
 
+def placed(rect, x, y, orientation):
+    """A child's rectangle where the child stands at x, y in orientation."""
+    sx, sy = TRANSFORMS[orientation]
+    xs = sorted((sx * rect.x0 + x, sx * rect.x1 + x))
+    ys = sorted((sy * rect.y0 + y, sy * rect.y1 + y))
+    return Rect(xs[0], ys[0], xs[1], ys[1])
+
+
 def _words(params):
     return " ".join(f"{key} {value}" for key, value in params.items())
 
@@ -97,12 +105,9 @@ class Layout:
             f"getcell {child.name} {ORIENTATIONS[orientation]} child 0 0 "
             f"parent {_internal(x)} {_internal(y)}\nidentify {name}")
         self.instances.append(name)
-        sx, sy = TRANSFORMS[orientation]
 
         def place(rect):
-            xs = sorted((sx * rect.x0 + x, sx * rect.x1 + x))
-            ys = sorted((sy * rect.y0 + y, sy * rect.y1 + y))
-            return Rect(xs[0], ys[0], xs[1], ys[1])
+            return placed(rect, x, y, orientation)
 
         pins = {net: [(layer, place(rect)) for layer, rect in shapes]
                 for net, shapes in child.pins.items()}

@@ -10,7 +10,7 @@ import klayout.db as db
 from . import opamp
 from .devices import read_mag
 from .geometry import Rect
-from .magic import TRANSFORMS, Layout
+from .magic import Layout, placed
 from .primitives.guard_ring import METAL as RING_BAND
 from .route import SKY130, Pin, Router, clearance
 
@@ -140,13 +140,6 @@ def children(kit, probe_dir, makers):
 # Floorplan
 # ------------------------------------------------------------------------------
 
-def _placed(box, x, y, orientation):
-    sx, sy = TRANSFORMS[orientation]
-    xs = sorted((sx * box.x0 + x, sx * box.x1 + x))
-    ys = sorted((sy * box.y0 + y, sy * box.y1 + y))
-    return Rect(xs[0], ys[0], xs[1], ys[1])
-
-
 @dataclass
 class Plan:
     positions: dict        # cell -> (x, y, orientation)
@@ -166,8 +159,8 @@ class OpampLayout:
     def _origin(self, name, left, bottom):
         """Origin that puts the placed outline's lower left corner at left, bottom."""
         orientation = ORIENTATION.get(name, "N")
-        placed = _placed(self.cells[name].bbox, 0, 0, orientation)
-        return left - placed.x0, bottom - placed.y0, orientation
+        box = placed(self.cells[name].bbox, 0, 0, orientation)
+        return left - box.x0, bottom - box.y0, orientation
 
     def _row(self, row, gap):
         """Left edge of each cell of a row, and the row's right end."""
@@ -187,7 +180,7 @@ class OpampLayout:
         orientation = ORIENTATION.get(name, "N")
         if not cell.bands:
             return None
-        bands = [_placed(band, 0, 0, orientation) for band in cell.bands]
+        bands = [placed(band, 0, 0, orientation) for band in cell.bands]
         return min(bands, key=lambda b: b.y0) if orientation == "N" else max(
             bands, key=lambda b: b.y1)
 
@@ -198,12 +191,12 @@ class OpampLayout:
         # bottom row: the rail band's top on the VSS rail's top edge
         tops = []
         for name in ROWS[0]:
-            placed = _placed(self.cells[name].bbox, 0, 0, ORIENTATION.get(name, "N"))
+            box = placed(self.cells[name].bbox, 0, 0, ORIENTATION.get(name, "N"))
             band = self._rail_band(name)
-            lift = RAIL - (band.y1 if band else placed.y0)
+            lift = RAIL - (band.y1 if band else box.y0)
             x, _, orientation = self._origin(name, rows[0][0][name], 0)
             positions[name] = (x, lift, orientation)
-            tops.append(placed.y1 + lift)
+            tops.append(box.y1 + lift)
         ch1 = (max(tops), max(tops) + ch1_height)
 
         # middle row on channel 1
@@ -216,9 +209,9 @@ class OpampLayout:
         # top row: the rail band's bottom on the VDD rail's bottom edge
         depths = {}
         for name in ROWS[2]:
-            placed = _placed(self.cells[name].bbox, 0, 0, ORIENTATION.get(name, "N"))
+            box = placed(self.cells[name].bbox, 0, 0, ORIENTATION.get(name, "N"))
             band = self._rail_band(name)
-            depths[name] = (band.y0 if band else placed.y1) - placed.y0
+            depths[name] = (band.y0 if band else box.y1) - box.y0
         rail = ch2[1] + max(depths.values())
         for name in ROWS[2]:
             positions[name] = self._origin(name, rows[2][0][name], rail - depths[name])
@@ -233,7 +226,7 @@ class OpampLayout:
         positions[CAPS] = (left - caps.bbox.x0, bottom, "N")
         width = left + caps.bbox.width + EDGE
 
-        outlines = {name: _placed(self.cells[name].bbox, *position)
+        outlines = {name: placed(self.cells[name].bbox, *position)
                     for name, position in positions.items()}
         return Plan(positions, outlines, ch1, ch2, width, height)
 
