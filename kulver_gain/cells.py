@@ -3,10 +3,13 @@
 # ------------------------------------------------------------------------------
 
 
+from pathlib import Path
+
 from .devices import probe, shape_of
 from .geometry import Rect
 from . import opamp
 from . import opamp_layout
+from . import vga
 from .magic import Layout
 from .primitives.cap_bank import CapBank
 from .primitives.cascode_mirror import CascodeMirror
@@ -341,3 +344,34 @@ BIAS_RESISTORS = ResistorRow(
 
 
 CELLS["bias_resistors"] = _from(BIAS_RESISTORS)
+
+
+# ------------------------------------------------------------------------------
+# vga: gain network, op-amp and feed-forward capacitor
+# ------------------------------------------------------------------------------
+
+VGA_CHILDREN = ("opamp", "resistor_array", "gain_switches")
+
+
+def vga_schematic(kit):
+    children = {"opamp": opamp_schematic(kit),
+                "resistor_array": GAIN_RESISTORS.schematic(kit),
+                "gain_switches": GAIN_SWITCHES.schematic(kit)}
+    return vga.schematic(kit, children)
+
+
+def vga_cell(kit, probe_dir):
+    build_dir = Path(probe_dir).parent
+    children = {}
+    for name in VGA_CHILDREN:
+        gds = build_dir / "gds" / f"{name}.gds"
+        if not gds.is_file():
+            raise vga.VgaError(f"vga: build {name} first, {gds} is missing")
+        layout, _ = CELLS[name](kit, probe_dir)
+        children[name] = vga.Child(name, layout, opamp_layout.gds_outline(gds, name))
+    assembly = vga.VgaLayout(kit, children, probe_dir)
+    return assembly.layout(), vga_schematic(kit)
+
+
+CELLS["vga"] = vga_cell
+NEEDS["vga"] = VGA_CHILDREN

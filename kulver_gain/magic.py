@@ -123,6 +123,11 @@ class Layout:
         self.ports.append(net)
         self.pins.setdefault(net, []).append((layer, rect))
 
+    def label(self, net, layer, rect):
+        """Name an inner net on a shape drawn in this cell, without a port."""
+        self.paint(layer, rect)
+        self.body.append(f"{_box(rect)}\nlabel {net} FreeSans 0.2um 0 0 0 c {layer}")
+
     # ------------------------------------------------------------------
     # Script
     # ------------------------------------------------------------------
@@ -142,7 +147,10 @@ class Layout:
             "drc on",
             f"cd {mag_dir}",
             f"save {self.name}",
-            "writeall force",
+            # only this cell and its generated devices: a child's .mag saved
+            # again here loses its half-grid coordinates
+            "writeall force " + " ".join([self.name] + [f"{self.name}_{tag}" for tag in
+                                                       self._generated.values()]),
             f"gds write {gds_dir}/{self.name}.gds",
             "quit -noprompt",
         ])
