@@ -12,7 +12,7 @@ CORNERS  := tt,tt_cold,tt_hot,ss_cold,ss_hot,ff_cold,ff_hot
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all build checks signoff test views network comp_ron opamp lock clean
+.PHONY: all build checks signoff test views network comp_ron opamp vga lock clean
 
 all: build checks signoff
 
@@ -49,8 +49,13 @@ comp_ron: build
 # op-amp figures of the datasheet: the benches on the extraction, and the
 # drain-source margins on the schematic, whose device names the probes need
 opamp: build
-	$(SIGNOFF) sim $(CONFIG) opamp opamp_noise opamp_startup --corner $(CORNERS)
+	$(SIGNOFF) sim $(CONFIG) opamp opamp_noise --corner $(CORNERS)
 	$(SIGNOFF) sim $(CONFIG) opamp_op --schematic --corner $(CORNERS)
+
+# channel and start-up figures of the vga at the corners and over the samples
+vga: build
+	$(SIGNOFF) sim $(CONFIG) channel startup --corner $(CORNERS)
+	$(SIGNOFF) sim $(CONFIG) channel --corner tt --samples 40
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

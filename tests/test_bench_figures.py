@@ -67,7 +67,7 @@ def test_missing_gain_prints_no_figure(tmp_path):
 
 
 # ------------------------------------------------------------------------------
-# opamp_startup.sp: last time outside the 10 % band
+# startup.sp: last time outside the 10 % band
 # ------------------------------------------------------------------------------
 
 def startup_inputs(currents, iop=1e-3, imin=0.2e-3):
@@ -79,7 +79,7 @@ def startup_inputs(currents, iop=1e-3, imin=0.2e-3):
 
 def test_settles_when_current_enters_the_band(tmp_path):
     currents = [0, 0.5e-3, 0.85e-3, 0.95e-3] + [1.0e-3] * 17
-    values, _ = run("opamp_startup.sp", startup_inputs(currents), tmp_path)
+    values, _ = run("startup.sp", startup_inputs(currents), tmp_path)
     assert values["settle_us"] == 2.0
 
 
@@ -87,13 +87,13 @@ def test_settles_when_current_enters_the_band(tmp_path):
 @pytest.mark.parametrize("current, settle", [(0.89e-3, 3.0), (0.91e-3, 2.0)])
 def test_band_edge(tmp_path, current, settle):
     currents = [0, 0.5e-3, 0.8e-3, current] + [1.0e-3] * 17
-    values, _ = run("opamp_startup.sp", startup_inputs(currents), tmp_path)
+    values, _ = run("startup.sp", startup_inputs(currents), tmp_path)
     assert values["settle_us"] == settle
 
 
 def test_current_that_never_settles_prints_the_run_length(tmp_path):
     currents = [0] * 10 + [0.5e-3] * 11
-    values, _ = run("opamp_startup.sp", startup_inputs(currents), tmp_path)
+    values, _ = run("startup.sp", startup_inputs(currents), tmp_path)
     assert values["settle_us"] == 20.0
 
 
@@ -101,13 +101,13 @@ def test_current_that_never_settles_prints_the_run_length(tmp_path):
 @pytest.mark.parametrize("iop, settle", [(0.19e-3, 20.0), (0.21e-3, 1.0)])
 def test_reference_below_the_minimum_fails(tmp_path, iop, settle):
     currents = [0, 0] + [iop] * 19
-    values, _ = run("opamp_startup.sp", startup_inputs(currents, iop=iop), tmp_path)
+    values, _ = run("startup.sp", startup_inputs(currents, iop=iop), tmp_path)
     assert values["settle_us"] == settle
 
 
 def test_missing_reference_prints_no_figure(tmp_path):
     inputs = [line for line in startup_inputs([0] + [1e-3] * 20) if "iop_text" not in line]
-    values, output = run("opamp_startup.sp", inputs, tmp_path)
+    values, output = run("startup.sp", inputs, tmp_path)
     assert "settle_us" not in values
     assert "rror" in output
 

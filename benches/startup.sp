@@ -1,11 +1,11 @@
-* opamp_startup: bias start-up of the op-amp from a 1 us supply ramp
+* startup: bias start-up of the VGA from a 1 us supply ramp
 * ------------------------------------------------------------------------------
-* opamp_startup.sp     time for the supply current to reach its conducting value
+* startup.sp     time for the supply current to reach its conducting value
 * ------------------------------------------------------------------------------
-* The extracted opamp runs in the VGA connection at gain code 0. VREF and VIN
-* ramp with the supply. The reference is the supply current of the conducting
-* operating point at full supply, which must be at least a minimum current, so that a
-* bias cell stuck at zero can not set its own reference (0.2 mA). The run lasts twice
+* The extracted vga runs at gain code 0. VREF and VIN ramp with the supply.
+* The reference is the supply current of the conducting operating point at
+* full supply, which must be at least a minimum current, so that a bias cell
+* stuck at zero can not set its own reference (0.2 mA). The run lasts twice
 * the limit of the startup row, and a current that never settles into the
 * 10 % band prints the run length.
 
@@ -18,9 +18,7 @@ Vref  VREF_SOURCE 0 dc {vref} pwl(0 0 {ramp} {vref})
 Rref  VREF_SOURCE VREF 1
 Vin   VIN  VREF 0
 
-Xop   VIN INN VREF VREF VOUT C0 C1 C2 VDD VSS opamp
-Xres  INN VOUT N0 B0 B1 B2 B3 B4 VSS resistor_array
-Xsw   N0 B0 B1 B2 B3 B4 VREF G0 G1 G2 G3 G4 VDD VSS gain_switches
+Xdut  VIN VREF VOUT G0 G1 G2 G3 G4 C0 C1 C2 RESTORE VDD VSS vga
 CL    VOUT 0 2p
 
 VG0   G0 0 0
@@ -31,6 +29,7 @@ VG4   G4 0 0
 VC0   C0 0 0
 VC1   C1 0 0
 VC2   C2 0 0
+VR    RESTORE 0 0
 
 .control
 * KLU solves the op-amp's R and C extraction (about 37,000 wire resistors,
