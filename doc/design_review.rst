@@ -137,7 +137,7 @@ One reader went through the plan, the locked table and the work orders of the op
      - The closing note of each landing, from this one on.
    * - W2 The gain law mixed a corner switch with a nominal resistor. With Ru at nominal sheet resistance, G(31) reads 0.50 % high at ff_cold and 0.37 % low at ss_hot, and 23 ohm of metal 2 bus against a 476 ohm shunt can pass unseen.
      - A replica unit resistor in the channel deck scales every unit, the hand comparison is made at ff_cold, and the buses are drawn so that the wiring moves G(31) by at most 0.2 % (plan, section 9.1).
-     - Not built yet (vga:spec:gain_law). The network cells are now extracted with R and C. The law test (tests/test_law_bench.py) run once on that extraction at tt found the bench 0.36 % away from the law at code 16, against 0.0003 % on the capacitance-only extraction, so the buses must be widened in the VGA work. The law test compares with the capacitance-only extraction (-D network_parasitics=c).
+     - Not built yet (vga:spec:gain_law). The network cells are extracted with R and C, and their buses were widened and strapped on metal 3 (gain_network.rst, sections 2 and 6). On that extraction the network bench is 0.062 % to 0.085 % away from the law at the seven corners, against 0.31 % to 0.43 % on the earlier buses. G(31) still reads 0.23 % to 0.32 % below the capacitance-only extraction, mostly from the p+ contacts of the unit switches, which the measured unit switch resistance carries into the law. The law test compares with the capacitance-only extraction (-D network_parasitics=c).
    * - W3 Each corner is handed its own table, so a tt pick of 13.35 ns becomes 9.75 ns at ff_cold and one of 18.7 ns becomes 24.9 ns at ss_hot.
      - Not changed. A table is a trim of each part, made at 27 C on the extraction of that part's process, and temperature, which is not trimmed, is checked on every table. The datasheet reports what one table for every part reaches (plan, section 7).
      - Not built yet (unbuilt:calibration:tables, vga:spec:rise_min, vga:spec:rise_max).

@@ -47,7 +47,7 @@ The cell ports are given in the table below.
 ===============  =============================================  ==========
 Cell             Ports                                          Area (um2)
 ===============  =============================================  ==========
-resistor_array   INN VOUT N0 B0 B1 B2 B3 B4 VSS                 10292
+resistor_array   INN VOUT N0 B0 B1 B2 B3 B4 VSS                 10505
 gain_switches    N0 B0 B1 B2 B3 B4 VREF G0 G1 G2 G3 G4 VDD VSS  900
 guard_ring       D G S VSS                                      6.2
 ===============  =============================================  ==========
@@ -58,13 +58,42 @@ slot beside it, and every other group is placed in mirrored pairs, spread from
 the centre outwards. The centroid of B0 is half a pitch (1 um) off the row
 centre and that of R0 a twentieth of a pitch, and every other centroid is on the
 centre. Two dummy units stand at each end with both terminals on VSS, and a p+
-tap ring encloses the array. The branch nets leave on metal 2 buses above the
-row, and INN on metal 2 along the lower terminals.
+tap ring encloses the array.
+
+Every upper terminal is led up on a 1 um metal 1 stub to the bus of its branch.
+The buses lie over the upper terminals, VOUT lowest and B4 highest, and each is
+metal 2 strapped with metal 3 of the same width, joined by via 2 between every
+two stubs. Each bus is widened roughly in proportion to its share of the
+code-31 current, as listed in the table below, and ends in its pin on the
+right edge. INN runs on metal 1, metal 2 and metal 3 along the lower
+terminals, with via 1 on every terminal and via 2 between them, and its pin is
+the metal 2 of that band. Metal 3 is used only in these two bands and metal 4
+and metal 5 not at all, so the 87 um over the resistor bodies is free of every
+metal above metal 1 for a later MiM capacitor.
+
+The bus widths of resistor_array are given in the table below.
+
+=====  ==========
+Bus    Width (um)
+=====  ==========
+VOUT   1.5
+N0     2.0
+B0     0.5
+B1     0.5
+B2     0.8
+B3     1.5
+B4     3.0
+=====  ==========
 
 gain_switches places each group as one multi-finger device inside an n-well
-with an n+ tap ring on VDD. Sources go to a VREF bus and drains to one bus per
-branch, both on metal 2. The driver inverters sit below the ring in the same
-n-well, with a p+ tap rail on VSS.
+with an n+ tap ring on VDD. The sources go to a 3 um metal 2 bus over the upper
+half of the row and the drains to one 3 um metal 2 bus per branch over the
+lower half, each stripe with one via area over the whole height of its bus. A
+metal 3 plate over the sources, joined to the source bus by via 2 above every
+drain stripe, reaches the top edge and is the VREF pin, wide enough for the
+assembly to strap. The branch pins are the drain buses, N0 on the left and B4
+on the right. The driver inverters sit below the ring in the same n-well, with
+a p+ tap rail on VSS, and the inputs G0 to G4 leave at the bottom edge.
 
 guard_ring is the ring primitive around one nfet_01v8, as an example of its use
 alone.
@@ -149,29 +178,61 @@ an R and C extraction the wiring shows as deviation from the simulated gain.
 6  R and C extraction
 =====================
 
-Every cell of the sign-off is now extracted with R and C. The figures below
-come from ``signoff sim signoff/vga.toml network`` at the seven corners on the
-same layouts as section 3, with the wiring resistance of both cells in the
-netlist.
+Every cell of the sign-off is extracted with R and C. The figures below come
+from ``signoff sim signoff/vga.toml network --corner
+tt,tt_cold,tt_hot,ss_cold,ss_hot,ff_cold,ff_hot`` on the R and C extraction of
+the buses described in section 2. The capacitance-only figures of section 3
+are the same on these buses to every printed digit.
 
 =========  ======  ======  =====  ============  ============  ========  ======
 Corner     G(0)    G(31)   Ratio  Largest step  Least step    DNL       x
                                   (%)           (%)           (LSB)
 =========  ======  ======  =====  ============  ============  ========  ======
-tt         3.660   11.141  3.044  6.629         2.220         0.063     0.030
-tt_cold    3.623   11.000  3.036  6.604         2.217         0.064     0.045
-tt_hot     3.673   11.194  3.047  6.638         2.220         0.062     0.025
-ss_cold    3.599   10.913  3.032  6.585         2.214         0.056     0.055
-ss_hot     3.671   11.185  3.047  6.633         2.220         0.055     0.027
-ff_cold    3.636   11.047  3.038  6.617         2.219         0.075     0.039
-ff_hot     3.673   11.189  3.046  6.640         2.221         0.072     0.025
+tt         3.667   11.169  3.046  6.612         2.213         0.0031    0.030
+tt_cold    3.630   11.028  3.038  6.588         2.211         0.0032    0.044
+tt_hot     3.681   11.221  3.049  6.622         2.214         0.0031    0.025
+ss_cold    3.606   10.937  3.033  6.570         2.208         0.0028    0.054
+ss_hot     3.677   11.209  3.048  6.619         2.215         0.0027    0.026
+ff_cold    3.645   11.080  3.040  6.597         2.211         0.0037    0.038
+ff_hot     3.681   11.221  3.048  6.622         2.214         0.0036    0.024
 =========  ======  ======  =====  ============  ============  ========  ======
 
-The wiring lowers G(31) by 0.45 % (ss_hot) to 0.61 % (ff_cold) against the
-capacitance-only extraction, and G(0) by 0.36 % to 0.50 %, so the ratio loses
-up to 0.12 % and is 3.032 at ss_cold. The bench's x then includes the bus
-resistance between the ammeters and the switches. The own row
-network_ratio_vref holds at every corner on this extraction. The wiring moves
-G(31) by more than the 0.2 % that the VGA's gain law allows for it, so the
-buses of resistor_array and gain_switches must be widened or strapped before
-the gain_law row is run.
+The same run was made on the earlier buses (0.5 um metal 2, branch pins at the
+end of 91 um buses, VREF on one metal 2 bus). G(31) of both runs is compared
+with the capacitance-only run (``-D network_parasitics=c``, section 3) in the
+table below. The last column is the deviation from ``kulver_gain.law`` at the
+worst code, computed from the same R and C netlists with the unit switch
+resistance and unit resistor that the run measured, the figure of the gain_law
+row.
+
+=========  ======  ======  ======  ======  ======  =========  =========
+Corner     G(31)   G(31) R and C   Change (%)      Law deviation (%)
+---------  ------  --------------  --------------  --------------------
+           C only  Before  After   Before  After   Before     After
+=========  ======  ======  ======  ======  ======  =========  =========
+tt         11.199  11.141  11.169  -0.518  -0.267  0.364      0.072
+tt_cold    11.057  11.000  11.028  -0.522  -0.269  0.368      0.073
+tt_hot     11.251  11.194  11.221  -0.507  -0.260  0.355      0.070
+ss_cold    10.963  10.913  10.937  -0.455  -0.234  0.322      0.064
+ss_hot     11.235  11.185  11.209  -0.448  -0.230  0.314      0.062
+ff_cold    11.115  11.047  11.080  -0.612  -0.315  0.430      0.085
+ff_hot     11.255  11.189  11.221  -0.588  -0.303  0.412      0.081
+=========  ======  ======  ======  ======  ======  =========  =========
+
+The wiring of the two cells now lowers G(31) by 0.23 % (ss_hot) to 0.32 %
+(ff_cold). Most of that is not bus wiring but the p+ contacts of the unit
+switches. Magic's extraction gives each p+ contact cut 585 ohm, and the 23
+cuts on an 8 um stripe give about 25 ohm, so each unit switch carries about
+50 ohm of contact resistance on its source and drain stripes against 557 ohm
+of channel at tt. The capacitance-only extraction leaves it out, and it alone
+lowers G(31) by about 0.22 % at tt. It belongs to the unit switch, which no
+bus can shorten, and it shows in the bench's x (0.030 against 0.027 at tt).
+Taking it into the law through the measured unit switch resistance leaves at
+most 0.085 % of wiring deviation, within the 0.1 % that the two cells may
+take of the 0.2 % allowed for the VGA's wiring. The rest of the budget is
+for the VREF and INN wiring of the assembly. Note that the law's unit switch
+is the one of B0, whose two source stripes are its own, so it carries about
+12 ohm less contact resistance than a unit of a larger group and a part of
+the remaining deviation comes from that difference. The own row
+network_ratio_vref holds at every corner on this extraction, at 3.033 or
+more.

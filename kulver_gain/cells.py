@@ -69,6 +69,7 @@ GAIN_RESISTORS = ResistorArray(
     name="resistor_array",
     groups=(("RF", "VOUT", 4), ("R0", "N0", 11), ("B0", "B0", 1), ("B1", "B1", 2),
             ("B2", "B2", 4), ("B3", "B3", 8), ("B4", "B4", 16)),
+    bus_widths=(1.5, 2.0, 0.5, 0.5, 0.8, 1.5, 3.0),
 )
 
 

@@ -12,7 +12,7 @@ from kulver_gain.kit import KitError, load_kit
 from kulver_gain.magic import Layout, MagicError
 from kulver_gain.primitives.guard_ring import GuardRing, GuardRingError
 from kulver_gain.primitives.resistor_array import ResistorArrayError
-from kulver_gain.primitives.switch_array import SwitchArrayError
+from kulver_gain.primitives.switch_array import PMOS_MIN_FINGER_UM, SwitchArrayError
 from kulver_gain.spice import SpiceError, Subcircuit
 
 
@@ -105,6 +105,30 @@ def test_one_dummy_is_refused(kit):
         replace(GAIN_RESISTORS, dummies=1).check(kit)
 
 
+@pytest.mark.parametrize("width", [0.495, 3.005])
+def test_bus_width_outside_its_range_fails(kit, width):
+    widths = (width,) + GAIN_RESISTORS.bus_widths[1:]
+    with pytest.raises(ResistorArrayError, match="bus of RF"):
+        replace(GAIN_RESISTORS, bus_widths=widths).check(kit)
+
+
+@pytest.mark.parametrize("width", [0.5, 3.0])
+def test_bus_width_at_its_limits_passes(kit, width):
+    widths = (width,) + GAIN_RESISTORS.bus_widths[1:]
+    replace(GAIN_RESISTORS, bus_widths=widths).check(kit)
+
+
+def test_bus_width_off_grid_fails(kit):
+    widths = (1.502,) + GAIN_RESISTORS.bus_widths[1:]
+    with pytest.raises(ResistorArrayError, match="off the grid"):
+        replace(GAIN_RESISTORS, bus_widths=widths).check(kit)
+
+
+def test_one_bus_width_missing_fails(kit):
+    with pytest.raises(ResistorArrayError, match="6 bus widths for 7 groups"):
+        replace(GAIN_RESISTORS, bus_widths=GAIN_RESISTORS.bus_widths[1:]).check(kit)
+
+
 def test_resistor_order_is_common_centroid():
     order = GAIN_RESISTORS.order()
     centre = (len(order) - 1) / 2
@@ -131,6 +155,16 @@ def test_switch_group_count_must_be_positive(kit, units):
     groups = GAIN_SWITCHES.groups[:1] + (("B0", "B0", units, "G0"),) + GAIN_SWITCHES.groups[2:]
     with pytest.raises(SwitchArrayError, match="B0"):
         replace(GAIN_SWITCHES, groups=groups).check(kit)
+
+
+def test_switch_finger_too_short_for_its_buses_fails(kit):
+    with pytest.raises(SwitchArrayError, match="source and drain buses"):
+        replace(GAIN_SWITCHES, unit_width=2.1).check(kit)
+
+
+def test_switch_finger_at_bus_minimum_passes(kit):
+    assert PMOS_MIN_FINGER_UM == pytest.approx(1.06)
+    replace(GAIN_SWITCHES, unit_width=2.12).check(kit)
 
 
 def test_switch_finger_below_minimum_fails(kit):

@@ -10,9 +10,14 @@ from ..magic import Layout
 from ..spice import Subcircuit
 from .guard_ring import GuardRing
 
-BUS_HEIGHT = 500
-BUS_PITCH = 1000
-STUB_WIDTH = 500
+STUB_WIDTH  = 500      # dummy straps and ties
+STUB        = 1000     # branch terminal up to its bus
+BUS_SPACE   = 300      # metal 3 spacing between the strapped buses
+BUS_MIN_UM  = 0.5
+BUS_MAX_UM  = 3.0      # wider metal 2 and metal 3 need more spacing
+VIA_INSET   = 60       # via areas inside their metal
+VIA1_HALF   = 400      # via 1 area across a stub
+VIA2_HALF   = 300      # via 2 area between two stubs
 VIA = 260
 
 
@@ -26,6 +31,8 @@ class ResistorArray:
 
     groups holds (group, net, units); every unit runs from common to its
     group's net. Dummies sit at both ends with both terminals on the ring net.
+    bus_widths gives the width in um of each group's bus, in the order of
+    groups.
     """
     name: str
     groups: tuple
@@ -35,6 +42,13 @@ class ResistorArray:
     length: float = 87.0
     dummies: int = 2
     pitch: float = 2.0
+    bus_widths: tuple = ()
+
+    def widths(self):
+        """Bus width of every group in nm, the least width where none is given."""
+        if not self.bus_widths:
+            return [nm(BUS_MIN_UM)] * len(self.groups)
+        return [nm(width) for width in self.bus_widths]
 
     def check(self, kit):
         device = kit.device("resistor")
@@ -64,6 +78,17 @@ class ResistorArray:
         if len(singles) != 1:
             raise ResistorArrayError(f"{self.name}: exactly one single-unit group "
                                      f"goes to the centre, found {len(singles)}")
+        if self.bus_widths:
+            if len(self.bus_widths) != len(self.groups):
+                raise ResistorArrayError(f"{self.name}: {len(self.bus_widths)} bus widths "
+                                         f"for {len(self.groups)} groups")
+            for (group, _, _), width in zip(self.groups, self.bus_widths):
+                if not BUS_MIN_UM - 1e-9 <= width <= BUS_MAX_UM + 1e-9:
+                    raise ResistorArrayError(f"{self.name}: bus of {group} is {width} um "
+                                             f"wide, not {BUS_MIN_UM} to {BUS_MAX_UM} um")
+                if not kit.on_grid(width):
+                    raise ResistorArrayError(f"{self.name}: bus width {width} um of "
+                                             f"{group} is off the grid")
         return device
 
     # ------------------------------------------------------------------
@@ -147,36 +172,39 @@ class ResistorArray:
         first = self.dummies * pitch
         last = (self.dummies + len(order) - 1) * pitch
 
-        # common net along the lower terminals
+        # common net along the lower terminals, on metal 1 to 3
         common = Rect(first + bottom.x0, bottom.y0, last + bottom.x1, bottom.y1)
-        layout.paint("metal1", common)
+        for layer in ("metal1", "metal2", "metal3"):
+            layout.paint(layer, common)
+        for slot in range(len(order)):
+            x = (self.dummies + slot) * pitch
+            _via(layout, "via1", Rect(x - VIA1_HALF, common.y0, x + VIA1_HALF, common.y1))
+            if slot + 1 < len(order):
+                _via(layout, "via2", Rect(x + pitch // 2 - VIA2_HALF, common.y0,
+                                          x + pitch // 2 + VIA2_HALF, common.y1))
 
-        # one metal 2 bus for each group above the upper terminals
+        # one bus for each group over the upper terminals, metal 2 strapped
+        # with metal 3
         bus_nets = [net for _, net, _ in self.groups]
-        bus_y = {}
-        for index, net in enumerate(bus_nets):
-            y0 = top.y1 + 1000 + index * BUS_PITCH
-            bus_y[net] = y0
-            layout.paint("metal2", Rect(first - STUB_WIDTH, y0,
-                                        last + STUB_WIDTH, y0 + BUS_HEIGHT))
+        buses = {}
+        y0 = top.y0 + 100
+        for net, width in zip(bus_nets, self.widths()):
+            buses[net] = Rect(first - STUB // 2, y0, last + STUB // 2, y0 + width)
+            layout.paint("metal2", buses[net])
+            layout.paint("metal3", buses[net])
+            for slot in range(len(order) - 1):
+                x = (self.dummies + slot) * pitch + pitch // 2
+                _via(layout, "via2", Rect(x - VIA2_HALF, buses[net].y0,
+                                          x + VIA2_HALF, buses[net].y1))
+            y0 += width + BUS_SPACE
         for slot, group in enumerate(order):
             x = (self.dummies + slot) * pitch
-            y0 = bus_y[nets[group]]
-            layout.paint("metal1", Rect(x - STUB_WIDTH // 2, top.y0,
-                                        x + STUB_WIDTH // 2, y0 + BUS_HEIGHT))
-            via = Rect.centred(x, y0 + BUS_HEIGHT // 2, VIA, VIA)
-            layout.call("sky130::via1_draw", via)
-
-        # common net also on metal 2, above the lower terminals
-        common_bus = Rect(common.x0, common.cy - BUS_HEIGHT // 2,
-                          common.x1, common.cy + BUS_HEIGHT // 2)
-        layout.paint("metal2", common_bus)
-        for slot in range(0, len(order), 4):
-            x = (self.dummies + slot) * pitch
-            layout.call("sky130::via1_draw", Rect.centred(x, common.cy, VIA, VIA))
+            bus = buses[nets[group]]
+            layout.paint("metal1", Rect(x - STUB // 2, top.y0, x + STUB // 2, bus.y1))
+            _via(layout, "via1", Rect(x - VIA1_HALF, bus.y0, x + VIA1_HALF, bus.y1))
 
         # ring around units and buses
-        top_edge = bus_y[bus_nets[-1]] + BUS_HEIGHT
+        top_edge = buses[bus_nets[-1]].y1
         inner = Rect(-pitch // 2, bottom.y0 - 500,
                      (len(columns) - 1) * pitch + pitch // 2, top_edge + 500)
         ring = GuardRing("p", inner, clearance=500)
@@ -198,9 +226,13 @@ class ResistorArray:
 
         # ports
         layout.port(self.ring_net, "metal1", ring.metal()[0])
-        layout.port(self.common, "metal2", common_bus)
+        layout.port(self.common, "metal2", common)
         for net in bus_nets:
-            y0 = bus_y[net]
-            layout.port(net, "metal2", Rect(last + STUB_WIDTH - 1000, y0,
-                                            last + STUB_WIDTH, y0 + BUS_HEIGHT))
+            bus = buses[net]
+            layout.port(net, "metal2", Rect(bus.x1 - 1000, bus.y0, bus.x1, bus.y1))
         return layout
+
+
+def _via(layout, layer, rect):
+    """A via area inside its metal, which Magic fills with as many cuts as fit."""
+    layout.paint(layer, rect.grow(0, -VIA_INSET))

@@ -16,6 +16,10 @@ STRAP = 300
 BAR = 500
 GROUP_GAP = 700
 LINE = 300             # metal 2 lines between the rows
+HALF_GAP = 150         # source and drain buses either side of the row's middle
+HALF_BUS = 3000        # widest bus before the wide-metal spacing applies
+VIA_INSET = 60         # via areas inside their bus
+VIA2_HALF = 200        # via 2 area over a drain stripe, between the source vias
 
 KINDS = ("pmos", "tgate")
 
@@ -36,6 +40,9 @@ METAL_RAIL = CONTACT + 60
 
 # two buses and their spacing over every finger
 TGATE_MIN_FINGER_UM = (2 * (VIA + BUS_MARGIN) + BUS_SPACE) / 1000
+
+# source and drain buses either side of the middle of every pmos finger
+PMOS_MIN_FINGER_UM = 2 * (HALF_GAP + 2 * VIA_INSET + VIA) / 1000
 
 
 class SwitchArrayError(ValueError):
@@ -112,6 +119,10 @@ class SwitchArray:
                 raise SwitchArrayError(f"{self.name}: finger width {finger:g} um of "
                                        f"{device} is below {TGATE_MIN_FINGER_UM:g} um, "
                                        f"which its two buses need")
+            if self.kind == "pmos" and finger < PMOS_MIN_FINGER_UM - 1e-9:
+                raise SwitchArrayError(f"{self.name}: finger width {finger:g} um of "
+                                       f"{device} is below {PMOS_MIN_FINGER_UM:g} um, "
+                                       f"which its source and drain buses need")
         for device, width in ((pmos, self.driver_p), (nmos, self.driver_n)):
             if width < kit.min_width_um[device]:
                 raise SwitchArrayError(f"{self.name}: width {width} um of {device} is "
@@ -223,20 +234,20 @@ class SwitchArray:
             stripes = [r.moved(origin, 0) for r in shape.terminals["diffusion"]]
             pads = [r.moved(origin, 0) for r in shape.terminals["gate"]]
             high, low = stripes[0].y1, stripes[0].y0
-            span = high - low
 
-            # sources and drains on metal 2 buses
-            source_y = [low + span * 5 // 8, low + span * 7 // 8]
-            drain_y = [low + span * 1 // 8, low + span * 3 // 8]
+            # sources on the upper half, drains on the lower, one via area down
+            # each stripe
+            middle = (low + high) // 2
+            source = Rect(stripes[0].x0, middle + HALF_GAP, stripes[-1].x1,
+                          min(high, middle + HALF_GAP + HALF_BUS))
+            drain = Rect(stripes[1].x0, max(low, middle - HALF_GAP - HALF_BUS),
+                         stripes[-2].x1, middle - HALF_GAP)
             for index, stripe in enumerate(stripes):
-                rows = source_y if index % 2 == 0 else drain_y
-                for y in rows:
-                    layout.call("sky130::via1_draw",
-                                Rect.centred(stripe.cx, _grid(y), VIA, VIA))
-            source = Rect(stripes[0].x0, _grid(source_y[0]) - VIA_PATCH // 2,
-                          stripes[-1].x1, _grid(source_y[1]) + VIA_PATCH // 2)
-            drain = Rect(stripes[1].x0, _grid(drain_y[0]) - VIA_PATCH // 2,
-                         stripes[-2].x1, _grid(drain_y[1]) + VIA_PATCH // 2)
+                bus = source if index % 2 == 0 else drain
+                _vias(layout, [stripe], (bus.y0 + VIA_INSET, bus.y1 - VIA_INSET))
+            for stripe in stripes[1::2]:
+                layout.paint("via2", Rect(stripe.cx - VIA2_HALF, source.y0 + VIA_INSET,
+                                          stripe.cx + VIA2_HALF, source.y1 - VIA_INSET))
             source_bus = source if source_bus is None else source_bus.union(source)
             layout.paint("metal2", drain)
             drain_buses[node] = drain
@@ -274,10 +285,13 @@ class SwitchArray:
             inverter.output(layout, bar.y1)
             layout.call("sky130::via1_draw", Rect.centred(column, bar.cy, VIA, VIA))
 
+        # common node on a metal 3 plate over the sources, up to the top edge
+        plate = Rect(source_bus.x0, source_bus.y0, source_bus.x1, ring.outer.y1)
+
         # ports
         layout.port(self.supply, "metal1", supply_band)
         layout.port(self.ground, "metal1", ground_metal)
-        layout.port(self.common, "metal2", source_bus)
+        layout.port(self.common, "metal3", plate)
         for node, bus in drain_buses.items():
             layout.port(node, "metal2", bus)
         return layout
