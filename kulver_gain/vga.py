@@ -45,29 +45,34 @@ def schematic(kit, children):
 # Floorplan figures (nm)
 # ------------------------------------------------------------------------------
 
-BOTTOM      = 3000     # below the op-amp: auxiliary tie and port leads
+BOTTOM      = 1700     # below the op-amp: auxiliary tie and port leads
 MARGIN      = 500      # left edge to the array's outline
 GAP_EDGE    = 1000     # array outline to the first column
 COLUMN_GAP  = 500
-TRACK_GAP   = 500
-CELL_GAP    = 700      # tracks to the switch outline
-PLATE_GAP   = 800      # VREF column to the capacitor plate
-OPAMP_GAP   = 1500     # capacitor plate to the op-amp
+CELL_GAP    = 700      # array outline to the switch outline
+OPAMP_GAP   = 1500     # last column to the op-amp
 
-VREF_COLUMN = 2000     # metal 4
+VOUT_COLUMN = 1500     # metal 3
 INN_COLUMN  = 1000     # metal 4
 VIN_COLUMN  = 1000     # metal 3
-VOUT_COLUMN = 1500     # metal 3
+VREF_COLUMN = 2000     # metal 4
 AUX_TIE     = 800      # metal 4 below the op-amp
 SUPPLY      = 1000     # metal 1 leads of the switch supplies
+STUB        = 2500     # capacitor plates to their columns
 PORT        = 600
 
-# metal 3 width of each branch, heavier for the branches of more units
-BRANCH_WIDTH = {"N0": 2000, "B0": 1000, "B1": 1000, "B2": 1000, "B3": 1000, "B4": 2000}
+# metal 4 drops from the switch bars to the array buses
+DROP_MAX    = 3000
+DROP_MIN    = 500
+PAD_CLEAR   = 400      # landing pad to the VREF plate, which is wider than 3 um
+PLATE_CLEAR = 500      # last drop to the VREF strap, which is wider than 3 um
+
+# capacitor over the resistor bodies, which carry nothing above metal 1
+CF_RIGHT    = 94000    # right plate edge, in the array's coordinates
+CF_BOTTOM   = -41000   # lower plate edge, in the array's coordinates
 
 VIA2 = 280
 VIA3 = 320
-VIA1 = 260
 
 
 @dataclass
@@ -77,18 +82,17 @@ class Child:
     bbox: Rect
 
 
-def _via_stack(layout, x0, y0, x1, y1, lower, upper):
-    """Vias from metal `lower` to metal `upper` on one box, metal on every level."""
-    procs = {2: ("sky130::via1_draw", VIA1), 3: ("sky130::via2_draw", VIA2),
-             4: ("sky130::via3_draw", VIA3)}
+def _via_stack(layout, box, lower, upper):
+    """Vias from metal `lower` up to metal `upper` over one box."""
+    procs = {3: ("sky130::via2_draw", VIA2), 4: ("sky130::via3_draw", VIA3)}
     for level in range(lower + 1, upper + 1):
         proc, size = procs[level]
-        box = Rect(x0, y0, max(x1, x0 + size), max(y1, y0 + size))
-        layout.call(proc, box)
+        layout.call(proc, Rect(box.x0, box.y0, max(box.x1, box.x0 + size),
+                               max(box.y1, box.y0 + size)))
 
 
 class VgaLayout:
-    """Array and switches on the left, op-amp on the right, columns between."""
+    """Array with the switches above it on the left, op-amp on the right."""
 
     def __init__(self, kit, children, probe_dir):
         self.kit = kit
@@ -97,9 +101,9 @@ class VgaLayout:
                 raise VgaError(f"vga: no cell {name}")
         self.children = children
         device = kit.device("mim")
-        params = {"w": CF_SIDE, "l": CF_SIDE}
-        self.cf_params = params
-        self.cf = shape_of(probe(kit, [(device, params)], probe_dir), device, params)
+        self.cf_params = {"w": CF_SIDE, "l": CF_SIDE}
+        self.cf = shape_of(probe(kit, [(device, self.cf_params)], probe_dir), device,
+                           self.cf_params)
 
     def layout(self):
         kit = self.kit
@@ -107,131 +111,110 @@ class VgaLayout:
                                   ("resistor_array", "gain_switches", "opamp"))
         layout = Layout("vga", kit)
 
-        # array, bottom at the op-amp's bottom
+        # array at the bottom left, switches flipped above it
         ax = MARGIN - array.bbox.x0
         ay = BOTTOM - array.bbox.y0
         res = layout.instance("Xres", array.layout, array.bbox, ax, ay)
-        right = res.bbox.x1
+        x_left = res.bbox.x0 + 100
+        sx = x_left + SUPPLY + 800 - switches.bbox.x0
+        sy = res.bbox.y1 + CELL_GAP + switches.bbox.y1
+        sw = layout.instance("Xsw", switches.layout, switches.bbox, sx, sy, "MX")
 
         # columns between the array and the op-amp
-        x = right + GAP_EDGE
-        vref_column = Rect(x, 0, x + VREF_COLUMN, 0)
-        x = vref_column.x1 + COLUMN_GAP
+        x = res.bbox.x1 + GAP_EDGE
         columns = {}
-        for net in BRANCHES:
-            columns[net] = (x, x + BRANCH_WIDTH[net])
-            x += BRANCH_WIDTH[net] + COLUMN_GAP
-        vout_column = (x, x + VOUT_COLUMN)
-
-        plate = self.cf.one("plate")
-        top_plate = self.cf.one("top")
-        # mirrored, so that the bottom-plate contact faces the VREF column
-        cf_x = vref_column.x1 + PLATE_GAP + plate.x1
-        inn_column = (cf_x + 6500, cf_x + 6500 + INN_COLUMN)
-        if inn_column[1] > cf_x - top_plate.x0:
-            raise VgaError("vga: INN column misses the capacitor's top plate")
-        vin_column = (inn_column[1] + COLUMN_GAP, inn_column[1] + COLUMN_GAP + VIN_COLUMN)
-        ox = max(cf_x - plate.x0, vin_column[1]) + OPAMP_GAP - opamp.bbox.x0
+        for net, width in (("VOUT", VOUT_COLUMN), ("INN", INN_COLUMN),
+                           ("VIN", VIN_COLUMN), ("VREF", VREF_COLUMN)):
+            columns[net] = (x, x + width)
+            x += width + COLUMN_GAP
+        ox = x - COLUMN_GAP + OPAMP_GAP - opamp.bbox.x0
         oy = BOTTOM - opamp.bbox.y0
         op = layout.instance("Xop", opamp.layout, opamp.bbox, ox, oy)
-        if vout_column[1] + COLUMN_GAP > inn_column[0]:
-            raise VgaError("vga: VOUT column runs into the INN column")
-
-        # branch tracks above the array, lowest for the leftmost drop
-        y = res.bbox.y1 + CELL_GAP
-        tracks = {}
-        for net in BRANCHES:
-            tracks[net] = (y, y + BRANCH_WIDTH[net])
-            y += BRANCH_WIDTH[net] + TRACK_GAP
-        sw_bottom = y - TRACK_GAP + CELL_GAP
-        # flipped: VREF and branch bars face the tracks, gate pins the top edge
-        sx = MARGIN + 100 + SUPPLY + 800 - switches.bbox.x0
-        sy = sw_bottom + switches.bbox.y1
-        sw = layout.instance("Xsw", switches.layout, switches.bbox, sx, sy, "MX")
         top = max(sw.bbox.y1, op.bbox.y1)
 
         # ------------------------------------------------------------------
-        # Branches: array pins to the switch bars
+        # Branches: a metal 4 drop from each switch bar to its array bus
         # ------------------------------------------------------------------
 
-        drops = {}
+        _, plate = sw.pin("VREF")
+        drops = []
         for net in BRANCHES:
-            _, pin = res.pin(net)
-            x0, x1 = columns[net]
-            t0, t1 = tracks[net]
-            layout.paint("metal2", Rect(pin.x0, pin.y0, x1, pin.y1))
-            _via_stack(layout, x0 + 50, pin.y0 + 50, x1 - 50, pin.y1 - 50, 2, 3)
-            layout.paint("metal3", Rect(x0, pin.y0, x1, t1))
-
             _, bar = sw.pin(net)
-            width = BRANCH_WIDTH[net]
-            if bar.width >= width:
-                drop = Rect(bar.x1 - width, t0, bar.x1, bar.y1)
-                via = Rect(drop.x0 + 50, bar.y0 + 50, drop.x1 - 50, bar.y1 - 50)
-            else:
-                drop = Rect(bar.cx - width // 2, t0, bar.cx + width // 2, bar.y1)
-                via = Rect(bar.cx - VIA2 // 2, bar.y0 + 50, bar.cx + VIA2 // 2, bar.y1 - 50)
-            drops[net] = drop
-            layout.paint("metal3", Rect(drop.x0, t0, x1, t1))
-            layout.paint("metal3", drop)
-            _via_stack(layout, via.x0, via.y0, via.x1, via.y1, 2, 3)
+            _, bus = res.pin(net)
+            width = max(DROP_MIN, min(DROP_MAX, bar.width))
+            drop = Rect(bar.cx - width // 2, bus.y0, bar.cx - width // 2 + width, bar.y1)
+            if bar.y0 < plate.y1:
+                raise VgaError(f"vga: bar {net} is not above the VREF plate")
+            pad = Rect(drop.x0, plate.y1 + PAD_CLEAR, drop.x1, bar.y1)
+            layout.paint("metal3", pad)
+            layout.paint("metal4", drop)
+            cut_x0 = max(drop.x0, bar.x0) + 60
+            cut_x1 = min(drop.x1, bar.x1) - 60
+            if cut_x1 - cut_x0 < VIA2:
+                cut_x0, cut_x1 = bar.cx - VIA2 // 2, bar.cx + VIA2 // 2
+            _via_stack(layout, Rect(cut_x0, pad.y0 + 100, cut_x1, pad.y1 - 100), 2, 3)
+            _via_stack(layout, Rect(drop.x0 + 100, pad.y0 + 100, drop.x1 - 100,
+                                    pad.y1 - 100), 3, 4)
+            _via_stack(layout, Rect(drop.x0 + 100, bus.y0 + 60, drop.x1 - 100,
+                                    bus.y1 - 60), 3, 4)
+            drops.append(drop)
 
         # ------------------------------------------------------------------
-        # VREF: metal 4 strap over the switch bar, column to the auxiliary pins
+        # VREF: plate of the switches, strap and column to the auxiliary pins
         # ------------------------------------------------------------------
 
-        _, vref_bar = sw.pin("VREF")
-        strap = Rect(vref_bar.x0, vref_bar.y0, vref_column.x1, vref_bar.y1)
-        layout.paint("metal4", strap)
-        free = []
-        edge = vref_bar.x0 + 300
-        for x0, x1 in sorted((drop.x0, drop.x1) for drop in drops.values()):
-            if x0 - 600 - edge >= 600:
-                free.append((edge, x0 - 600))
-            edge = x1 + 600
-        if vref_bar.x1 - 300 - edge >= 600:
-            free.append((edge, vref_bar.x1 - 300))
-        for x0, x1 in free:
-            _via_stack(layout, x0, vref_bar.y0 + 100, x1, vref_bar.y1 - 100, 2, 4)
-        layout.paint("metal4", Rect(vref_column.x0, op.bbox.y0 - 2000 - AUX_TIE // 2,
-                                    vref_column.x1, vref_bar.y1))
-        tie_y = op.bbox.y0 - 2000
+        x0, x1 = columns["VREF"]
+        reach = max(drop.x1 for drop in drops) + PLATE_CLEAR
+        if plate.x1 - 300 - reach < VIA3:
+            raise VgaError("vga: no room for the VREF vias right of the drops")
+        layout.paint("metal4", Rect(reach, plate.y0, x1, plate.y1))
+        _via_stack(layout, Rect(reach + 100, plate.y0 + 100, plate.x1 - 300,
+                                plate.y1 - 100), 3, 4)
+        tie_y = AUX_TIE // 2 + 300
+        layout.paint("metal4", Rect(x0, tie_y - AUX_TIE // 2, x1, plate.y1))
         for net in ("AUXP", "AUXN"):
             _, pin = op.pin(net)
             layout.paint("metal4", Rect(pin.x0, tie_y - AUX_TIE // 2, pin.x1, pin.y1))
         aux_right = max(op.pin(net)[1].x1 for net in ("AUXP", "AUXN"))
-        layout.paint("metal4", Rect(vref_column.x0, tie_y - AUX_TIE // 2, aux_right,
+        layout.paint("metal4", Rect(x0, tie_y - AUX_TIE // 2, aux_right,
                                     tie_y + AUX_TIE // 2))
-        middle = (vref_bar.x0 + vref_bar.x1) // 2
-        layout.port("VREF", "metal4", Rect(middle - PORT // 2, vref_bar.y0,
-                                           middle + PORT // 2, vref_bar.y1))
+        middle = (plate.x0 + plate.x1) // 2
+        layout.port("VREF", "metal3", Rect(middle - PORT // 2, plate.y0,
+                                           middle + PORT // 2, plate.y1))
 
         # ------------------------------------------------------------------
-        # Feed-forward capacitor, VOUT and INN
+        # Feed-forward capacitor over the array, VOUT and INN
         # ------------------------------------------------------------------
 
-        cf_y = op.pin("OUT")[1].y0 - 8000 - plate.y1
+        outer = self.cf.one("plate")
+        top_plate = self.cf.one("top")
+        # mirrored, so that the bottom-plate contact faces away from the stubs
+        cf_x = ax + CF_RIGHT - outer.x1
+        cf_y = ay + CF_BOTTOM - outer.y0
         layout.device("XCf", kit.device("mim"), self.cf_params, cf_x, cf_y, "MY")
-        cf_plate = Rect(cf_x - plate.x1, cf_y + plate.y0, cf_x - plate.x0, cf_y + plate.y1)
+        cf_plate = Rect(cf_x - outer.x1, cf_y + outer.y0, cf_x - outer.x0, cf_y + outer.y1)
+        cf_top = Rect(cf_x - top_plate.x1, cf_y + top_plate.y0, cf_x - top_plate.x0,
+                      cf_y + top_plate.y1)
 
-        _, pin = res.pin("VOUT")
-        x0, x1 = vout_column
-        layout.paint("metal2", Rect(pin.x0, pin.y0, x1, pin.y1))
-        _via_stack(layout, x0 + 50, pin.y0 + 50, x1 - 50, pin.y1 - 50, 2, 3)
-        layout.paint("metal3", Rect(x0, cf_plate.y1 - 500, x1, pin.y1))
+        x0, x1 = columns["VOUT"]
+        _, bus = res.pin("VOUT")
+        layout.paint("metal3", Rect(bus.x0, bus.y0, x1, bus.y1))
+        layout.paint("metal3", Rect(x0, 0, x1, bus.y1))
+        stub_y = cf_plate.cy - STUB // 2 - 2000
+        layout.paint("metal3", Rect(cf_plate.x1 - 500, stub_y, x1, stub_y + STUB))
         _, out = op.pin("OUT")
         layout.paint("metal3", Rect(x0, out.y0, out.x1, out.y1))
-        lead = Rect(x0, 0, x1, cf_plate.y0 + 500)
-        layout.paint("metal3", lead)
         layout.port("VOUT", "metal3", Rect(x0, 0, x1, PORT))
 
+        x0, x1 = columns["INN"]
         _, bus = res.pin("INN")
-        x0, x1 = inn_column
-        layout.paint("metal2", Rect(bus.x1 - 1000, bus.y0, x1, bus.y1))
-        _via_stack(layout, x0 + 100, bus.y0, x1 - 100, bus.y1, 2, 4)
         _, inn = op.pin("INN")
+        layout.paint("metal2", Rect(bus.x1 - 1000, bus.y0, x1, bus.y1))
+        _via_stack(layout, Rect(x0 + 100, bus.y0 + 100, x1 - 100, bus.y1 - 100), 2, 4)
         layout.paint("metal4", Rect(x0, bus.y0, x1, inn.y1 + 100))
-        _via_stack(layout, x0 + 100, inn.y0, x1 - 100, inn.y1, 2, 4)
+        stub_y = cf_plate.cy + 2000 - STUB // 2
+        layout.paint("metal4", Rect(cf_top.x1 - 1000, stub_y, x1, stub_y + STUB))
+        _via_stack(layout, Rect(x0 + 100, inn.y0, x1 - 100, inn.y1), 2, 4)
         layout.paint("metal2", Rect(x0, inn.y0, inn.x1, inn.y1))
         layout.label("INN", "metal4", Rect(x0, inn.y0 - 1500, x1, inn.y0 - 900))
 
@@ -239,42 +222,41 @@ class VgaLayout:
         # VIN, gate and code pins, RESTORE
         # ------------------------------------------------------------------
 
+        x0, x1 = columns["VIN"]
         _, inp = op.pin("INP")
-        x0, x1 = vin_column
         layout.paint("metal3", Rect(x0, inp.y0 - 50, inp.x1, inp.y1 + 50))
         layout.paint("metal3", Rect(x0, inp.y0 - 50, x1, top))
         layout.port("VIN", "metal3", Rect(x0, top - PORT, x1, top))
 
         for net in BITS:
             _, pin = sw.pin(net)
-            layout.port(net, "metal2", Rect(pin.x0, top - PORT, pin.x1, top))
-            if pin.y1 < top:
+            if pin.y1 != top:
                 layout.paint("metal2", Rect(pin.x0, pin.y0, pin.x1, top))
+            layout.port(net, "metal2", Rect(pin.x0, top - PORT, pin.x1, top))
         for net in ("C0", "C1", "C2"):
             _, pin = op.pin(net)
             layout.paint("metal2", Rect(pin.x0, 0, pin.x1, pin.y1))
             layout.port(net, "metal2", Rect(pin.x0, 0, pin.x1, PORT))
         # not connected until the restore loop is drawn
-        restore_x = vin_column[1] + COLUMN_GAP + 2000
+        restore_x = columns["VREF"][1] + 2000
         layout.port("RESTORE", "metal2", Rect(restore_x, top - PORT, restore_x + 300, top))
 
         # ------------------------------------------------------------------
         # Supplies
         # ------------------------------------------------------------------
 
-        _, rail = op.pin("VDD")
-        layout.port("VDD", "metal1", Rect(rail.x1 - 2000, rail.y0, rail.x1, rail.y1))
-        _, rail = op.pin("VSS")
-        layout.port("VSS", "metal1", Rect(rail.x1 - 2000, rail.y0, rail.x1, rail.y1))
+        _, op_vdd = op.pin("VDD")
+        _, op_vss = op.pin("VSS")
+        layout.port("VDD", "metal1", Rect(op_vdd.x1 - 2000, op_vdd.y0, op_vdd.x1, op_vdd.y1))
+        layout.port("VSS", "metal1", Rect(op_vss.x1 - 2000, op_vss.y0, op_vss.x1, op_vss.y1))
 
         # array ring to the op-amp's VSS rail
         _, ring = res.pin("VSS")
-        layout.paint("metal1", Rect(ring.x1 - 1000, ring.y0, rail.x0 + 1000, ring.y1 + 700))
+        layout.paint("metal1", Rect(ring.x1 - 1000, ring.y0, op_vss.x0 + 1000, ring.y1 + 700))
 
         # switch rails: VDD across to the op-amp's rail, VSS down to the array
         # ring; only the rail itself is met inside the switch outline
         _, sw_vdd = sw.pin("VDD")
-        _, op_vdd = op.pin("VDD")
         x_turn = op_vdd.x0 - 2 * SUPPLY
         layout.paint("metal1", Rect(sw_vdd.x1 - 300, sw_vdd.y0, sw.bbox.x1 + 400, sw_vdd.y1))
         layout.paint("metal1", Rect(sw.bbox.x1 + 300, sw_vdd.y0, x_turn + SUPPLY,
@@ -284,9 +266,6 @@ class VgaLayout:
         layout.paint("metal1", Rect(x_turn, op_vdd.y0, op_vdd.x0 + 1000, op_vdd.y1))
 
         _, sw_vss = sw.pin("VSS")
-        x_left = res.bbox.x0 + 100
-        if sw.bbox.x0 - 400 < x_left + SUPPLY:
-            raise VgaError("vga: no room for the VSS lead left of the switches")
         layout.paint("metal1", Rect(sw.bbox.x0 - 400, sw_vss.y0, sw_vss.x0 + 300, sw_vss.y1))
         layout.paint("metal1", Rect(x_left, sw_vss.y1 - SUPPLY, sw.bbox.x0 - 300, sw_vss.y1))
         layout.paint("metal1", Rect(x_left, res.bbox.y1 - 500, x_left + SUPPLY, sw_vss.y1))
