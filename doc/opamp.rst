@@ -154,7 +154,6 @@ opamp_a0            open-loop gain, least of codes 0 and 31  >= 74 dB
 opamp_tr_reach_min  rise, gain code 0 at cap code 7          >= 12 ns
 opamp_tr_reach_max  rise, gain code 31 at cap code 0         <= 21 ns
 opamp_settle        1 % settling of both steps, larger       <= 60 ns
-opamp_startup       start-up of the bias, section 5.2        <= 10 us
 ==================  =======================================  ========
 
 5.1  Closed-loop figures
@@ -190,29 +189,14 @@ input pair 59 % of the noise power, the fold mirror 19 %, the folding sources
 5.2  Start-up
 -------------
 
-The start-up bench (``benches/opamp_startup.sp``) ramps VDD, VREF and VIN from
-0 in 1 us and runs for 20 us. The figure is the last time at which the supply
-current lies outside 10 % of the current of the conducting operating point of
-the same corner, which must be at least 0.2 mA. A run that never enters the
-band prints the run length. The figures below come from ``signoff run
-signoff/vga.toml`` on this landing.
-
-=======  ==========  ==========
-Corner   Conducting  Settled
-         (mA)        (us)
-=======  ==========  ==========
-tt       0.920       1.27
-tt_cold  0.780       1.31
-tt_hot   1.027       1.22
-ss_cold  0.665       1.35
-ss_hot   0.876       1.29
-ff_cold  0.957       1.32
-ff_hot   1.260       1.14
-=======  ==========  ==========
+The start-up of the bias is judged on the vga cell by the locked startup row
+(VGA, section 4). The op-amp's own start-up row of the previous landing ran the
+same bench on the extracted op-amp with the network cells around it, and gave
+1.14 to 1.35 us at the seven corners. It was removed when the bench moved onto
+the vga cell.
 
 The planted fault startup_removed deletes MSU3 from the device table and from
-bias_nmos. In the same sign-off run its copy printed 20 us at all seven
-corners, so the row catches it.
+bias_nmos, and its copy now rebuilds the vga cell as well.
 
 5.3  Drain-source margin
 ------------------------
@@ -270,8 +254,8 @@ the margins of section 5.3.
 =========
 
 The op-amp's R and C extraction holds about 37,000 wire resistors, most of
-them on the supply rings. The opamp and opamp_startup benches select KLU in
-their control section. ngspice has no noise analysis with KLU, so the noise
+them on the supply rings. The opamp and startup benches select KLU in their
+control section. ngspice has no noise analysis with KLU, so the noise
 bench stays on Sparse and takes about two minutes per corner. The network
 bench keeps Sparse as well, because its 32 AC points took four minutes with
 KLU against six seconds with Sparse.

@@ -13,18 +13,20 @@ cap_mim_m3_1).
 
 ## 1 Status
 
-The gain network and the op-amp are drawn. The network is the unit-resistor
-array and the gain switch array (`doc/gain_network.rst`). The op-amp
-(`doc/opamp.rst`) is a folded-cascode two-stage amplifier with its own
-constant-gm bias, start-up and switched compensation, assembled from the input
-pair, the auxiliary pair, the cascoded mirror, the MiM bank, its switches and
-six block cells, and routed by the project's channel router
-(`doc/opamp_layout.rst`). Every cell is clean alone in DRC, LVS and extraction
-with R and C. The op-amp's own rows (open-loop gain, rise-time reach, settling
-and start-up) hold on its extraction at the seven corners. The restore loop,
-the control logic and the VGA itself are not built yet. Every specification
-row, cell, fault and view that is not met or not built stands in
-`signoff/pending`, which CI prints at the end of each run.
+The VGA cell (`doc/vga.rst`) is drawn whole: the gain network on the left,
+the op-amp on the right and a feed-forward MiM capacitor over the resistor
+array. The network is the unit-resistor array and the gain switch array
+(`doc/gain_network.rst`). The op-amp (`doc/opamp.rst`) is a folded-cascode
+two-stage amplifier with its own constant-gm bias, start-up and switched
+compensation, assembled from the input pair, the auxiliary pair, the cascoded
+mirror, the MiM bank, its switches and six block cells, and routed by the
+project's channel router (`doc/opamp_layout.rst`). Every cell is clean alone in
+DRC, LVS and extraction with R and C. The channel bench and the start-up bench
+run on the extracted vga cell at the seven corners, and the channel bench also
+over 40 mismatch samples. The restore loop, the control logic, the rise-time
+calibration and the views are not built yet. Every specification row, cell,
+fault and view that is not met or not built stands in `signoff/pending`, which
+CI prints at the end of each run.
 
 ## 2 Commands
 
@@ -48,6 +50,7 @@ The targets below are outside CI. Their benches run at the seven corners.
 | `make network` | gain-law bench of the network |
 | `make comp_ron` | on-resistance of the compensation switches |
 | `make opamp` | op-amp benches on the extraction, and its drain-source margins on the schematic |
+| `make vga` | channel and start-up benches of the vga cell, and the channel bench over 40 mismatch samples at tt |
 | `make views` | copies freshly written schematics over the committed ones in `cells/` |
 | `make lock` | copies the locked specification |
 
@@ -60,7 +63,7 @@ The project needs the following tools on the PATH.
 | `signoff` | the sign-off: `signoff run signoff/vga.toml` runs the kit's DRC, LVS, extraction, the benches on the extracted netlists at every corner, and the planted faults |
 | Magic 8.3 | device generators, layout, extraction inside signoff |
 | netgen | LVS inside signoff |
-| ngspice 45 | benches (the op-amp benches select its KLU solver) |
+| ngspice 45 | benches (the op-amp, channel and start-up benches select its KLU solver) |
 | KLayout (Python module `klayout`) | the project's own layout check |
 | Python 3.11 with pytest | the library and its tests |
 
