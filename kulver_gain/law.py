@@ -89,6 +89,11 @@ def unit_resistance(width_um, length_um, scale=1.0):
 # Netlist reading
 # ------------------------------------------------------------------------------
 
+# spicelib 1.6.4 was tried in place of this reader on the flat extraction. It
+# needs a title line and .end around an extracted cell, and it passes l=8x7,
+# an empty l= and a stray continuation line without complaint, so the own
+# reader is kept.
+
 @dataclass(frozen=True)
 class Resistor:
     name: str
@@ -649,6 +654,45 @@ def read_sim_gains(path, codes=32):
         raise LawError(f"{path}: need exactly g0 to g{codes - 1}, found {len(found)} "
                        f"({listed})")
     return [found[code] for code in range(codes)]
+
+
+# An ngspice log holds the kit's warnings and notes between the figures, so
+# only lines that start with a wanted name are read, and each of them must
+# hold exactly one finite number. A figure that shares its line with a note
+# (g24 = 9.36Note: ...) fails rather than being cut short.
+def read_run(path, names, codes=32):
+    """Gains g0 to g<codes-1> and the named figures from a bench's log."""
+    try:
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise LawError(f"cannot read run log {path}: {error}") from None
+    wanted = re.compile(r"^\s*(g\d+|" + "|".join(re.escape(name) for name in names)
+                        + r")\s*=(.*)$")
+    found = {}
+    for line_number, line in enumerate(text.splitlines(), start=1):
+        where = f"{path}:{line_number}"
+        match = wanted.match(line)
+        if not match:
+            continue
+        name, value = match.group(1), match.group(2).strip()
+        if name in found:
+            raise LawError(f"{where}: {name} given twice")
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise LawError(f"{where}: cannot read '{line.strip()}'") from None
+        if not math.isfinite(found[name]):
+            raise LawError(f"{where}: {name} is {value}")
+
+    codes_found = sorted(int(name[1:]) for name in found if SIM_GAIN.match(name))
+    if codes_found != list(range(codes)):
+        listed = ", ".join(f"g{code}" for code in codes_found) or "none"
+        raise LawError(f"{path}: need exactly g0 to g{codes - 1}, found "
+                       f"{len(codes_found)} ({listed})")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise LawError(f"{path}: no {', '.join(missing)}")
+    return [found[f"g{code}"] for code in range(codes)], {name: found[name] for name in names}
 
 
 # ------------------------------------------------------------------------------
