@@ -57,6 +57,8 @@ XRU   UA UB VSS sky130_fd_pr__res_high_po_1p41 l=87
 * iterations. A nodeset from another corner does not help. At ff_cold even
 * the corner's own nodeset leaves Newton without convergence, so every
 * analysis there falls back to gmin stepping and the run takes minutes.
+* Nodesets on the switch gate nets must not be added. Tried there, they tied
+* B4 to N0 and raised every gain by 0.5 %.
 .nodeset v(xdut.xop.fa)={ns_fa} v(xdut.xop.fb)={ns_fb} v(xdut.xop.in)={ns_in} v(xdut.xop.out1)={ns_out1}
 
 .control
