@@ -57,17 +57,14 @@ XRU   UA UB VSS sky130_fd_pr__res_high_po_1p41 l=87
 * iterations. A nodeset from another corner does not help. At ff_cold even
 * the corner's own nodeset leaves Newton without convergence, so every
 * analysis there falls back to gmin stepping and the run takes minutes.
-* Nodesets on the switch gate nets must not be added. Tried there, they tied
-* B4 to N0 and raised every gain by 0.5 %.
 .nodeset v(xdut.xop.fa)={ns_fa} v(xdut.xop.fb)={ns_fb} v(xdut.xop.in)={ns_in} v(xdut.xop.out1)={ns_out1}
 
 .control
-* KLU solves the op-amp's R and C extraction fast. Source stepping found the
-* first operating point in 450 to 580 iterations where gmin stepping took up
-* to 1080, and it reached the same point. The reset below brings gmin
-* stepping back for the later analyses.
+* KLU solves the op-amp's R and C extraction fast. With source stepping for
+* the first operating point (option gminsteps=0) every gain came out 0.4 to
+* 0.6 % lower at tt and ss_cold, away from the network bench, so gmin
+* stepping is kept.
 option klu
-option gminsteps=0
 
 * ------------------------------------------------------------------------------
 * Operating point, code 31, VIN at VREF
