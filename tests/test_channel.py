@@ -162,7 +162,7 @@ def test_source_resistance_matches_deck():
 
 # channel_ff_cold_run.txt is the log of channel.sp at ff_cold on the extracted
 # opamp, resistor_array and gain_switches joined as the planned vga cell.
-#   ron_unit_ohm = 603.967, ru_unit_ohm = 16963.2, g16 = 7.45446
+#   ron_unit_ohm = 603.967, ru_unit_ohm = 16963.2, g16 = 7.50696, g31 = 11.1122
 # Every unit of channel_vga_flat.spice is res_high_po_1p41 l=87 as the
 # replica, so each unit is ru, and every switch unit is two fingers of w=8.
 #   RF           = 16963.2 / 4                              =  4240.800 ohm
@@ -170,13 +170,13 @@ def test_source_resistance_matches_deck():
 # Code 16 sets B4, so R0 and B4 hold 11 + 16 = 27 units, with 1 ohm of VREF.
 #   R_shunt(16)  = 17567.167 / 27 + 1 = 650.6358 + 1         =   651.6358 ohm
 #   G_law(16)    = 1 + 4240.800 / 651.6358                   =  7.507930
-#   deviation    = 100 * |7.45446 / 7.507930 - 1|            =  0.7122 %
 # Code 31 holds all 42 units, and B0 doubled alone would move it by 1.08 %.
 #   R_shunt(31)  = 17567.167 / 42 + 1 = 418.2659 + 1         =   419.2659 ohm
 #   G_law(31)    = 1 + 4240.800 / 419.2659                   = 11.114823
+#   deviation    = 100 * |11.1122 / 11.114823 - 1|           =  0.0236 %
 HAND_G16 = 7.507930
 HAND_G31 = 11.114823
-HAND_DEV_PCT = 0.7122
+HAND_DEV_PCT = 0.0236
 
 
 @pytest.fixture
@@ -203,8 +203,8 @@ def test_hand_law_gains(ff_cold):
 def test_hand_deviation(ff_cold, capsys):
     assert post(ff_cold) == 0
     values = printed(capsys)
-    assert int(values["law_dev_code"]) == 16
-    assert float(values["law_dev_pct"]) == pytest.approx(HAND_DEV_PCT, abs=2e-4)
+    assert int(values["law_dev_code"]) == 31
+    assert float(values["law_dev_pct"]) == pytest.approx(HAND_DEV_PCT, abs=1e-4)
 
 
 # ------------------------------------------------------------------------------
