@@ -9,12 +9,18 @@
 .param vref     = 1.2
 .param vref_ohm = 1
 
-* folding nets of the op-amp, replaced by this corner's own values after the
-* first operating point
+* folding nets and compensation-switch gates of the op-amp, replaced by this
+* corner's own values after the first operating point
 .param ns_fa    = 1.4
 .param ns_fb    = 1.4
 .param ns_in    = 0.735
 .param ns_out1  = 0.66
+.param ns_k0p   = 0
+.param ns_k0n   = 1.8
+.param ns_k1p   = 0
+.param ns_k1n   = 1.8
+.param ns_k2p   = 0
+.param ns_k2n   = 1.8
 
 * replica bias, replaced by the network's operating point
 .param rep_reference = 1.2
@@ -53,11 +59,19 @@ XRU   UA UB VSS sky130_fd_pr__res_high_po_1p41 l=87
 
 * Plain Newton does not find the op-amp's operating point at most corners,
 * and every analysis finds it again from the start. The first one is
-* therefore reused as nodeset, after which each analysis takes about 14
-* iterations. A nodeset from another corner does not help. At ff_cold even
-* the corner's own nodeset leaves Newton without convergence, so every
-* analysis there falls back to gmin stepping and the run takes minutes.
+* therefore reused as nodeset, after which each analysis takes about 15
+* iterations. A nodeset from another corner does not help. At ff_cold Newton
+* also needs the gates of the compensation switches, and the gates of the
+* gain switches at a third of the supply, which they leave for either rail as
+* the code asks. Gain gates held at the rails of one code made every other
+* code fall back to gmin stepping there, and at half supply codes 29 to 31
+* fell back at ss_cold.
 .nodeset v(xdut.xop.fa)={ns_fa} v(xdut.xop.fb)={ns_fb} v(xdut.xop.in)={ns_in} v(xdut.xop.out1)={ns_out1}
+.nodeset v(xdut.xop.xsw.k0_gate_p)={ns_k0p} v(xdut.xop.xsw.k0_gate_n)={ns_k0n}
+.nodeset v(xdut.xop.xsw.k1_gate_p)={ns_k1p} v(xdut.xop.xsw.k1_gate_n)={ns_k1n}
+.nodeset v(xdut.xop.xsw.k2_gate_p)={ns_k2p} v(xdut.xop.xsw.k2_gate_n)={ns_k2n}
+.nodeset v(xdut.xsw.b0_gate)={vdd/3} v(xdut.xsw.b1_gate)={vdd/3} v(xdut.xsw.b2_gate)={vdd/3}
+.nodeset v(xdut.xsw.b3_gate)={vdd/3} v(xdut.xsw.b4_gate)={vdd/3}
 
 .control
 * KLU solves the op-amp's R and C extraction fast. With source stepping for
@@ -79,6 +93,12 @@ let fold_a = v(xdut.xop.fa)
 let fold_b = v(xdut.xop.fb)
 let fold_in = v(xdut.xop.in)
 let fold_out1 = v(xdut.xop.out1)
+let k0p = v(xdut.xop.xsw.k0_gate_p)
+let k0n = v(xdut.xop.xsw.k0_gate_n)
+let k1p = v(xdut.xop.xsw.k1_gate_p)
+let k1n = v(xdut.xop.xsw.k1_gate_n)
+let k2p = v(xdut.xop.xsw.k2_gate_p)
+let k2n = v(xdut.xop.xsw.k2_gate_n)
 let reference = v(vref)
 let branch = v(xdut.b0)
 let common = v(xdut.inn)
@@ -86,6 +106,12 @@ alterparam ns_fa = $&fold_a
 alterparam ns_fb = $&fold_b
 alterparam ns_in = $&fold_in
 alterparam ns_out1 = $&fold_out1
+alterparam ns_k0p = $&k0p
+alterparam ns_k0n = $&k0n
+alterparam ns_k1p = $&k1p
+alterparam ns_k1n = $&k1n
+alterparam ns_k2p = $&k2p
+alterparam ns_k2n = $&k2n
 alterparam rep_reference = $&reference
 alterparam rep_branch = $&branch
 alterparam rep_common = $&common
