@@ -54,7 +54,7 @@ opamp: build
 
 # channel and start-up figures of the vga at the corners and over the samples
 vga: build
-	$(SIGNOFF) sim $(CONFIG) channel startup --corner $(CORNERS)
+	$(SIGNOFF) sim $(CONFIG) channel startup --corner $(CORNERS) --samples 0
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt --samples 40
 
 lock:

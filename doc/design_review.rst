@@ -11,7 +11,7 @@ The design plan of the VGA went through one design review before any design work
 1  Findings
 ===========
 
-The findings and their fixes are listed in the table below, serious ones first. The fix column names the section of the plan that now carries it. At this stage the project contains the gain network cells (resistor_array, gain_switches, guard_ring), the op-amp cell with its subcells and blocks, the network and op-amp testbenches run at the seven corners of the specification, the resistor-ratio calculation and both halves of the layout check. Every other covering run is open and stands in the pending list of the sign-off under the row named in the status column.
+The findings and their fixes are listed in the table below, serious ones first. The fix column names the section of the plan that now carries it. At this stage the project contains the gain network cells (resistor_array, gain_switches, guard_ring), the op-amp cell with its subcells and blocks, the vga cell that joins them, the network, op-amp, channel and start-up testbenches run at the seven corners of the specification (the channel bench also over mismatch samples), the resistor-ratio calculation and both halves of the layout check. Every other covering run is open and stands in the pending list of the sign-off under the row named in the status column.
 
 .. list-table:: Findings of the design review
    :header-rows: 1
@@ -28,13 +28,13 @@ The findings and their fixes are listed in the table below, serious ones first. 
      - serious
      - NMOS-input folded cascode with an NMOS low-voltage cascoded mirror, the same structure for the auxiliary pair and the restore OTA, and no diode PMOS load under a gate near VREF. Open-loop gain at least 74 dB with the network load at every corner (plan, section 4.1).
      - Operating-point bench of the op-amp at the seven corners (drain-source margins, open-loop gain), gain_law and gain_ratio rows.
-     - Partly run. The opamp_op bench on the schematic (signoff sim --schematic) gave a least drain-source margin of 0.105 V over the signal path at VIN = VREF, and the own row opamp_a0 held at 92.9 dB or more on the extraction, both at the seven corners (Op-amp, section 5). Open: vga:spec:gain_law, vga:spec:gain_ratio.
+     - Partly run. The opamp_op bench on the schematic (signoff sim --schematic) gave a least drain-source margin of 0.105 V over the signal path at VIN = VREF, and the own row opamp_a0 held at 92.9 dB or more on the extraction, both at the seven corners (Op-amp, section 5). The channel bench on the extracted vga cell gave a law deviation of 0.51 % or less and a ratio of 3.031 or more at the seven corners (VGA, section 3), so the gain_law and gain_ratio rows hold.
    * - R2 A switch in RF sees the signal.
      - A 1.0 V output step moves INN to 1.113 V at code 31 and 0.933 V at code 0. A 12 um RF switch goes from 760 ohm to 5.96 kohm at tt and to 194 kohm at ss_cold. The small-signal gain at the bottom of the swing moves by +6 % (code 31, tt), x3.6 (code 0, tt) and +161 % (code 31, ss_cold).
      - serious
      - RF of plain units without a switch, switches only at the VREF end of R0 and the bits. Unit switch 16 um at L = 0.15 um (x at most 0.06 at ss_cold), gain law with x, and the law check with the resistance of a replica unit switch (plan, sections 3.1 and 3.3).
      - Linearity bench (inl, gain_vs_level), gain_ratio at every corner.
-     - Partly run: network bench. Open: gain_ratio and gain_step_max rows of the extracted VGA, and the linearity bench (stretch:inl, stretch:gain_vs_level).
+     - Partly run. The gain_ratio and gain_step_max rows hold on the extracted vga cell at the seven corners (least ratio 3.031 at ss_cold, largest step 6.62 % at ff_hot, VGA, section 3). Open: the linearity bench (stretch:inl, stretch:gain_vs_level).
    * - R3 One compensation table cannot hold the rise-time window at every corner.
      - Adjacent cap codes at the low end differ by 28.5 %, so the nearest pick can sit 13 % from 15.8 ns. Gain code 24 gets 14.0 ns at tt and 10.0 ns at ff_cold. Gain code 23 gets 23.6 ns at ss_hot with 49.6 to 52 ns of settling. Gain code 0 at the top cap code gave 6.8 to 9.1 ns at the fast corners.
      - serious
@@ -58,7 +58,7 @@ The findings and their fixes are listed in the table below, serious ones first. 
      - minor
      - Feed-forward capacitor across RF, input devices between 120 and 200 um2 within the noise budget (plan, section 4.3).
      - settle_max at the fast corners and the op-amp stability bench.
-     - Partly run. The op-amp benches place a 16 x 16 um MiM device across RF, and the own row opamp_settle holds at 52.2 ns or less at the seven corners. With 4 x 4 um a draft run overshot by 85 % at code 0, cap code 0, ff_cold (Op-amp, section 4). Open: vga:spec:settle_max. A loop-gain stability bench over every gain and cap code is not built yet.
+     - Partly run. The op-amp benches place a 16 x 16 um MiM device across RF, and the own row opamp_settle holds at 52.2 ns or less at the seven corners. With 4 x 4 um a draft run overshot by 85 % at code 0, cap code 0, ff_cold (Op-amp, section 4). Open: vga:spec:settle_max. The vga cell now draws Cf as a 16 x 16 um MiM device over the resistor array (VGA, section 2). A loop-gain stability bench over every gain and cap code is not built yet.
    * - R7 A cascoded tail runs out of headroom at the bottom of the code-0 swing.
      - The tail node is 0.19 V at ss_cold with INN at 0.933 V, below the 0.25 to 0.3 V that a cascode needs.
      - minor
@@ -70,25 +70,25 @@ The findings and their fixes are listed in the table below, serious ones first. 
      - minor
      - dnl_lsb is the largest magnitude, and the patch has two fault entries, on gain_rising and on gain_dnl (plan, section 9.2).
      - The two fault entries.
-     - The DNL figure is the largest magnitude in the network bench and the law calculation. Open (unbuilt:fault:msb_switch_quarter, unbuilt:fault:msb_switch_quarter_dnl).
+     - The channel bench prints the DNL as the largest magnitude. The patch msb_switch_quarter quarters the width of the B4 unit switches in the layout and the schematic, and its two fault entries fail on gain_rising and gain_dnl. A design run of the patched copy (signoff sim, tt, ss_cold and ff_hot) gave steps of -0.47 to -3.75 % and a DNL of 1.15 to 2.22 LSB (VGA, section 7).
    * - R9 The loop-gain target did not support the gain_law estimate.
      - 50 dB of loop gain at code 0 leaves code 31 0.97 % low at 100 kHz against the 1.0 % row.
      - minor
      - Open-loop gain at least 74 dB with the network load, so G/A0 is at most 0.23 % (plan, section 4.2).
      - gain_law at the seven corners.
-     - Partly run. The own row opamp_a0 holds the open-loop gain with the network load at 92.9 dB or more (ff_hot) at the seven corners, so G/A0 at code 31 is below 0.03 %. Open: vga:spec:gain_law.
+     - The own row opamp_a0 holds the open-loop gain with the network load at 92.9 dB or more (ff_hot) at the seven corners. On the capacitance-only extraction of the vga cell the law deviation, which is then the loop-gain error at 100 kHz, is 0.02 to 0.05 %. The gain_law row holds at 0.51 % or less on the R and C extraction, where the contact and wiring resistance of the network add the rest (VGA, section 4).
    * - R10 Ru up to 40 kohm was listed as a noise remedy.
      - It raises the network noise from 2.7 to 3.8 nV/rtHz and halves the INN pole.
      - minor
      - Removed. Ru stays near 20 kohm (plan, section 3.2).
      - noise_in.
-     - Open (vga:spec:noise_in, vga:spec:noise_in_mc).
+     - Run. Ru is 20.3 kohm at tt, and the noise at 1 MHz, code 31, is 8.6 to 11.1 nV/rtHz at the seven corners on the extracted vga cell (VGA, section 3).
    * - R11 The unit-switch width was off by a factor of two.
      - At 16.4 to 19.4 kohm um, units of 8 to 16 um give x of 5 to 12 %, not 3 to 6 %.
      - minor
      - 16 um units, measured 1.13 kohm at ss_cold (plan, section 3.3).
      - gain_ratio and gain_step_max at ss_cold.
-     - Partly run: network bench. Open: gain_ratio and gain_step_max rows of the extracted VGA.
+     - Run. The replica unit switch reads 1,161 ohm at ss_cold against a replica unit of 22.3 kohm (x = 0.052), and gain_ratio and gain_step_max hold at every corner (VGA, section 3).
 
 2  Second review
 ================
@@ -106,7 +106,7 @@ A second review of the plan found the four cases below by reading only, and some
    * - 1 The startup row passes a bias cell that never starts. The beta multiplier has a second stable state near zero current. If start-up fails at ss_cold, the bias stays at leakage, and a figure taken to within 10 % of its own final value passes at about 1 us against the 10 us limit. A current still creeping up at the end can pass too. The channel bench starts from a DC operating point, which finds the conducting state, so its rows pass. The 1 ms ramp of the crossing study is equally blind.
      - The op-amp's start-up bench follows the rule (reference at least 0.2 mA, 20 us run, run length printed when the band is never reached). It was run by signoff run at the seven corners, on the product and on the copy of the planted fault startup_removed, which deletes the start-up device.
      - The case holds: without the start-up device the bias stays at leakage at every corner, and the copy printed 20 us. The product printed 1.14 to 1.35 us.
-     - fixed for the op-amp by the own row opamp_startup (Op-amp, section 5.2). The locked startup row of the vga cell and the 1 ms ramp of the crossing study are not run yet (vga:spec:startup, unbuilt:study:crossings), and must follow the same rule.
+     - fixed. The start-up bench follows the rule and now runs on the vga cell under the locked startup row, and the fault copy of startup_removed rebuilds the vga (VGA, section 6). The 1 ms ramp of the crossing study is not run yet (unbuilt:study:crossings) and must follow the same rule.
    * - 2 No hold time is set, so the restored baseline can drift past 20 mV unseen. At code 31 HOLD reaches VOUT with a gain of 0.12 x 11.2 = 1.35. A residual of up to 6 mV leaves 14 mV at VOUT, which is 10 mV on HOLD or 21 fC on 2 pF. Leakage of 100 pA at 85 C uses it in 0.2 ms, and 1 nA in 21 us. Signal pulses drive the open-loop restore OTA to its rail.
      - None run, because the restore loop and the sequencer are not built yet. The plan gives a 2 us gate but no longest interval between gates (sections 5 and 6).
      - Not run.
@@ -137,7 +137,7 @@ One reader went through the plan, the locked table and the work orders of the op
      - The closing note of each landing, from this one on.
    * - W2 The gain law mixed a corner switch with a nominal resistor. With Ru at nominal sheet resistance, G(31) reads 0.50 % high at ff_cold and 0.37 % low at ss_hot, and 23 ohm of metal 2 bus against a 476 ohm shunt can pass unseen.
      - A replica unit resistor in the channel deck scales every unit, the hand comparison is made at ff_cold, and the buses are drawn so that the wiring moves G(31) by at most 0.2 % (plan, section 9.1).
-     - Not built yet (vga:spec:gain_law). The network cells are extracted with R and C, and their buses were widened and strapped on metal 3 (gain_network.rst, sections 2 and 6). On that extraction the network bench is 0.062 % to 0.085 % away from the law at the seven corners, against 0.31 % to 0.43 % on the earlier buses. G(31) still reads 0.23 % to 0.32 % below the capacitance-only extraction, mostly from the p+ contacts of the unit switches, which the measured unit switch resistance carries into the law. The law test compares with the capacitance-only extraction (-D network_parasitics=c).
+     - Built. The channel bench carries the replica unit resistor and switch, its post script scales every unit to them, and its hand comparison at ff_cold is a test (tests/test_channel.py). The vga joins the switch bars to the array buses by short metal 4 drops, and on the extracted vga cell the R and C extraction moves G(31) by 0.26 to 0.47 %, more than the 0.2 % of the plan (VGA, section 4). The gain_law row holds at 0.51 % or less. The network cells are extracted with R and C, and their buses were widened and strapped on metal 3 (Gain network, sections 2 and 6). On that extraction the network bench is 0.062 % to 0.085 % away from the law at the seven corners, against 0.31 % to 0.43 % on the earlier buses. G(31) still reads 0.23 % to 0.32 % below the capacitance-only extraction, mostly from the p+ contacts of the unit switches, which the measured unit switch resistance carries into the law. The law test compares with the capacitance-only extraction (-D network_parasitics=c).
    * - W3 Each corner is handed its own table, so a tt pick of 13.35 ns becomes 9.75 ns at ff_cold and one of 18.7 ns becomes 24.9 ns at ss_hot.
      - Not changed. A table is a trim of each part, made at 27 C on the extraction of that part's process, and temperature, which is not trimmed, is checked on every table. The datasheet reports what one table for every part reaches (plan, section 7).
      - Not built yet (unbuilt:calibration:tables, vga:spec:rise_min, vga:spec:rise_max).
@@ -146,7 +146,7 @@ One reader went through the plan, the locked table and the work orders of the op
      - Not built yet (the rise bench, vga:spec:rise_min).
    * - W5 A dead bias could pass the startup row, because limits are inclusive and a 10 us run that prints its length reads 10.0 against 10 us.
      - The start-up bench runs at least 20 us (plan, section 9.1).
-     - The op-amp's start-up bench runs 20 us. The copy of the fault startup_removed printed 20 us at the seven corners in signoff run, so the row opamp_startup failed on it (Op-amp, section 5.2).
+     - The start-up bench runs 20 us, on the vga cell under the locked startup row (VGA, section 6).
 
 4  Changes found while building the op-amp
 ==========================================

@@ -201,8 +201,9 @@ bias_nmos, and its copy now rebuilds the vga cell as well.
 5.3  Drain-source margin
 ------------------------
 
-The least |VDS| - |VDSAT| over the signal path (input pair, tail, folding
-sources and cascodes, fold mirror, M6 and M7) is given in the table below, at
+The least drain-source margin (magnitude of VDS less that of VDSAT) over the
+signal path (input pair, tail, folding sources and cascodes, fold mirror, M6
+and M7) is given in the table below, at
 VIN = VREF and at the bottom of the code-0 swing (VIN 0.267 V lower, VOUT near
 0.22 V). It comes from ``signoff sim signoff/vga.toml opamp_op --schematic``
 on the schematic, because the extraction renumbers the devices that the probes

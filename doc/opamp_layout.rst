@@ -10,7 +10,7 @@ Op-amp cell layout
 ============
 
 The cell opamp places the five subcells (input_pair, aux_pair, fold_mirror,
-comp_switches, comp_caps) and the six block cells of ``doc/opamp_blocks.rst``
+comp_switches, comp_caps) and the six block cells (Op-amp block cells)
 as Magic instances, and routes every net of the op-amp schematic between them.
 The cells stand in three rows between a VSS rail along the bottom edge and a
 VDD rail along the top, with the MiM bank comp_caps on the right. The rows are
