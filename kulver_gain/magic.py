@@ -115,11 +115,8 @@ class Layout:
 
     def port(self, net, layer, rect):
         """Label a port on a shape drawn in this cell."""
-        self.paint(layer, rect)
-        index = len(self.ports) + 1
-        self.body.append(
-            f"{_box(rect)}\nlabel {net} FreeSans 0.2um 0 0 0 c {layer}\n"
-            f"port make {index}")
+        self.label(net, layer, rect)
+        self.body.append(f"port make {len(self.ports) + 1}")
         self.ports.append(net)
         self.pins.setdefault(net, []).append((layer, rect))
 

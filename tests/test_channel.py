@@ -13,13 +13,14 @@ import pytest
 from kulver_gain import law
 from kulver_gain.cells import GAIN_RESISTORS, GAIN_SWITCHES
 
+from bench_figures import run
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
 DECK = ROOT / "benches" / "channel.sp"
 SCRIPT = ROOT / "benches" / "channel_law.py"
 FLAT = CASES / "channel_vga_flat.spice"
 FF_COLD = CASES / "channel_ff_cold_run.txt"
-FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$")
 
 spec = importlib.util.spec_from_file_location("channel_law", SCRIPT)
 channel_law = importlib.util.module_from_spec(spec)
@@ -30,27 +31,9 @@ spec.loader.exec_module(channel_law)
 # Figures of channel.sp, run through ngspice
 # ------------------------------------------------------------------------------
 
-def figure_block():
-    lines = DECK.read_text().splitlines()
-    start = lines.index("* Figures") + 2
-    end = lines.index(".endc", start)
-    return lines[start:end]
-
-
 def deck_figures(gains, tmp_path):
     inputs = [] if gains is None else ["compose gains values " + " ".join(f"{g!r}" for g in gains)]
-    deck = ["* channel figures", "V1 a 0 1", "R1 a 0 1", ".control", *inputs,
-            *figure_block(), ".endc", ".end"]
-    path = tmp_path / "figures.sp"
-    path.write_text("\n".join(deck) + "\n")
-    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True,
-                            text=True, timeout=60)
-    values = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            values[match.group(1)] = float(match.group(2))
-    return values, result.stdout + result.stderr
+    return run("channel.sp", inputs, tmp_path)
 
 
 def linear(offset=3.6, lsb=0.24):

@@ -18,7 +18,6 @@ BUS_MAX_UM  = 3.0      # wider metal 2 and metal 3 need more spacing
 VIA_INSET   = 60       # via areas inside their metal
 VIA1_HALF   = 400      # via 1 area across a stub
 VIA2_HALF   = 300      # via 2 area between two stubs
-VIA = 260
 
 
 class ResistorArrayError(ValueError):
