@@ -23,10 +23,12 @@ mirror, the MiM bank, its switches and six block cells, and routed by the
 project's channel router (`doc/opamp_layout.rst`). Every cell is clean alone in
 DRC, LVS and extraction with R and C. The channel bench and the start-up bench
 run on the extracted vga cell at the seven corners, and the channel bench also
-over 40 mismatch samples. The restore loop, the control logic, the rise-time
-calibration and the views are not built yet. Every specification row, cell,
-fault and view that is not met or not built stands in `signoff/pending`, which
-CI prints at the end of each run.
+over 40 mismatch samples. The rise-time measurement and the cap-code choice of
+the calibration are in `kulver_gain/rise.py`, but the calibration sweep, its
+tables and the rise bench are not built yet, and neither are the restore loop,
+the control logic and the views. Every specification row, cell, fault and view
+that is not met or not built stands in `signoff/pending`, which CI prints at the
+end of each run.
 
 ## 2 Commands
 
@@ -65,7 +67,7 @@ The project needs the following tools on the PATH.
 | netgen | LVS inside signoff |
 | ngspice 45 | benches (the op-amp, channel and start-up benches select its KLU solver) |
 | KLayout (Python module `klayout`) | the project's own layout check |
-| Python 3.11 with pytest | the library and its tests |
+| Python 3.11 with numpy and pytest | the library and its tests |
 
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/vga.toml` is
 signed off. `SIGNOFF OPEN` means that every failure is on the pending list,
