@@ -27,10 +27,11 @@ NS = 1e-9
 # ------------------------------------------------------------------------------
 
 def test_tran_command():
-    assert rise.tran_command(120e-9) == "tran 1n 120n 0 5n"
-    assert rise.tran_command(2.5e-6) == "tran 1n 2500n 0 5n"
+    assert rise.tran_command(120e-9) == "tran 1n 120n 0 10n"
+    assert rise.tran_command(2.5e-6) == "tran 1n 2500n 0 10n"
     assert rise.TRAN_STEP == 1e-9
-    assert rise.TRAN_MAX_STEP == 5e-9
+    assert rise.TRAN_MAX_STEP == 10e-9
+    assert rise.TRAN_OPTION == "option trtol=1"
 
 
 @pytest.mark.parametrize("stop", [0, -1e-9, float("nan"), float("inf"), "120n", True, None])
@@ -310,15 +311,15 @@ def test_end_near_step(t_end, accepted):
             rise.step_response(time, wave, 10 * NS, t_end)
 
 
-def test_window_without_samples_fails():
-    time = np.array([0, 4, 11, 30, 45, 60]) * NS
-    wave = np.interp(time / NS, [0, 10, 20, 60], [0, 0, 1, 1])
-    with pytest.raises(RiseError, match="no sample in the base window from 5 to 10 ns"):
-        rise.step_response(time, wave, 10 * NS, 60 * NS)
-    time = np.array([0, 6, 10, 30, 45, 49, 61, 70]) * NS
-    wave = np.interp(time / NS, [0, 10, 20, 70], [0, 0, 1, 1])
-    with pytest.raises(RiseError, match="no sample in the final window from 50 to 60 ns"):
-        rise.step_response(time, wave, 10 * NS, 60 * NS)
+# A window between two samples takes the mean of the line between them:
+#   base over 5 to 10 ns on the line from (4, 0) to (11, 0.07) = 0.035 V
+#   final over 50 to 60 ns on the line from (45, 2) to (61, 3.6) = 3.0 V
+def test_window_between_samples_interpolates():
+    time = np.array([0, 4, 11, 30, 45, 61, 70]) * NS
+    wave = np.array([0.0, 0.0, 0.07, 1.0, 2.0, 3.6, 3.6])
+    step = rise.step_response(time, wave, 10 * NS, 60 * NS)
+    assert step.base_v == pytest.approx(0.035, rel=1e-12)
+    assert step.final_v == pytest.approx(3.0, rel=1e-12)
 
 
 # Step given at 15 ns on a ramp of 10 to 20 ns:
@@ -475,6 +476,7 @@ def rc_deck(tran):
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
+        rise.TRAN_OPTION,
         tran,
         "wrdata rc_step.txt v(out)",
         "meas tran t10 when v(out)=0.5m rise=1",
@@ -505,8 +507,8 @@ def rc_bench_steps(tmp_path_factory):
 @pytest.fixture(scope="module")
 def rc_fine_steps(tmp_path_factory):
     tran = rise.tran_command(RC_STOP)
-    assert tran.endswith(" 0 5n")
-    return rc_steps(tran[:-len("5n")] + "1n", tmp_path_factory.mktemp("rc_fine"))[0]
+    assert tran.endswith(" 0 10n")
+    return rc_steps(tran[:-len("10n")] + "1n", tmp_path_factory.mktemp("rc_fine"))[0]
 
 
 # On the same samples the crossings agree with those of ngspice's meas, whose
@@ -518,22 +520,12 @@ def test_crossings_agree_with_meas(tmp_path):
     assert steps[0].high_ns == pytest.approx(meas["t90"], abs=1e-4)
 
 
-# From about 5 ns after the edge ngspice takes the full 5 ns step, 0.69 tau,
-# and its trapezoidal integration then decays by 0.485 a step against 0.499
-# for the exponential. The samples run ahead of the exponential by up to
-# 0.8 % of the swing, so the rise comes out 1.5 % short of ln 9 RC and the
-# settling 2.3 % short of ln 100 RC. Both cases fail at the bench's step.
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="the 5 ns maximum step of the bench gives a rise 1.5 % short "
-                          "of ln 9 RC on the RC stage")
+# The bench's transient settings against ln 9 RC and ln 100 RC
 @pytest.mark.parametrize("index", [0, 1])
 def test_rc_rise_at_bench_step(rc_bench_steps, index):
     assert rc_bench_steps[index].rise_ns == pytest.approx(RC_RISE_NS, rel=0.01)
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="the 5 ns maximum step of the bench gives a settling 2.3 % short "
-                          "of ln 100 RC on the RC stage")
 @pytest.mark.parametrize("index", [0, 1])
 def test_rc_settle_at_bench_step(rc_bench_steps, index):
     step = rc_bench_steps[index]
