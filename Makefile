@@ -4,6 +4,7 @@
 
 PYTHON   ?= python3
 SIGNOFF  ?= signoff
+NGSPICE  ?= ngspice
 CONFIG   := signoff/vga.toml
 CELLS    := guard_ring resistor_array gain_switches input_pair aux_pair fold_mirror \
             comp_caps comp_switches nmos_bank pmos_bank fold_cascodes \
@@ -12,9 +13,9 @@ CORNERS  := tt,tt_cold,tt_hot,ss_cold,ss_hot,ff_cold,ff_hot
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all build checks signoff test views network comp_ron opamp vga lock clean
+.PHONY: all build checks cosim signoff test views network comp_ron opamp vga lock clean
 
-all: build checks signoff
+all: build checks cosim signoff
 
 # ------------------------------------------------------------------------------
 # Layouts and schematics
@@ -29,12 +30,36 @@ checks: build
 	$(PYTHON) -m kulver_gain.layout_check dummies build/gds/resistor_array.gds --cell resistor_array
 	$(PYTHON) -m kulver_gain.layout_check guard build/gds/input_pair.gds --cell input_pair
 
-signoff:
-	$(SIGNOFF) run $(CONFIG)
-
 # copy the schematics just written over the committed ones
 views: build
 	cp $(addprefix build/cells/,$(addsuffix .spice,$(CELLS))) cells/
+
+# ------------------------------------------------------------------------------
+# Co-simulation model of the control logic
+# ------------------------------------------------------------------------------
+
+cosim: build/cosim/vga_control.so
+
+# vlnggen ends with status 0 even when Verilator or the compiler fails, so the
+# folder is cleared first and the library looked for afterwards. The compile
+# lines of its log must be there and must not hold -march=native.
+build/cosim/vga_control.so: rtl/vga_control.v
+	rm -rf build/cosim
+	mkdir -p build/cosim
+	cd build/cosim && OMP_NUM_THREADS=1 $(NGSPICE) -b vlnggen -- --build-jobs 2 \
+		$(CURDIR)/rtl/vga_control.v > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	@test -f $@ || { cat build/cosim/vlnggen.log; echo "cosim: vlnggen wrote no $@" >&2; exit 1; }
+	@grep -q -e '-c -o Vlng__ALL.o' build/cosim/vlnggen.log \
+		|| { rm -f $@; echo "cosim: no compile line in build/cosim/vlnggen.log" >&2; exit 1; }
+	@! grep -q -e '-march=native' build/cosim/vlnggen.log \
+		|| { rm -f $@; echo "cosim: -march=native in build/cosim/vlnggen.log" >&2; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Sign-off
+# ------------------------------------------------------------------------------
+
+signoff:
+	$(SIGNOFF) run $(CONFIG)
 
 # ------------------------------------------------------------------------------
 # Design runs, outside CI
