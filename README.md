@@ -23,19 +23,22 @@ mirror, the MiM bank, its switches and six block cells, and routed by the
 project's channel router (`doc/opamp_layout.rst`). Every cell is clean alone in
 DRC, LVS and extraction with R and C. The channel bench and the start-up bench
 run on the extracted vga cell at the seven corners, and the channel bench also
-over 40 mismatch samples. The restore loop, the control logic, the rise-time
-calibration and the views are not built yet. Every specification row, cell,
-fault and view that is not met or not built stands in `signoff/pending`, which
-CI prints at the end of each run.
+over 40 mismatch samples. The control logic (`doc/control.rst`) is written in
+Verilog, tested alone under Icarus and compiled by Verilator into the model
+that ngspice co-simulates, but no bench of the VGA uses it yet. The restore
+loop, the rise-time calibration and the views are not built yet. Every
+specification row, cell, fault and view that is not met or not built stands in
+`signoff/pending`, which CI prints at the end of each run.
 
 ## 2 Commands
 
-A fresh machine needs two commands.
+A fresh machine needs the first two commands below.
 
 | Command | What it does |
 |---|---|
-| `make` | builds every layout and schematic from source into `build/` and runs the sign-off |
-| `make test` | runs the tests |
+| `make` | builds every layout and schematic and the co-simulation model from source into `build/` and runs the sign-off |
+| `make test` | runs the tests, among them the Icarus testbenches and a short co-simulation of the control logic |
+| `make cosim` | builds the co-simulation model of the control logic, `build/cosim/vga_control.so`, with ngspice's `vlnggen` script |
 
 `make checks` runs the project's own layout check
 (`python3 -m kulver_gain.layout_check`) on the built cells. It finds the
@@ -63,7 +66,9 @@ The project needs the following tools on the PATH.
 | `signoff` | the sign-off: `signoff run signoff/vga.toml` runs the kit's DRC, LVS, extraction, the benches on the extracted netlists at every corner, and the planted faults |
 | Magic 8.3 | device generators, layout, extraction inside signoff |
 | netgen | LVS inside signoff |
-| ngspice 45 | benches (the op-amp, channel and start-up benches select its KLU solver) |
+| ngspice 45 | benches (the op-amp, channel and start-up benches select its KLU solver), and the co-simulation of the control logic through d_cosim |
+| Verilator 5 and g++ | `make cosim` builds the co-simulation model with them |
+| Icarus Verilog (iverilog, vvp) | the stand-alone testbenches of the control logic |
 | KLayout (Python module `klayout`) | the project's own layout check |
 | Python 3.11 with pytest | the library and its tests |
 
@@ -77,7 +82,8 @@ which is the normal state while the VGA is being built.
 |---|---|
 | `kulver_gain/` | the library: kit data, Magic Tcl and SPICE writers, primitives, the channel router, cells, measurements and checks |
 | `cells/` | schematics of the signed-off cells, written by `python3 -m kulver_gain build` and committed |
+| `rtl/` | control logic |
 | `benches/` | ngspice benches |
 | `signoff/` | `vga.toml`, the locked `vga.limits.toml` and `pending` |
 | `doc/` | datasheet sections and the design review table |
-| `tests/` | pytest, `cases/` (own inputs), `fixtures/` (taken from elsewhere), `faults/` (planted-fault patches) |
+| `tests/` | pytest, `rtl/` (Icarus testbenches), `cases/` (own inputs), `fixtures/` (taken from elsewhere), `faults/` (planted-fault patches) |
