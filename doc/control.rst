@@ -134,9 +134,8 @@ with ``$fatal`` and the file and line when it refuses a file.
 ngspice runs the logic through its d_cosim code model, with a model compiled
 by Verilator. ``make cosim`` writes ``build/cosim/vga_control.so`` from the
 RTL with ngspice's ``vlnggen`` script, run in ``build/cosim`` as
-``ngspice -b vlnggen -- --build-jobs 2 rtl/vga_control.v`` (absolute path). It
-takes about 7 s on two cores from a clean folder, and it is part of ``make``
-and of CI.
+``ngspice -b vlnggen -- --build-jobs 2 rtl/vga_control.v`` (absolute path).
+The target is part of ``make`` and of CI.
 
 vlnggen returns status 0 even when Verilator or the compiler fails, so the
 target clears the folder first and fails when the library is missing
@@ -250,3 +249,14 @@ request, fall 1.0 ns after the edge 22 cycles after it (each within 0.05 ns),
 and switch once each way. The held write must land with the release. A second
 transient in the same ngspice session repeats the checks, because the benches
 run several transients in one session.
+
+The runs made on this machine for this section gave the results below.
+
+=========================================  =====================================
+Run                                        Result
+=========================================  =====================================
+``make cosim`` from a clean folder         5.1 s wall, 8.6 s user
+``make test``                              637 passed in 26.6 s
+the two control test files, model built    82 passed in 1.6 s
+the two control test files, no model       82 passed in 6.9 s, the build included
+=========================================  =====================================
