@@ -13,7 +13,8 @@ CORNERS  := tt,tt_cold,tt_hot,ss_cold,ss_hot,ff_cold,ff_hot
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all build checks cosim signoff test views network comp_ron opamp vga lock clean
+.PHONY: all build checks cosim signoff test views network comp_ron opamp vga calibrate \
+        rise study lock clean
 
 all: build checks cosim signoff
 
@@ -81,6 +82,26 @@ opamp: build
 vga: build
 	$(SIGNOFF) sim $(CONFIG) channel startup --corner $(CORNERS) --samples 0
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt --samples 40
+
+# compensation tables of the three parts, each swept at 27 C on the extracted
+# vga of its process (ss_hot and ff_hot lend the ss and ff parts' models)
+RUNS := build/signoff/vga.sim
+
+calibrate: build
+	$(SIGNOFF) sim $(CONFIG) calibration --corner tt,ss_hot,ff_hot --samples 0
+	$(PYTHON) -m kulver_gain.calibrate collect $(RUNS).calibration/spec/calibration
+
+# rise bench with the committed tables, and gain code 12 of the calibration
+# runner at tt_cold for comparison
+rise: build cosim
+	$(SIGNOFF) sim $(CONFIG) rise --corner $(CORNERS) --samples 0
+	$(SIGNOFF) sim $(CONFIG) rise_point --corner tt_cold --samples 0
+
+# every cap code at every corner's own temperature, and the window of one
+# table for every part
+study: build
+	$(SIGNOFF) sim $(CONFIG) sweep --corner $(CORNERS) --samples 0
+	$(PYTHON) -m kulver_gain.calibrate study $(RUNS).sweep/spec/sweep > doc/rise_study.txt
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

@@ -69,7 +69,11 @@ set a0_code31_text = "$&a0_code31"
 * ------------------------------------------------------------------------------
 * Code 31 at cap code 0, the slowest reach
 * ------------------------------------------------------------------------------
-tran 0.2n 200n
+* The truncation tolerance of the rise bench, and steps of at most 2 ns, so
+* that the settling, read at the last sample outside the band, is late by at
+* most one step.
+option trtol=1
+tran 1n 200n 0 2n
 let vo = v(vout)
 meas tran base_31 avg vo from=10n to=19n
 meas tran final_31 avg vo from=180n to=200n
@@ -95,7 +99,7 @@ alter VG4 dc = 0
 alter VC0 dc = $supply_text
 alter VC1 dc = $supply_text
 alter VC2 dc = $supply_text
-tran 0.2n 200n
+tran 1n 200n 0 2n
 let vo = v(vout)
 meas tran base_0 avg vo from=10n to=19n
 meas tran final_0 avg vo from=180n to=200n

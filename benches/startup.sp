@@ -52,7 +52,9 @@ echo "iop_ma = $&iop_ma"
 * ------------------------------------------------------------------------------
 * Supply ramp
 * ------------------------------------------------------------------------------
-tran 10n 20u
+* The time step may grow to 50 ns, a twentieth of the shortest start-up
+* seen, so that the 20 us of a dead bias cost few points.
+tran 10n 20u 0 50n
 let isup = -i(vdd)
 
 * ------------------------------------------------------------------------------

@@ -11,7 +11,7 @@ The design plan of the VGA went through one design review before any design work
 1  Findings
 ===========
 
-The findings and their fixes are listed in the table below, serious ones first. The fix column names the section of the plan that now carries it. At this stage the project contains the gain network cells (resistor_array, gain_switches, guard_ring), the op-amp cell with its subcells and blocks, the vga cell that joins them, the network, op-amp, channel and start-up testbenches run at the seven corners of the specification (the channel bench also over mismatch samples), the resistor-ratio calculation and both halves of the layout check. Every other covering run is open and stands in the pending list of the sign-off under the row named in the status column.
+The findings and their fixes are listed in the table below, serious ones first. The fix column names the section of the plan that now carries it. At this stage the project contains the gain network cells (resistor_array, gain_switches, guard_ring), the op-amp cell with its subcells and blocks, the vga cell that joins them, the control logic with its co-simulation model, the compensation tables of the three parts, the network, op-amp, channel, start-up and rise testbenches run at the seven corners of the specification (the channel bench also over mismatch samples), the resistor-ratio calculation and both halves of the layout check. Every other covering run is open and stands in the pending list of the sign-off under the row named in the status column.
 
 .. list-table:: Findings of the design review
    :header-rows: 1
@@ -40,7 +40,7 @@ The findings and their fixes are listed in the table below, serious ones first. 
      - serious
      - The table is a trim of each part, measured at 27 C on the extracted netlist of each process, and each corner loads the table of its process. The bank is sized by simulation (gain code 0 at cap code 7 reaches 12 ns at ff_cold, gain code 31 at cap code 0 stays under 21 ns at ss_hot). The own settling row is 60 ns (plan, sections 4.3 and 7).
      - rise_min, rise_max and settle_max at the seven corners, and the universal-table study reported in the datasheet.
-     - Partly run. The own rows opamp_tr_reach_min (13.05 ns at ff_cold) and opamp_tr_reach_max (19.39 ns at ss_hot) hold on the extracted op-amp at the seven corners, with the bank at a span of 5.67 (Op-amp, sections 5 and 6). Open: vga:spec:rise_min, vga:spec:rise_max, vga:spec:settle_max. The study has not been run.
+     - Run. Each part's table is calibrated at 27 C on the extracted vga of its process, and the rise bench loads it into the co-simulated control logic at the corners of that process. rise_min, rise_max and settle_max hold at the seven corners: 12.42 to 20.06 ns, and at most 44.56 ns of settling (Rise time and calibration, section 4). The universal-table study is reported in section 5 of the same document.
    * - R4 The stuck restore gate is caught only by chance.
      - With the gate held low and HOLD at the balance point, the code-31 offset is 11.5 x N(0, 0.5 to 0.75 mV). All 40 samples stay under 20 mV with a probability of 0.44 to 0.98, and the corner runs carry no mismatch. The correction range was only 5.2 mV at -40 C.
      - serious
@@ -140,10 +140,10 @@ One reader went through the plan, the locked table and the work orders of the op
      - Built. The channel bench carries the replica unit resistor and switch, its post script scales every unit to them, and its hand comparison at ff_cold is a test (tests/test_channel.py). The vga joins the switch bars to the array buses by short metal 4 drops, and on the extracted vga cell the R and C extraction moves G(31) by 0.26 to 0.47 %, more than the 0.2 % of the plan (VGA, section 4). The gain_law row holds at 0.51 % or less. The network cells are extracted with R and C, and their buses were widened and strapped on metal 3 (Gain network, sections 2 and 6). On that extraction the network bench is 0.062 % to 0.085 % away from the law at the seven corners, against 0.31 % to 0.43 % on the earlier buses. G(31) still reads 0.23 % to 0.32 % below the capacitance-only extraction, mostly from the p+ contacts of the unit switches, which the measured unit switch resistance carries into the law. The law test compares with the capacitance-only extraction (-D network_parasitics=c).
    * - W3 Each corner is handed its own table, so a tt pick of 13.35 ns becomes 9.75 ns at ff_cold and one of 18.7 ns becomes 24.9 ns at ss_hot.
      - Not changed. A table is a trim of each part, made at 27 C on the extraction of that part's process, and temperature, which is not trimmed, is checked on every table. The datasheet reports what one table for every part reaches (plan, section 7).
-     - Not built yet (unbuilt:calibration:tables, vga:spec:rise_min, vga:spec:rise_max).
+     - Built. The three tables are written by ``make calibrate`` and committed in data/, and the rise rows hold on each of them from -40 C to 85 C (Rise time and calibration, sections 3 and 4).
    * - W4 A command bench is not held to the corner's temperature, so a rise command that reuses the calibration runner at 27 C prints 27 C figures under tt_cold and tt_hot.
      - The command takes $SIGNOFF_TEMP and fails when ngspice reports another temperature. The calibration is cross-checked at tt_cold (plan, section 7).
-     - Not built yet (the rise bench, vga:spec:rise_min).
+     - Built. The rise bench sets the temperature from $SIGNOFF_TEMP, reads it back from a B source on temper in every sample and fails on a difference; a test runs a copy that asks ngspice for 27 C under tt_cold and sees it fail. The calibration runner at tt_cold gave 15.957 ns for gain code 12, the rise bench 15.961 ns (Rise time and calibration, section 6).
    * - W5 A dead bias could pass the startup row, because limits are inclusive and a 10 us run that prints its length reads 10.0 against 10 us.
      - The start-up bench runs at least 20 us (plan, section 9.1).
      - The start-up bench runs 20 us, on the vga cell under the locked startup row (VGA, section 6).

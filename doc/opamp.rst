@@ -159,28 +159,33 @@ opamp_settle        1 % settling of both steps, larger       <= 60 ns
 5.1  Closed-loop figures
 ------------------------
 
-The figures below come from ``signoff run signoff/vga.toml`` on this landing
-(opamp bench, extracted netlists with R and C), except the noise, which comes
-from ``signoff sim signoff/vga.toml opamp_noise`` on the same layout. The
-supply current is that of the op-amp at the baseline (VIN = VREF). Every row
-holds at every corner.
+The figures below come from ``signoff sim signoff/vga.toml opamp`` at the
+seven corners on the layout of the rise-bench landing (extracted netlists
+with R and C), the first run in which the two transients take the rise
+bench's truncation tolerance (``option trtol=1``) and steps of at most 2 ns in
+place of 0.2 ns. The noise comes from ``signoff sim signoff/vga.toml
+opamp_noise`` on the earlier landing of the same op-amp. The supply current is
+that of the op-amp at the baseline (VIN = VREF). Every row holds at every
+corner.
 
 =======  ========  =========  =========  ==========  =========  ========  ===========
 Corner   A0 code   A0 code    Rise g0,   Rise g31,   Settling   Current   Noise at
          0 (dB)    31 (dB)    k7 (ns)    k0 (ns)     (ns)       (mA)      1 MHz (nV)
 =======  ========  =========  =========  ==========  =========  ========  ===========
-tt       100.0     97.7       18.57      13.93       37.8       0.920     9.71
-tt_cold  102.4     98.8       18.10      13.41       36.6       0.780     8.86
-tt_hot   97.7      95.8       19.27      14.59       39.2       1.027     10.48
-ss_cold  103.6     99.7       23.92      17.75       48.8       0.665     9.19
-ss_hot   99.4      97.4       25.57      19.39       52.2       0.876     10.92
-ff_cold  100.9     97.5       13.05      9.56        26.2       0.957     8.51
-ff_hot   94.7      92.9       13.89      10.40       28.0       1.260     10.00
+tt       100.0     97.6       18.44      13.91       37.0       0.920     9.71
+tt_cold  102.4     98.8       18.03      13.35       34.9       0.780     8.86
+tt_hot   97.7      95.8       19.18      14.56       38.9       1.027     10.48
+ss_cold  103.6     99.7       23.82      17.70       47.1       0.665     9.19
+ss_hot   99.3      97.4       25.48      19.32       51.0       0.876     10.92
+ff_cold  100.8     97.5       12.95      9.53        24.7       0.957     8.51
+ff_hot   94.7      92.9       13.82      10.35       26.7       1.260     10.00
 =======  ========  =========  =========  ==========  =========  ========  ===========
 
 The least open-loop gain is 92.9 dB, so the gain error G/A0 at code 31 is
-below 0.03 %. The reach rows hold by 1.05 ns (ff_cold) and 1.61 ns (ss_hot),
-and settling by 7.8 ns. The noise is above the plan's budget of 7 nV/rtHz and
+below 0.03 %. The reach rows hold by 0.95 ns (ff_cold) and 1.68 ns (ss_hot),
+and settling by 9.0 ns. Against the 0.2 ns steps of the earlier landing the
+reach figures moved by 0.13 ns or less and the settling by up to 1.7 ns,
+all to the short side. The noise is above the plan's budget of 7 nV/rtHz and
 below the 15 nV/rtHz limit of the noise row of the VGA. A draft noise run at tt
 on the schematic with per-device contributions, which is not kept, gave the
 input pair 59 % of the noise power, the fold mirror 19 %, the folding sources

@@ -178,20 +178,22 @@ The start-up bench (``benches/startup.sp``) ramps VDD, VREF and VIN from 0 in
 1 us at gain code 0 and runs for 20 us. The figure is the last time at which
 the supply current lies outside 10 % of the current of the conducting
 operating point of the same corner, which must be at least 0.2 mA, and a run
-that never enters the band prints the run length. The figures below come from
-the same CI run.
+that never enters the band prints the run length. The time step may grow to
+50 ns, so the figure can read up to 50 ns late. The figures below come from
+``signoff sim signoff/vga.toml opamp startup`` at the seven corners on this
+landing, the first run with the 50 ns step.
 
 =======  ==========  ==========
 Corner   Conducting  Settled
          (mA)        (us)
 =======  ==========  ==========
-tt       0.918       1.26
-tt_cold  0.778       1.28
+tt       0.918       1.22
+tt_cold  0.778       1.25
 tt_hot   1.025       1.21
-ss_cold  0.663       1.34
-ss_hot   0.874       1.29
-ff_cold  0.954       1.22
-ff_hot   1.256       1.12
+ss_cold  0.663       1.30
+ss_hot   0.874       1.27
+ff_cold  0.954       1.19
+ff_hot   1.256       1.11
 Limit                <= 10
 =======  ==========  ==========
 
@@ -210,6 +212,8 @@ msb_switch_quarter      B4 unit switches at a quarter of their      gain_rising 
 msb_switch_quarter_dnl  the same patch                              gain_dnl     1.15 to 2.22 LSB
 startup_removed         start-up injector MSU3 removed              startup      20 us (the run length) at the
                                                                                  seven corners
+comp_cap_removed        the 4-unit capacitor K1 made dummies, in    rise_min     Rise time and calibration,
+                        layout and schematic                                     section 7
 ======================  ==========================================  ===========  =================================
 
 The patch of unit_resistor_short no longer applied to the resistor array
@@ -220,7 +224,8 @@ with INN and B4 shorted (signoff extract on the patched copy).
 8  Not covered yet
 ==================
 
-The following were not run on the vga cell: the rise bench with the
-calibrated tables, the restore loop and its bench, the linearity bench, a
-loop-gain stability bench over every gain and cap code, and the crossing
-study. The RESTORE pin and the HOLD net are not drawn yet.
+The following were not run on the vga cell: the restore loop and its bench,
+the linearity bench, a loop-gain stability bench over every gain and cap code,
+and the crossing study. The RESTORE pin and the HOLD net are not drawn yet.
+The rise bench with the calibrated tables is described in Rise time and
+calibration.

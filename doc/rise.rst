@@ -1,0 +1,228 @@
+.. ------------------------------------------------------------------------------
+.. rise.rst     rise-time calibration and rise bench, datasheet section
+.. ------------------------------------------------------------------------------
+
+=========================
+Rise time and calibration
+=========================
+
+1  Design
+=========
+
+The compensation code of the op-amp is a trim of each part. For every gain
+code the control logic looks up a cap code in its table (Control logic,
+section 2), and the table of a part is measured once on that part at 27 C. The
+calibration routine (``python3 -m kulver_gain.calibrate sweep``, run by
+``make calibrate``) steps the input of the extracted vga by 5 mV with 2 pF on
+VOUT, at each of the 32 gain codes and each of the 8 cap codes. For each gain
+code it keeps the cap code whose 10 to 90 % rise time lies closest to 15.8 ns
+on a log scale, among those that settle to 1 % within 60 ns. An exact tie goes
+to the larger cap code. Temperature is not trimmed, so every table must hold
+the window from -40 C to 85 C.
+
+Three parts are calibrated, one for each process of the corner table, and each
+corner of the sign-off loads the table of its process. The ss and ff parts
+take the models of the ss_hot and ff_hot corners, and the routine forces
+27 C on them.
+
+=====  ================================  ===================
+Part   Process, resistors and MiM        Table
+=====  ================================  ===================
+tt     tt, typical                       data/cap_lut_tt.mem
+ss     ss, high                          data/cap_lut_ss.mem
+ff     ff, low                           data/cap_lut_ff.mem
+=====  ================================  ===================
+
+Each worker of the routine is one ngspice session on one thread. It finds the
+operating point once, hands it on as nodesets (as the channel bench does), and
+then runs one transient per pair of codes, 100 ns after a step at 20 ns. The
+routine reads the waveform files itself (``kulver_gain/rise.py``). The base is
+the mean of the 5 ns before the step and the final value the mean of the last
+10 ns, and crossings are interpolated linearly between samples. Every run also
+reads back the temperature at which ngspice evaluated the circuit (a B source
+on ``temper``) and fails unless it is the one asked for.
+
+2  Rise bench
+=============
+
+The rise bench (``benches/rise.py``) is a command of the sign-off on the
+extracted vga. It loads the table of the corner's part into the co-simulated
+control logic through the register port, with a 10 MHz clock, and then writes
+GAIN with the codes 0 to 31, one every two cycles. 50 ns after each gain edge
+the input steps by 5 mV, up at even gain codes and back down at odd ones, so
+the input never leaves VREF by more than one step. Each step is read over the
+100 ns that follow it, as in the calibration. Before it measures a step the
+bench reads G0 to G4 and C0 to C2 off the bridged pins and fails unless they
+carry the gain code and the table's cap code. It sets the temperature from
+$SIGNOFF_TEMP and fails when ngspice reports another.
+
+The whole bench is one transient of 9.9 us in one ngspice run. Its settings
+are those of the calibration: a truncation tolerance of 1 (``option
+trtol=1``) and steps of at most 10 ns (``kulver_gain/rise.py``). The run takes
+about 116 s of CPU time per corner on this machine.
+
+3  Tables
+=========
+
+The tables below come from ``make calibrate`` on this landing's layout. Rise
+and settling are those of the chosen code at 27 C.
+
+====  ===  =======  =======  ===  =======  =======  ===  =======  =======
+Gain  tt   Rise     Settle   ss   Rise     Settle   ff   Rise     Settle
+code  cap  (ns)     (ns)     cap  (ns)     (ns)     cap  (ns)     (ns)
+====  ===  =======  =======  ===  =======  =======  ===  =======  =======
+0     6    16.18    31.68    4    15.31    29.62    7    13.37    25.32
+1     5    15.28    30.36    4    16.73    34.32    7    15.03    29.98
+2     5    16.55    33.66    3    14.71    30.24    7    16.32    32.48
+3     4    15.17    31.82    3    16.11    34.28    6    15.50    30.93
+4     4    16.10    34.56    3    17.64    36.31    6    16.47    34.19
+5     4    17.65    36.76    2    14.85    32.08    5    15.18    31.98
+6     3    14.94    32.25    2    15.94    34.78    5    16.11    34.28
+7     3    16.31    33.97    2    16.96    37.15    4    14.44    31.15
+8     3    17.29    36.48    2    17.88    38.83    4    15.48    32.58
+9     2    14.37    31.29    1    13.76    31.17    4    16.47    34.24
+10    2    15.06    32.90    1    14.48    32.23    4    17.35    35.40
+11    2    15.82    34.67    1    15.49    33.75    3    14.69    30.61
+12    2    16.44    36.06    1    16.27    35.58    3    15.45    31.91
+13    2    17.29    37.35    1    17.00    37.29    3    16.16    33.86
+14    2    18.15    38.55    1    17.69    38.83    3    16.81    35.62
+15    1    13.75    30.28    1    18.40    40.45    3    17.48    37.32
+16    1    14.35    31.22    1    19.01    41.79    2    14.33    31.33
+17    1    14.94    32.64    0    13.17    30.98    2    14.83    32.52
+18    1    15.43    33.78    0    13.51    31.64    2    15.26    33.52
+19    1    16.02    35.17    0    13.96    32.49    2    15.75    34.65
+20    1    16.46    36.15    0    14.27    33.11    2    16.31    35.23
+21    1    16.96    37.28    0    14.64    33.83    2    16.94    36.12
+22    1    17.44    38.33    0    15.04    34.53    2    17.52    36.97
+23    1    17.95    39.47    0    15.60    35.30    2    18.14    37.86
+24    1    18.41    40.47    0    16.05    36.00    1    13.43    29.29
+25    1    18.86    41.44    0    16.49    36.68    1    13.85    30.30
+26    1    19.26    42.31    0    16.85    37.29    1    14.20    31.13
+27    0    13.01    30.35    0    17.34    38.02    1    14.65    32.17
+28    0    13.29    30.90    0    17.73    38.88    1    15.01    32.99
+29    0    13.58    31.49    0    18.14    39.85    1    15.39    33.85
+30    0    13.86    32.06    0    18.53    40.77    1    15.75    34.67
+31    0    14.18    32.69    0    18.99    41.81    1    16.15    35.56
+====  ===  =======  =======  ===  =======  =======  ===  =======  =======
+
+At 27 C the chosen codes lie between 13.01 and 19.26 ns. The ss part reaches
+cap code 0 at gain code 17 and keeps it to code 31, where it rises in 18.99 ns.
+At gain code 0 the fast part needs the top cap code (13.37 ns).
+
+4  Rise rows
+============
+
+The rise rows at the seven corners, each with the table of its part, are given
+below from ``make rise`` on this landing.
+
+=======  ====  =============  =============  ================
+Corner   Part  Least rise     Longest rise   Longest settling
+               (ns)           (ns)           (ns)
+=======  ====  =============  =============  ================
+tt       tt    13.05          19.27          42.34
+tt_cold  tt    12.42          18.72          41.08
+tt_hot   tt    13.75          20.06          44.00
+ss_cold  ss    12.53          18.35          41.24
+ss_hot   ss    13.98          19.85          44.56
+ff_cold  ff    12.97          17.57          37.70
+ff_hot   ff    13.95          18.77          40.40
+=======  ====  =============  =============  ================
+
+Every row holds at every corner: the least rise is 12.42 ns (tt_cold) against
+10 ns, the longest 20.06 ns (tt_hot) against 25 ns, and the longest settling
+44.56 ns (ss_hot) against 60 ns. From -40 C to 85 C a code moves by about
+-4 % to +5 % from its 27 C figure.
+
+5  One table for every part
+===========================
+
+STUDY
+
+6  Comparisons
+==============
+
+The measurement and the transient settings were compared with a hand
+calculation and with second simulations, as given in the table below.
+
+.. list-table:: Comparisons of the rise measurement
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Case
+     - Expected
+     - Measured
+   * - Single RC stage of 7.2 ns on a 0 V baseline, 5 mV up and down, at the
+       bench's settings (tests/test_rise.py)
+     - ln 9 RC = 15.820 ns, ln 100 RC = 33.157 ns
+     - rise 15.828 ns up (+0.05 %) and 15.738 ns down (-0.52 %), settling
+       32.509 ns (-1.95 %) and 33.026 ns (-0.39 %)
+   * - The same stage under the ports of the vga on the 1.2 V baseline of the
+       benches, through the calibration sweep (tests/test_calibrate.py)
+     - 15.820 ns and 33.157 ns
+     - rise 15.178 ns (-4.06 %), settling 30.852 ns (-6.95 %); listed miss
+   * - Extracted vga at tt, 5 mV step, bench settings against steps of at
+       most 0.1 ns: gain code 31 at cap code 0
+     - 14.267 ns, 33.245 ns (0.1 ns steps)
+     - 14.183 ns (-0.59 %), 32.693 ns (-1.66 %)
+   * - The same, gain code 0 at cap code 6
+     - 16.127 ns, 32.566 ns
+     - 16.208 ns (+0.50 %), 31.730 ns (-2.57 %)
+   * - The same, gain code 16 at cap code 1
+     - 14.331 ns, 32.300 ns
+     - 14.359 ns (+0.20 %), 31.227 ns (-3.32 %)
+   * - Calibration runner against the rise bench at tt_cold (-40 C), gain
+       code 12 at its tt table code 2 (``make rise``)
+     - rise bench: 15.961 ns, 34.981 ns
+     - calibration runner: 15.957 ns, 34.968 ns
+
+On the 1.2 V baseline ngspice judges the truncation error against the charge
+of the baseline, so on a lone RC stage it doubles its step up to the 10 ns
+limit within 16 ns of the edge, and only 12 samples span the rise. The vga's
+own inner nodes keep its steps short, and there the bench's settings read
+within 0.6 % of the 0.1 ns runs on rise, and 1.7 % to 3.3 % short on
+settling. Against the rows this is 0.1 ns on rise and about 1.5 ns on the
+44.56 ns of settling, well inside the margins of section 4. The RC case on the
+1.2 V baseline stays in the tests as an expected failure of both the
+calibration and the rise bench.
+
+At 27 C the bench at tt reads within 0.3 % of the calibration on the chosen
+codes (least rise 13.051 ns against 13.011 ns), although the bench reaches each
+step through a gain change 50 ns earlier and the calibration from a fresh
+operating point.
+
+7  Planted fault
+================
+
+The fault comp_cap_removed turns the four units of K1, the 4-unit capacitor of
+bit C1, into dummies in both the layout and the schematic generator
+(``tests/faults/comp_cap_removed.patch``). Cap codes 2, 3, 6 and 7 then lose
+four of their units, and the ff table, which uses cap code 7 at gain codes 0
+to 2, drives the fastest codes below the window.
+
+On a patched copy of this landing, ``signoff sim signoff/vga.toml rise`` at
+three corners gave the least rise times below, so rise_min misses at each of
+them while rise_max and settle_max still hold. Cap code 2 keeps only the fixed
+part and is then as fast as cap code 0.
+
+=======  ===========  ================  ====================
+Corner   Least rise   At gain code,     Gain codes below
+         (ns)         cap code          10 ns
+=======  ===========  ================  ====================
+tt_cold  5.19         9, 2              9
+ff_cold  5.61         16, 2             14
+ff_hot   6.34         16, 2             12
+=======  ===========  ================  ====================
+
+Note that the plan weights the switched capacitors 1:2:4 and calls the largest
+of them the 4-unit capacitor. The bank as built weights them 2:4:8 units over
+a fixed part of 3 units (Op-amp, section 6), so the 4-unit capacitor of the
+patch is the middle bit.
+
+8  Not covered
+==============
+
+The rise rows are measured with one 5 mV step per gain code, and each gain
+code sees either a rising or a falling step, not both. Mismatch is not run on
+the rise rows. The tables are calibrated on the corner models of each process,
+not on mismatch samples, and the universal-table study uses the same sweeps.
+The crossings of the supply range are not run.

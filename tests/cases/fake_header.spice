@@ -1,0 +1,3 @@
+* fake_header.spice: what a corner header sets, without the kit
+.temp 85
+.param vdd=1.8

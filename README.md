@@ -25,10 +25,13 @@ DRC, LVS and extraction with R and C. The channel bench and the start-up bench
 run on the extracted vga cell at the seven corners, and the channel bench also
 over 40 mismatch samples. The control logic (`doc/control.rst`) is written in
 Verilog, tested alone under Icarus and compiled by Verilator into the model
-that ngspice co-simulates, but no bench of the VGA uses it yet. The restore
-loop, the rise-time calibration and the views are not built yet. Every
-specification row, cell, fault and view that is not met or not built stands in
-`signoff/pending`, which CI prints at the end of each run.
+that ngspice co-simulates. The rise bench (`doc/rise.rst`) runs that model on
+the extracted vga: it loads the compensation table of the corner's part
+through the register port and steps through the 32 gain codes. The three
+tables in `data/` are written by the calibration sweep. The restore loop and
+the views are not built yet. Every specification row, cell, fault and view
+that is not met or not built stands in `signoff/pending`, which CI prints at
+the end of each run.
 
 ## 2 Commands
 
@@ -54,6 +57,9 @@ The targets below are outside CI. Their benches run at the seven corners.
 | `make comp_ron` | on-resistance of the compensation switches |
 | `make opamp` | op-amp benches on the extraction, and its drain-source margins on the schematic |
 | `make vga` | channel and start-up benches of the vga cell, and the channel bench over 40 mismatch samples at tt |
+| `make calibrate` | sweeps the eight cap codes at every gain code at 27 C on the extracted vga of each part, and writes `data/cap_lut_tt.mem`, `data/cap_lut_ss.mem` and `data/cap_lut_ff.mem` |
+| `make rise` | rise bench with the committed tables, and one gain code of the calibration runner at tt_cold for comparison |
+| `make study` | every cap code at every corner's own temperature, and the window of one table for every part (`doc/rise_study.txt`) |
 | `make views` | copies freshly written schematics over the committed ones in `cells/` |
 | `make lock` | copies the locked specification |
 
@@ -83,6 +89,7 @@ which is the normal state while the VGA is being built.
 | `kulver_gain/` | the library: kit data, Magic Tcl and SPICE writers, primitives, the channel router, cells, measurements and checks |
 | `cells/` | schematics of the signed-off cells, written by `python3 -m kulver_gain build` and committed |
 | `rtl/` | control logic |
+| `data/` | compensation tables of the three parts, written by `make calibrate` |
 | `benches/` | ngspice benches |
 | `signoff/` | `vga.toml`, the locked `vga.limits.toml` and `pending` |
 | `doc/` | datasheet sections and the design review table |
