@@ -101,7 +101,7 @@ rise: build cosim
 # table for every part
 study: build
 	$(SIGNOFF) sim $(CONFIG) sweep --corner $(CORNERS) --samples 0
-	$(PYTHON) -m kulver_gain.calibrate study $(RUNS).sweep/spec/sweep > doc/rise_study.txt
+	$(PYTHON) -m kulver_gain.calibrate study $(RUNS).sweep/spec/sweep > build/rise_study.rst
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

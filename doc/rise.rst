@@ -22,8 +22,8 @@ the window from -40 C to 85 C.
 
 Three parts are calibrated, one for each process of the corner table, and each
 corner of the sign-off loads the table of its process. The ss and ff parts
-take the models of the ss_hot and ff_hot corners, and the routine forces
-27 C on them.
+take the model headers that signoff writes for the ss_hot and ff_hot corners,
+and the routine forces 27 C on them.
 
 =====  ================================  ===================
 Part   Process, resistors and MiM        Table
@@ -58,8 +58,8 @@ $SIGNOFF_TEMP and fails when ngspice reports another.
 
 The whole bench is one transient of 9.9 us in one ngspice run. Its settings
 are those of the calibration: a truncation tolerance of 1 (``option
-trtol=1``) and steps of at most 10 ns (``kulver_gain/rise.py``). The run takes
-about 116 s of CPU time per corner on this machine.
+trtol=1``) and steps of at most 10 ns (``kulver_gain/rise.py``). A run of the
+command at tt on this landing's extraction took 116 s of CPU time.
 
 3  Tables
 =========
@@ -136,7 +136,116 @@ Every row holds at every corner: the least rise is 12.42 ns (tt_cold) against
 5  One table for every part
 ===========================
 
-STUDY
+A table for every part was sought from the same sweeps, run at each corner's
+own temperature (``make study``, on this landing's layout). For each gain code
+it takes the cap code whose worst rise time over the seven corners lies
+closest to 15.8 ns on a log scale, among those that settle within 60 ns at
+every corner. Because the window of 10 to 25 ns is centred on 15.8 ns on a log
+scale, this choice leaves the largest margin to the nearer limit. The tables
+below were written by ``python3 -m kulver_gain.calibrate study`` and are
+copied here unchanged.
+
+The first table gives the rise time in ns of every gain code with the table of
+each part (cap codes of the tt, ss and ff tables).
+
+=====  ========  =========  =========  =========  =========  =========  =========  =========
+Gain   Cap       tt         tt_cold    tt_hot     ss_cold    ss_hot     ff_cold    ff_hot   
+=====  ========  =========  =========  =========  =========  =========  =========  =========
+0      6/4/7     16.19      15.78      16.82      14.79      15.96      13.03      13.95
+1      5/4/7     15.29      14.85      15.91      16.26      17.49      14.65      15.61
+2      5/3/7     16.55      16.12      17.17      14.05      15.28      15.90      16.90
+3      4/3/6     15.18      14.74      15.77      15.30      17.13      15.09      16.07
+4      4/3/6     16.11      15.68      16.93      16.91      18.55      16.03      17.04
+5      4/2/5     17.66      17.05      18.50      14.14      15.61      14.78      15.75
+6      3/2/5     14.95      14.40      15.79      15.29      16.78      15.63      16.77
+7      3/2/4     16.32      15.72      17.10      16.35      17.87      14.04      15.06
+8      3/2/4     17.30      16.73      18.05      17.14      18.68      15.01      16.12
+9      2/1/4     14.37      13.85      15.01      13.19      14.62      16.01      17.14
+10     2/1/4     15.06      14.55      15.75      13.79      15.43      16.86      18.02
+11     2/1/3     15.82      15.33      16.57      14.67      16.40      14.22      15.29
+12     2/1/3     16.45      15.96      17.24      15.50      17.15      14.98      16.07
+13     2/1/3     17.29      16.65      17.88      16.27      17.86      15.68      16.79
+14     2/1/3     18.15      17.52      18.75      16.98      18.53      16.33      17.45
+15     1/1/3     13.75      13.15      14.40      17.72      19.23      16.97      18.12
+16     1/1/2     14.36      13.77      15.03      18.34      19.85      13.85      14.94
+17     1/0/2     14.94      14.37      15.64      12.56      13.80      14.32      15.46
+18     1/0/2     15.43      14.86      16.14      12.92      14.20      14.74      15.91
+19     1/0/2     16.02      15.47      16.76      13.40      14.80      15.26      16.42
+20     1/0/2     16.46      15.91      17.19      13.72      15.17      15.80      16.82
+21     1/0/2     16.96      16.41      17.70      14.10      15.64      16.41      17.42
+22     1/0/2     17.44      16.89      18.19      14.46      16.10      16.99      18.07
+23     1/0/2     17.95      17.40      18.71      14.85      16.62      17.60      18.75
+24     1/0/1     18.41      17.85      19.18      15.22      17.06      12.97      13.98
+25     1/0/1     18.86      18.30      19.64      15.68      17.49      13.38      14.42
+26     1/0/1     19.27      18.71      20.06      16.03      17.84      13.73      14.79
+27     0/0/1     13.01      12.53      13.60      16.54      18.32      14.17      15.25
+28     0/0/1     13.29      12.80      13.88      16.92      18.69      14.53      15.63
+29     0/0/1     13.58      13.10      14.17      17.34      19.10      14.90      16.02
+30     0/0/1     13.87      13.38      14.46      17.61      19.48      15.26      16.39
+31     0/0/1     14.18      13.69      14.78      18.10      19.93      15.65      16.80
+=====  ========  =========  =========  =========  =========  =========  =========  =========
+
+The second table gives the rise time in ns with one table for every part.
+
+=====  ========  =========  =========  =========  =========  =========  =========  =========
+Gain   Cap       tt         tt_cold    tt_hot     ss_cold    ss_hot     ff_cold    ff_hot   
+=====  ========  =========  =========  =========  =========  =========  =========  =========
+0      6         16.19      15.78      16.82      20.31      22.45      11.00      11.74
+1      5         15.29      14.85      15.91      19.23      21.36      10.31      11.04
+2      5         16.55      16.12      17.17      21.38      23.27      11.60      12.50
+3      4         15.18      14.74      15.77      19.72      21.41      10.51      11.40
+4      4         16.11      15.68      16.93      21.16      22.77      11.53      12.42
+5      4         17.66      17.05      18.50      22.48      24.06      12.46      13.37
+6      3         14.95      14.40      15.79      19.50      21.00      10.53      11.41
+7      3         16.32      15.72      17.10      20.60      22.50      11.37      12.24
+8      3         17.30      16.73      18.05      21.94      23.89      11.97      12.83
+9      3         18.25      17.69      18.98      23.32      25.25      12.56      13.52
+10     2         15.06      14.55      15.75      19.26      21.00      10.25      11.14
+11     2         15.82      15.33      16.57      20.39      22.18      10.80      11.70
+12     2         16.45      15.96      17.24      21.32      23.16      11.49      12.35
+13     2         17.29      16.65      17.88      22.22      24.10      12.16      13.09
+14     2         18.15      17.52      18.75      23.06      25.01      12.76      13.74
+15     2         19.04      18.42      19.72      23.93      25.94      13.36      14.40
+16     1         14.36      13.77      15.03      18.34      19.85      9.89       10.73
+17     1         14.94      14.37      15.64      18.95      20.45      10.31      11.18
+18     1         15.43      14.86      16.14      19.48      20.98      10.64      11.54
+19     1         16.02      15.47      16.76      20.10      21.72      11.04      11.97
+20     1         16.46      15.91      17.19      20.60      22.36      11.32      12.26
+21     1         16.96      16.41      17.70      21.14      23.09      11.65      12.59
+22     1         17.44      16.89      18.19      21.75      23.79      12.02      12.98
+23     1         17.95      17.40      18.71      22.52      24.55      12.54      13.53
+24     1         18.41      17.85      19.18      23.19      25.22      12.97      13.98
+25     1         18.86      18.30      19.64      23.85      25.88      13.38      14.42
+26     1         19.27      18.71      20.06      24.43      26.33      13.73      14.79
+27     1         19.73      19.17      20.54      24.91      27.07      14.17      15.25
+28     1         20.15      19.58      20.96      25.55      27.70      14.53      15.63
+29     0         13.58      13.10      14.17      17.34      19.10      9.19       10.03
+30     0         13.87      13.38      14.46      17.61      19.48      9.41       10.31
+31     0         14.18      13.69      14.78      18.10      19.93      9.76       10.65
+=====  ========  =========  =========  =========  =========  =========  =========  =========
+
+The windows that both reach at the seven corners are given below.
+
+==================  ===============  =================  =====================
+Tables              Least rise (ns)  Longest rise (ns)  Longest settling (ns)
+==================  ===============  =================  =====================
+Per part            12.53            20.06              44.23
+One for every part  9.19             27.70              58.19
+==================  ===============  =================  =====================
+
+The table for every part is 65544433332222221111111111111000 (gain codes 0
+to 31).
+
+With one table the window is 9.19 to 27.70 ns, which misses both rise rows:
+at ff_cold the top gain codes fall below 10 ns on cap code 0, and the next
+code, cap code 1, takes the codes below them past 25 ns at ss_hot. A cap code
+spans a factor of about 2.0 from ff_cold to ss_hot, and adjacent codes differ
+by up to 1.5 at the low end of the bank, which together exceed the factor of
+2.5 of the window. With a table for each part the window is 12.53 to
+20.06 ns. The per-part figures of the study come from the sweeps, which step
+each code from a fresh operating point; the rise bench reached 12.42 ns at
+tt_cold (section 4), where gain code 27 is stepped downwards 50 ns after its
+gain change.
 
 6  Comparisons
 ==============

@@ -329,9 +329,9 @@ def test_study_windows(tmp_path):
     runs, data = study_folder(tmp_path)
     text = calibrate.study_text(runs, data, ROOT / "signoff" / "vga.limits.toml")
     # cap 3 gives 17.28 ns at scale 1; the scales run from 0.85 to 1.15
-    assert "Per part       14.69            19.87" in text
-    assert "One table      14.69            19.87" in text
-    assert "Universal table: " + "3" * 32 in text
+    assert "Per part            14.69            19.87" in text
+    assert "One for every part  14.69            19.87" in text
+    assert "The table for every part: " + "3" * 32 in text
 
 
 def test_study_refuses_a_sweep_at_another_temperature(tmp_path):
