@@ -149,7 +149,7 @@ The first table gives the rise time in ns of every gain code with the table of
 each part (cap codes of the tt, ss and ff tables).
 
 =====  ========  =========  =========  =========  =========  =========  =========  =========
-Gain   Cap       tt         tt_cold    tt_hot     ss_cold    ss_hot     ff_cold    ff_hot   
+Gain   Cap       tt         tt_cold    tt_hot     ss_cold    ss_hot     ff_cold    ff_hot
 =====  ========  =========  =========  =========  =========  =========  =========  =========
 0      6/4/7     16.19      15.78      16.82      14.79      15.96      13.03      13.95
 1      5/4/7     15.29      14.85      15.91      16.26      17.49      14.65      15.61
@@ -188,7 +188,7 @@ Gain   Cap       tt         tt_cold    tt_hot     ss_cold    ss_hot     ff_cold 
 The second table gives the rise time in ns with one table for every part.
 
 =====  ========  =========  =========  =========  =========  =========  =========  =========
-Gain   Cap       tt         tt_cold    tt_hot     ss_cold    ss_hot     ff_cold    ff_hot   
+Gain   Cap       tt         tt_cold    tt_hot     ss_cold    ss_hot     ff_cold    ff_hot
 =====  ========  =========  =========  =========  =========  =========  =========  =========
 0      6         16.19      15.78      16.82      20.31      22.45      11.00      11.74
 1      5         15.29      14.85      15.91      19.23      21.36      10.31      11.04

@@ -213,7 +213,7 @@ def study_text(folder, data="data", limits=LIMITS):
         width = 9
         rule = "  ".join(["=" * 5, "=" * 8] + ["=" * width] * len(corners))
         lines = [title, "", rule,
-                 "  ".join(["Gain ", "Cap     "] + [f"{name:<{width}}" for name in corners]),
+                 "  ".join(["Gain ", "Cap     "] + [f"{name:<{width}}" for name in corners]).rstrip(),
                  rule]
         low, high, settle = math.inf, 0.0, 0.0
         for gain in GAIN_CODES:
