@@ -120,6 +120,10 @@ reset
 * reset drops the solver choice, so KLU is selected again
 option klu
 
+* Only the vectors that the figures read are kept. Keeping every node of the
+* extraction made each of the 32 AC points half again as long.
+save v(vout) v(vin) i(vrd) i(vua)
+
 * ------------------------------------------------------------------------------
 * Gain at 100 kHz, codes 0 to 31, cap code 7
 * ------------------------------------------------------------------------------
@@ -164,6 +168,7 @@ end
 * ngspice has no noise analysis with KLU, so Sparse takes over here. The
 * nodeset keeps its operating point short as well.
 option sparse
+save all
 noise v(vout) Vin lin 1 1meg 1meg
 let noise_nv = 1e9 * inoise_spectrum
 echo "noise_nv = $&noise_nv"

@@ -34,6 +34,14 @@ VC0   C0 0 0
 VC1   C1 0 0
 VC2   C2 0 0
 
+* folding nets of the op-amp, replaced by this corner's own values after the
+* first operating point, as in the channel bench
+.param ns_fa    = 1.4
+.param ns_fb    = 1.4
+.param ns_in    = 0.735
+.param ns_out1  = 0.66
+.nodeset v(xop.fa)={ns_fa} v(xop.fb)={ns_fb} v(xop.in)={ns_in} v(xop.out1)={ns_out1}
+
 .control
 * KLU solves the op-amp's R and C extraction (about 37,000 wire resistors,
 * most of them on the supply rings) in seconds, where Sparse was still in gmin
@@ -49,6 +57,25 @@ let supply = v(vdd)
 set supply_text = "$&supply"
 let idd = -1000 * i(vdd)
 echo "idd_ma = $&idd"
+
+* Each later analysis starts from the first operating point. Without it the
+* operating points of this bench took about 7,500 Newton iterations at tt;
+* with it the four after the first took 50, and the figures were the same.
+let fold_a = v(xop.fa)
+let fold_b = v(xop.fb)
+let fold_in = v(xop.in)
+let fold_out1 = v(xop.out1)
+alterparam ns_fa = $&fold_a
+alterparam ns_fb = $&fold_b
+alterparam ns_in = $&fold_in
+alterparam ns_out1 = $&fold_out1
+reset
+
+* reset drops the solver choice
+option klu
+
+* only the vectors that the figures read are kept from here on
+save v(vout) v(vin) v(inn)
 
 * ------------------------------------------------------------------------------
 * Open-loop gain with the network load, codes 0 and 31

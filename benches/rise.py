@@ -12,7 +12,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from kulver_gain import rise                                          # noqa: E402
 from kulver_gain.control import Stimulus, cosim_netlist, read_table   # noqa: E402
 from kulver_gain.vga_bench import (STEP_EDGE, STEP_READ, STEP_V,      # noqa: E402
-                                   BenchError, check_temperature, circuit_lines,
+                                   BenchError, check_reported_temperature,
+                                   check_temperature, circuit_lines,
                                    control_lines, nodeset_lines, run_from_environment,
                                    run_ngspice)
 
@@ -104,7 +105,8 @@ def main():
     step_times = [edge + STEP_DELAY for edge in edges]
     run_deck = run.folder / "rise.sp"
     run_deck.write_text(deck(run, stimulus_path, model, step_times))
-    run_ngspice(run_deck, run.folder)
+    log = run_ngspice(run_deck, run.folder)
+    check_reported_temperature(log, run.temp, f"corner {run.corner}")
 
     names = ["v(vout)", "v(temper)"] + [f"v(g{bit})" for bit in range(5)] + \
             [f"v(c{bit})" for bit in range(3)]

@@ -38,6 +38,10 @@ VR    RESTORE 0 0
 * and not for every bench, because the 32 AC points of the network bench took
 * four minutes with KLU against six seconds with Sparse.
 option klu
+
+* only the supply current is read
+save i(vdd)
+
 * ------------------------------------------------------------------------------
 * Conducting current at full supply
 * ------------------------------------------------------------------------------

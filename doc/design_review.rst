@@ -143,7 +143,7 @@ One reader went through the plan, the locked table and the work orders of the op
      - Built. The three tables are written by ``make calibrate`` and committed in data/, and the rise rows hold on each of them from -40 C to 85 C (Rise time and calibration, sections 3 and 4).
    * - W4 A command bench is not held to the corner's temperature, so a rise command that reuses the calibration runner at 27 C prints 27 C figures under tt_cold and tt_hot.
      - The command takes $SIGNOFF_TEMP and fails when ngspice reports another temperature. The calibration is cross-checked at tt_cold (plan, section 7).
-     - Built. The rise bench sets the temperature from $SIGNOFF_TEMP, reads it back from a B source on temper in every sample and fails on a difference; a test runs a copy that asks ngspice for 27 C under tt_cold and sees it fail. The calibration runner at tt_cold gave 15.957 ns for gain code 12, the rise bench 15.961 ns (Rise time and calibration, section 6).
+     - Built. The rise bench sets the temperature from $SIGNOFF_TEMP and fails when the temperature that ngspice prints for its analysis, or a B source on temper in any sample, differs from it. A test runs a copy that asks ngspice for 27 C under tt_cold and sees it fail. The calibration runner at tt_cold gave 15.957 ns for gain code 12, the rise bench 15.961 ns (Rise time and calibration, section 6).
    * - W5 A dead bias could pass the startup row, because limits are inclusive and a 10 us run that prints its length reads 10.0 against 10 us.
      - The start-up bench runs at least 20 us (plan, section 9.1).
      - The start-up bench runs 20 us, on the vga cell under the locked startup row (VGA, section 6).

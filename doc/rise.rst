@@ -39,8 +39,9 @@ then runs one transient per pair of codes, 100 ns after a step at 20 ns. The
 routine reads the waveform files itself (``kulver_gain/rise.py``). The base is
 the mean of the 5 ns before the step and the final value the mean of the last
 10 ns, and crossings are interpolated linearly between samples. Every run also
-reads back the temperature at which ngspice evaluated the circuit (a B source
-on ``temper``) and fails unless it is the one asked for.
+checks the temperature twice, in the line that ngspice prints for each
+analysis (``Doing analysis at TEMP = ...``) and in every sample of a B source
+on ``temper``, and fails unless both give the one asked for.
 
 2  Rise bench
 =============
@@ -54,12 +55,15 @@ the input never leaves VREF by more than one step. Each step is read over the
 100 ns that follow it, as in the calibration. Before it measures a step the
 bench reads G0 to G4 and C0 to C2 off the bridged pins and fails unless they
 carry the gain code and the table's cap code. It sets the temperature from
-$SIGNOFF_TEMP and fails when ngspice reports another.
+$SIGNOFF_TEMP and fails when ngspice reports another, in either of the two
+ways of the calibration.
 
 The whole bench is one transient of 9.9 us in one ngspice run. Its settings
 are those of the calibration: a truncation tolerance of 1 (``option
 trtol=1``) and steps of at most 10 ns (``kulver_gain/rise.py``). A run of the
-command at tt on this landing's extraction took 116 s of CPU time.
+command at tt on this landing's extraction took 116 s to 143 s of CPU time, as
+the load of the machine varied. In a CI run on two cores, with two runs side
+by side, a run took about 180 s.
 
 3  Tables
 =========

@@ -14,7 +14,8 @@ from pathlib import Path
 from . import rise
 from .control import format_table, read_table
 from .vga_bench import (PARTS, STEP_EDGE, STEP_READ, STEP_V, BenchError, check_extracted,
-                        check_temperature, circuit_lines, control_lines, nodeset_lines,
+                        check_reported_temperature, check_temperature, circuit_lines,
+                        control_lines, nodeset_lines,
                         nodeset_update_lines, run_from_environment, run_ngspice,
                         solver_lines)
 
@@ -73,7 +74,8 @@ def _worker(run, temp, combos, folder):
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "sweep.sp"
     deck.write_text(sweep_deck(run, temp, combos, folder))
-    run_ngspice(deck, folder)
+    log = run_ngspice(deck, folder)
+    check_reported_temperature(log, temp, f"{run.corner}, {folder.name}")
     return {(gain, cap): measure(folder, gain, cap, temp) for gain, cap in combos}
 
 

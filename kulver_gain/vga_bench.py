@@ -180,6 +180,22 @@ def temperature_line(temp):
     return f"option temp={temp:g}"
 
 
+REPORTED_TEMP = re.compile(r"^Doing analysis at TEMP = (\S+) and TNOM", re.MULTILINE)
+
+
+def check_reported_temperature(log, wanted, where):
+    """Every analysis of the log must report the wanted temperature."""
+    reported = REPORTED_TEMP.findall(log)
+    if not reported:
+        raise BenchError(f"{where}: the ngspice log reports no analysis temperature")
+    values = []
+    for text in reported:
+        if not NUMBER.match(text):
+            raise BenchError(f"{where}: ngspice reported the temperature '{text}'")
+        values.append(float(text))
+    check_temperature(values, wanted, where)
+
+
 def check_temperature(values, wanted, where):
     values = np.asarray(values, dtype=float)
     if values.size == 0:

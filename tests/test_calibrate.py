@@ -103,6 +103,32 @@ def test_temperature_read_back(read, wanted, passes):
             vga_bench.check_temperature(read, wanted, "run")
 
 
+LINE = "Doing analysis at TEMP = {} and TNOM = 27.000000"
+
+
+@pytest.mark.parametrize("reported, passes", [
+    (["-40.000000"], True),
+    (["-40.000000", "-40.000000"], True),
+    (["-40.000000", "27.000000"], False),
+    (["27.000000", "-40.000000"], False),
+    (["-39.999990"], False),
+    (["hot"], False),
+])
+def test_reported_temperature(reported, passes):
+    log = "\n".join(["Circuit: * bench"] + [LINE.format(value) for value in reported]) + "\n"
+    if passes:
+        vga_bench.check_reported_temperature(log, -40.0, "run")
+    else:
+        with pytest.raises(BenchError):
+            vga_bench.check_reported_temperature(log, -40.0, "run")
+
+
+def test_reported_temperature_missing():
+    with pytest.raises(BenchError, match="reports no analysis temperature"):
+        vga_bench.check_reported_temperature("Circuit: * bench\nNo. of Data Rows : 1\n",
+                                             27.0, "run")
+
+
 def test_temperature_nothing_read():
     with pytest.raises(BenchError, match="no temperature"):
         vga_bench.check_temperature([], 27.0, "run")
