@@ -155,9 +155,7 @@ def table_of(figures):
 # Universal-table study
 # ------------------------------------------------------------------------------
 
-LIMITS   = Path("signoff/vga.limits.toml")
-RISE_MIN = 10.0
-RISE_MAX = 25.0
+LIMITS = Path("signoff/vga.limits.toml")
 
 
 def corner_parts(limits=LIMITS):

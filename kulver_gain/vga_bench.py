@@ -11,6 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
+from .rise import NUMBER
+
 # ------------------------------------------------------------------------------
 # Bench values
 # ------------------------------------------------------------------------------
@@ -45,9 +47,6 @@ NODESET_NETS = {
     "ns_k2n":  ("xop_xsw_k2_gate_n", 1.8),
 }
 GAIN_GATES = ("xsw_b0_gate", "xsw_b1_gate", "xsw_b2_gate", "xsw_b3_gate", "xsw_b4_gate")
-
-NUMBER = re.compile(r"^[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?$")
-
 
 class BenchError(RuntimeError):
     pass
