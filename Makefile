@@ -5,6 +5,7 @@
 PYTHON   ?= python3
 SIGNOFF  ?= signoff
 NGSPICE  ?= ngspice
+APT_GET  ?= apt-get
 CONFIG   := signoff/vga.toml
 CELLS    := guard_ring resistor_array gain_switches input_pair aux_pair fold_mirror \
             comp_caps comp_switches nmos_bank pmos_bank fold_cascodes \
@@ -12,11 +13,22 @@ CELLS    := guard_ring resistor_array gain_switches input_pair aux_pair fold_mir
 CORNERS  := tt,tt_cold,tt_hot,ss_cold,ss_hot,ff_cold,ff_hot
 
 export PYTHONPATH := $(CURDIR)
+export PDK_ROOT   ?= /opt/pdk
 
-.PHONY: all build checks cosim signoff test views network comp_ron opamp vga calibrate \
+.PHONY: all deps build checks cosim signoff test views network comp_ron opamp vga calibrate \
         rise study lock clean
 
-all: build checks cosim signoff
+all: deps build checks cosim signoff
+
+# ------------------------------------------------------------------------------
+# Tools
+# ------------------------------------------------------------------------------
+
+# installs what Debian and PyPI hold and is missing, and stops on any other
+# tool that is missing
+deps:
+	@PYTHON=$(PYTHON) APT_GET=$(APT_GET) NGSPICE=$(NGSPICE) SIGNOFF=$(SIGNOFF) \
+		bash scripts/deps.sh
 
 # ------------------------------------------------------------------------------
 # Layouts and schematics
@@ -110,7 +122,7 @@ lock:
 # Tests
 # ------------------------------------------------------------------------------
 
-test:
+test: deps
 	$(PYTHON) -m pytest -q tests
 
 clean:
