@@ -8,6 +8,7 @@ from ..devices import probe, shape_of
 from ..geometry import GRID_NM, Rect, nm
 from ..magic import Layout
 from ..spice import Subcircuit
+from .parameters import counts, is_count, records, sizes
 
 TRACK           = 500    # metal 3 lines along each channel
 TRACK_GAP       = 500
@@ -56,6 +57,16 @@ class CapBank:
     side: float = 12.0
     ring: int = 1
     spacing: float = 1.2
+
+    def __post_init__(self):
+        records(CapBankError, self.name, self.groups, ("group", "net", "units"), "groups")
+        for group, _, units in self.groups:
+            if not is_count(units):
+                raise CapBankError(f"{self.name}: group {group} needs a positive whole "
+                                   f"number of units, not {units!r}")
+        counts(CapBankError, self.name, {"columns": self.columns, "rows": self.rows})
+        counts(CapBankError, self.name, {"ring": self.ring}, least=0)
+        sizes(CapBankError, self.name, {"side": self.side, "spacing": self.spacing})
 
     def check(self, kit):
         device = kit.device("mim")

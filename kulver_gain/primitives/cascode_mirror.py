@@ -9,6 +9,7 @@ from ..geometry import Rect, nm
 from ..magic import Layout, MagicError
 from ..spice import Subcircuit
 from .guard_ring import GuardRing
+from .parameters import counts, sizes
 
 VIA = 260
 VIA_PATCH = 360        # metal 2 along a via1, as the kit's via1_draw leaves it
@@ -55,6 +56,16 @@ class CascodeMirror:
     output: str = "OUT"
     bias: str = "VCN"
     ground: str = "VSS"
+
+    def __post_init__(self):
+        sizes(CascodeMirrorError, self.name, {
+            "bottom_width": self.bottom_width, "bottom_length": self.bottom_length,
+            "cascode_width": self.cascode_width, "cascode_length": self.cascode_length})
+        counts(CascodeMirrorError, self.name, {
+            "bottom fingers per device": self.bottom_fingers,
+            "cascode fingers per device": self.cascode_fingers},
+            wanted="a positive even number")
+        counts(CascodeMirrorError, self.name, {"dummy fingers at each row end": self.dummies})
 
     def ports(self):
         return [self.input, self.output, self.bias, self.ground]

@@ -11,6 +11,7 @@ from ..magic import Layout, MagicError
 from ..spice import Subcircuit
 from .cascode_mirror import ALL_CONTACTS_UM
 from .guard_ring import CONTACT, CORNER_GAP, LAYERS, GuardRing
+from .parameters import counts, is_count, records, sizes
 from .switch_array import VIA, VIA_PATCH, _grid
 
 GAP          = 400     # between the generator boxes of a row
@@ -48,6 +49,12 @@ class Mos:
     length: float
     fingers: int = 1
 
+    def __post_init__(self):
+        sizes(DeviceRowError, self.name, {"width": self.width, "length": self.length})
+        if not is_count(self.fingers):
+            raise DeviceRowError(f"{self.name} needs a positive whole number of fingers, "
+                                 f"not {self.fingers!r}")
+
 
 @dataclass(frozen=True)
 class _Segment:
@@ -83,6 +90,23 @@ class DeviceRow:
     left: tuple = ()
     supply: str = "VDD"
     ground: str = "VSS"
+
+    def __post_init__(self):
+        if not isinstance(self.devices, (tuple, list)):
+            raise DeviceRowError(f"{self.name}: devices must be a tuple, not "
+                                 f"{self.devices!r}")
+        for device in self.devices:
+            if not isinstance(device, Mos):
+                raise DeviceRowError(f"{self.name}: device {device!r} is not a Mos")
+        counts(DeviceRowError, self.name, {"dummy fingers at each row end": self.dummies})
+        if not isinstance(self.rows, (tuple, list)):
+            raise DeviceRowError(f"{self.name}: rows must be a tuple, not {self.rows!r}")
+        for index, row in enumerate(self.rows):
+            records(DeviceRowError, self.name, row, ("device", "fingers"), f"row {index + 1}")
+            for name, fingers in row:
+                if not is_count(fingers):
+                    raise DeviceRowError(f"{self.name}: row {index + 1} gives {name} "
+                                         f"{fingers!r} fingers, not a positive whole number")
 
     # ------------------------------------------------------------------
     # Parameters

@@ -5,6 +5,7 @@
 from dataclasses import dataclass
 
 from ..geometry import Rect
+from .parameters import counts
 
 CONTACT = 170          # tap, li and mcon band
 METAL = 230            # metal 1 band over the mcon
@@ -28,10 +29,11 @@ class GuardRing:
     clearance: int = 300  # from inner to the ring's inner edge, nm
 
     def __post_init__(self):
-        if self.kind not in LAYERS:
+        if not isinstance(self.kind, str) or self.kind not in LAYERS:
             raise GuardRingError(f"guard ring kind '{self.kind}' is not 'p' or 'n'")
-        if self.clearance < 0:
-            raise GuardRingError("guard ring clearance is negative")
+        if not isinstance(self.inner, Rect):
+            raise GuardRingError(f"guard ring inner area {self.inner!r} is not a Rect")
+        counts(GuardRingError, "guard ring", {"clearance": self.clearance}, least=0)
         if self.inner.width < 600 or self.inner.height < 600:
             raise GuardRingError("guard ring must enclose at least 0.6 um x 0.6 um")
 

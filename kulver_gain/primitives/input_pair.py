@@ -9,6 +9,7 @@ from ..geometry import Rect
 from ..magic import Layout
 from ..spice import Subcircuit
 from .guard_ring import GuardRing
+from .parameters import counts, sizes
 
 VIA = 260
 VIA_PATCH = 360        # metal 1 across a via1, as the kit's via1_draw leaves it
@@ -53,6 +54,14 @@ class InputPair:
     dummies: int = 2
     source: str = "S"
     ground: str = "VSS"
+
+    def __post_init__(self):
+        sizes(InputPairError, self.name, {"finger_width": self.finger_width,
+                                          "length": self.length})
+        counts(InputPairError, self.name, {"fingers per side": self.fingers},
+               wanted="a positive whole number that splits into sections of an even "
+                      "number of fingers")
+        counts(InputPairError, self.name, {"dummy fingers at each row end": self.dummies})
 
     def check(self, kit):
         device = kit.device("nmos")

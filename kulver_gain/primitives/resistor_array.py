@@ -9,6 +9,7 @@ from ..geometry import Rect, nm
 from ..magic import Layout
 from ..spice import Subcircuit
 from .guard_ring import GuardRing
+from .parameters import counts, records, sizes
 
 STUB_WIDTH  = 500      # dummy straps and ties
 STUB        = 1000     # branch terminal up to its bus
@@ -42,6 +43,20 @@ class ResistorArray:
     dummies: int = 2
     pitch: float = 2.0
     bus_widths: tuple = ()
+
+    def __post_init__(self):
+        records(ResistorArrayError, self.name, self.groups, ("group", "net", "units"),
+                "groups")
+        counts(ResistorArrayError, self.name, [(f"units of group {group}", units)
+                                               for group, _, units in self.groups])
+        counts(ResistorArrayError, self.name, {"dummy units at each end": self.dummies})
+        sizes(ResistorArrayError, self.name, {"width": self.width, "length": self.length,
+                                              "pitch": self.pitch})
+        if not isinstance(self.bus_widths, (tuple, list)):
+            raise ResistorArrayError(f"{self.name}: bus_widths must be a tuple, not "
+                                     f"{self.bus_widths!r}")
+        sizes(ResistorArrayError, self.name, [(f"bus width {index + 1}", width)
+                                              for index, width in enumerate(self.bus_widths)])
 
     def widths(self):
         """Bus width of every group in nm, the least width where none is given."""

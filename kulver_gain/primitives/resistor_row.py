@@ -10,6 +10,7 @@ from ..magic import Layout
 from ..spice import Subcircuit
 from .device_row import NET, PIN, PIN_OUT, RAIL, RISER, _via, _whole
 from .guard_ring import GuardRing
+from .parameters import counts, records, sizes
 
 PITCH      = 2000      # unit to unit
 CLEARANCE  = 500       # units to the ring, and the ring's own clearance
@@ -37,6 +38,14 @@ class ResistorRow:
     port_order: tuple = ()
     ground: str = "VSS"
     width: float = 1.41
+
+    def __post_init__(self):
+        records(ResistorRowError, self.name, self.units,
+                ("name", "bottom net", "top net", "length"), "units")
+        sizes(ResistorRowError, self.name, [(f"length of {unit}", length)
+                                             for unit, _, _, length in self.units])
+        sizes(ResistorRowError, self.name, {"width": self.width})
+        counts(ResistorRowError, self.name, {"dummy units at each row end": self.dummies})
 
     def nets(self):
         found = []

@@ -9,6 +9,7 @@ from ..geometry import Rect
 from ..magic import Layout
 from ..spice import Subcircuit
 from .guard_ring import CONTACT, GuardRing
+from .parameters import counts, records, sizes
 
 VIA = 260
 VIA_PATCH = 360        # metal 1 across a via1, as the kit's via1_draw leaves it
@@ -72,6 +73,16 @@ class SwitchArray:
     driver_n: float = 1.0
     kind: str = "pmos"
     unit_width_n: float = 1.0
+
+    def __post_init__(self):
+        records(SwitchArrayError, self.name, self.groups,
+                ("group", "node", "units", "control"), "groups")
+        counts(SwitchArrayError, self.name, [(f"units of group {group}", units)
+                                             for group, _, units, _ in self.groups])
+        counts(SwitchArrayError, self.name, {"fingers": self.fingers})
+        sizes(SwitchArrayError, self.name, {
+            "unit_width": self.unit_width, "unit_width_n": self.unit_width_n,
+            "length": self.length, "driver_p": self.driver_p, "driver_n": self.driver_n})
 
     def check(self, kit):
         pmos, nmos = kit.device("pmos"), kit.device("nmos")
