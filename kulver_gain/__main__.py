@@ -6,18 +6,30 @@ import argparse
 import sys
 from pathlib import Path
 
-from .cells import CELLS, HEADER, NEEDS
-from .kit import load_kit
+from .kit import KITS, load_kit
+from .magic import MagicError
+
+
+# ------------------------------------------------------------------------------
+# Build
+# ------------------------------------------------------------------------------
+
+def _cells():
+    # The cells module checks every primitive's parameters as it loads, so it
+    # is imported only inside main's error handling.
+    from . import cells
+    return cells
 
 
 def in_order(names):
     """Names with the cells that each one places ahead of it."""
+    cells = _cells()
     ordered = []
 
     def add(name):
-        if name in ordered or name not in CELLS:
+        if name in ordered or name not in cells.CELLS:
             return
-        for child in NEEDS.get(name, ()):
+        for child in cells.NEEDS.get(name, ()):
             add(child)
         ordered.append(name)
 
@@ -29,29 +41,44 @@ def in_order(names):
 def build(names, out, kit_name):
     kit = load_kit(kit_name)
     out = Path(out)
-    (out / "cells").mkdir(parents=True, exist_ok=True)
+    cells = _cells()
     for name in in_order(names):
-        layout, schematic = CELLS[name](kit, out / "probe")
-        spice = out / "cells" / f"{name}.spice"
-        spice.write_text(HEADER.format(name=name) + schematic.text())
-        layout.build(out)
+        layout, schematic = cells.CELLS[name](kit, out / "probe")
+        text = cells.HEADER.format(name=name) + schematic.text()
+        layout.build(out, {f"cells/{name}.spice": text})
         print(f"built {name}")
 
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="kulver_gain")
     sub = parser.add_subparsers(dest="command", required=True)
     make = sub.add_parser("build", help="layouts and schematics of cells")
-    make.add_argument("cells", nargs="*", default=sorted(CELLS))
+    make.add_argument("cells", nargs="*", help="cells to build, all when none is named")
     make.add_argument("--out", default="build")
     make.add_argument("--kit", default="sky130")
     args = parser.parse_args(argv)
 
-    if args.command == "build":
-        unknown = [name for name in args.cells if name not in CELLS]
-        if unknown:
-            parser.error(f"unknown cell: {' '.join(unknown)}")
-        build(args.cells, args.out, args.kit)
+    if args.kit not in KITS:
+        print(f"kulver_gain: unknown kit '{args.kit}' (known: {', '.join(sorted(KITS))})",
+              file=sys.stderr)
+        return 2
+    try:
+        known = _cells().CELLS
+        if args.command == "build":
+            unknown = [name for name in args.cells if name not in known]
+            if unknown:
+                parser.error(f"unknown cell: {' '.join(unknown)}")
+            build(args.cells or sorted(known), args.out, args.kit)
+    except (ValueError, MagicError) as error:
+        print(f"kulver_gain: {error}", file=sys.stderr)
+        return 1
+    except KeyboardInterrupt:
+        print("kulver_gain: interrupted", file=sys.stderr)
+        return 130
     return 0
 
 

@@ -4,6 +4,7 @@
 
 import hashlib
 import json
+import os
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -162,7 +163,10 @@ def probe(kit, requests, folder):
                       "bbox": list(bbox.__dict__.values()),
                       "terminals": {role: [list(r.__dict__.values()) for r in rects]
                                     for role, rects in terminals.items()}}
-            (folder / f"{tag}.json").write_text(json.dumps(record, indent=1))
+            # the record is the cache key, so it appears whole or not at all
+            partial = folder / f"{tag}.json.partial"
+            partial.write_text(json.dumps(record, indent=1))
+            os.replace(partial, folder / f"{tag}.json")
 
     shapes = {}
     for key, (tag, device, params) in keys.items():

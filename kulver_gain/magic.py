@@ -2,8 +2,11 @@
 # magic.py     Magic Tcl writer and batch runner
 # ------------------------------------------------------------------------------
 
+import os
 import shutil
+import signal
 import subprocess
+import threading
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -12,6 +15,11 @@ from .geometry import GRID_NM, Rect
 
 class MagicError(RuntimeError):
     pass
+
+
+# a cell's files wait in build/partial/CELL until all of them are written
+PARTIAL = "partial"
+HELD    = (signal.SIGINT, signal.SIGTERM, signal.SIGHUP)
 
 
 ORIENTATIONS = {"N": "0", "R90": "90", "R180": "180", "R270": "270",
@@ -129,12 +137,15 @@ class Layout:
     # Script
     # ------------------------------------------------------------------
 
-    def script(self, mag_dir, gds_dir):
+    def script(self, mag_dir, stage):
         lines = [
             "snap internal",
             "tech unlock *",
             f"addpath {mag_dir}",
             "drc off",
+            # a new cell in memory, so that an older .mag of the same name on
+            # the path is neither loaded nor drawn over
+            f"cellname create {self.name}",
             f"load {self.name} -silent",
         ]
         lines.extend(self.body)
@@ -142,33 +153,98 @@ class Layout:
             "select clear",
             f"load {self.name}",
             "drc on",
-            f"cd {mag_dir}",
+            f"cd {stage}",
             f"save {self.name}",
             # only this cell and its generated devices: a child's .mag saved
             # again here loses its half-grid coordinates
             "writeall force " + " ".join([self.name] + [f"{self.name}_{tag}" for tag in
                                                        self._generated.values()]),
-            f"gds write {gds_dir}/{self.name}.gds",
+            f"gds write {stage}/{self.name}.gds",
             "quit -noprompt",
         ])
         return "\n".join(lines) + "\n"
 
-    def build(self, build_dir):
+    def build(self, build_dir, files=None):
+        """Run Magic on this cell and return its GDS under build_dir.
+
+        files maps paths under build_dir to texts that belong with the
+        layout, such as its schematic. Every file is written to a stage
+        folder first and moved into place only when all are there. Cells
+        placed here are read from build_dir/mag.
+        """
         build_dir = Path(build_dir).resolve()
+        stage = build_dir / PARTIAL / self.name
+        shutil.rmtree(stage, ignore_errors=True)
+        stage.mkdir(parents=True)
+        try:
+            moves = []
+            for path, text in (files or {}).items():
+                staged = stage / "files" / path
+                staged.parent.mkdir(parents=True, exist_ok=True)
+                staged.write_text(text)
+                moves.append((staged, build_dir / path))
+            commit(self._run(build_dir, stage) + moves)
+        except Exception:
+            # the script and log stay for the error message to point at
+            for path in sorted(stage.rglob("*"), reverse=True):
+                if path.is_dir():
+                    path.rmdir()
+                elif path.suffix not in (".tcl", ".log"):
+                    path.unlink()
+            raise
+        except BaseException:
+            shutil.rmtree(stage, ignore_errors=True)
+            raise
+        shutil.rmtree(stage)
+        try:
+            stage.parent.rmdir()
+        except OSError:
+            pass            # another cell's stage is still there
+        return build_dir / "gds" / f"{self.name}.gds"
+
+    def _run(self, build_dir, stage):
+        """Magic's files of this cell in stage, as (staged, final) pairs."""
         mag_dir = build_dir / "mag"
-        gds_dir = build_dir / "gds"
-        tcl_dir = build_dir / "tcl"
-        for folder in (mag_dir, gds_dir, tcl_dir):
-            folder.mkdir(parents=True, exist_ok=True)
-        # a stale .mag of this cell would be loaded and drawn over
-        (mag_dir / f"{self.name}.mag").unlink(missing_ok=True)
-        script = tcl_dir / f"{self.name}.tcl"
-        script.write_text(self.script(mag_dir, gds_dir))
-        run_magic(self.kit, script, tcl_dir)
-        gds = gds_dir / f"{self.name}.gds"
-        if not gds.is_file():
-            raise MagicError(f"Magic wrote no GDS for {self.name}")
-        return gds
+        mag_dir.mkdir(parents=True, exist_ok=True)
+        script = stage / f"{self.name}.tcl"
+        script.write_text(self.script(mag_dir, stage))
+        log = run_magic(self.kit, script, stage)
+
+        saved = [stage / f"{cell}.mag" for cell in
+                 [self.name] + [f"{self.name}_{tag}" for tag in self._generated.values()]]
+        gds = stage / f"{self.name}.gds"
+        for path in saved + [gds]:
+            if not path.is_file():
+                raise MagicError(f"Magic wrote no {path.name} for {self.name}\nlog: {log}")
+        moves = [(path, mag_dir / path.name) for path in saved]
+        moves.append((gds, build_dir / "gds" / gds.name))
+        moves += [(path, build_dir / "tcl" / path.name) for path in (script, log)]
+        return moves
+
+
+def commit(moves):
+    """Move every (staged, final) pair with the stop signals held back, so
+    that an interrupt lands before or after the whole set.
+
+    Python handles signals in the main thread only, so a handler there holds
+    them (a blocked signal mask would not, because another thread can take a
+    signal sent to the process). Elsewhere the moves are not guarded.
+    """
+    for _, target in moves:
+        target.parent.mkdir(parents=True, exist_ok=True)
+    held = []
+    previous = {}
+    if threading.current_thread() is threading.main_thread():
+        for number in HELD:
+            previous[number] = signal.signal(number, lambda number, _: held.append(number))
+    try:
+        for source, target in moves:
+            os.replace(source, target)
+    finally:
+        for number, handler in previous.items():
+            signal.signal(number, handler)
+        if held:
+            signal.raise_signal(held[0])
 
 
 @dataclass(frozen=True)
