@@ -35,13 +35,26 @@ the end of each run.
 
 ## 2 Commands
 
-A fresh machine needs the first two commands below.
+A fresh machine needs the first two commands below. Both run `make deps`
+first, which installs what is missing (section 3).
 
 | Command | What it does |
 |---|---|
 | `make` | builds every layout and schematic and the co-simulation model from source into `build/` and runs the sign-off |
 | `make test` | runs the tests, among them the Icarus testbenches and a short co-simulation of the control logic |
+| `make deps` | installs the missing Debian and PyPI packages, and stops on any other missing tool |
+| `make build` | builds the layouts and schematics of every cell into `build/` |
 | `make cosim` | builds the co-simulation model of the control logic, `build/cosim/vga_control.so`, with ngspice's `vlnggen` script |
+
+Most of the time of `make` goes to the sign-off, so `make build`,
+`make checks` and `make cosim` are the quick way in. Both targets start one
+Magic or ngspice process at a time. On this machine, which has 8 cores shared
+with other jobs, `make build` took 33 s from an empty `build/`, and
+`make test` took 90 s from an empty `build/` and 81 s after `make build`
+(`time make build` and `time make test` at commit 7a4aa07). The whole `make`
+was not timed here. The CI run of the last landing took 48 min 24 s of wall
+time on two cores for `.ci/run`, which holds the tests, the build and the
+sign-off. That figure is the CI run's, not one measured here.
 
 `make checks` runs the project's own layout check
 (`python3 -m kulver_gain.layout_check`) on the built cells. It finds the
@@ -65,7 +78,9 @@ The targets below are outside CI. Their benches run at the seven corners.
 
 ## 3 Tools
 
-The project needs the following tools on the PATH.
+The process kit is sky130A, found under `PDK_ROOT` (`/opt/pdk` on this
+machine, and the default when `PDK_ROOT` is not set). The project needs the
+following tools on the PATH.
 
 | Tool | Used for |
 |---|---|
@@ -77,6 +92,14 @@ The project needs the following tools on the PATH.
 | Icarus Verilog (iverilog, vvp) | the stand-alone testbenches of the control logic |
 | KLayout (Python module `klayout`) | the project's own layout check |
 | Python 3.11 with numpy and pytest | the library and its tests |
+
+`make deps` installs make, g++, Verilator and Icarus Verilog from Debian's
+packages and the Python packages `klayout`, `numpy` and `pytest` from PyPI,
+each only when it is missing, and takes about a second when nothing is. It
+stops with a one-line message naming the tool when Magic, netgen, ngspice,
+signoff or the sky130A kit is missing. These come with the machine, because
+Debian's packages hold no Magic, signoff or kit, and only older releases of
+ngspice (44.2) and netgen (1.5.133 against 1.5.321 here).
 
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/vga.toml` is
 signed off. `SIGNOFF OPEN` means that every failure is on the pending list,
@@ -94,3 +117,24 @@ which is the normal state while the VGA is being built.
 | `signoff/` | `vga.toml`, the locked `vga.limits.toml` and `pending` |
 | `doc/` | datasheet sections and the design review table |
 | `tests/` | pytest, `rtl/` (Icarus testbenches), `cases/` (own inputs), `fixtures/` (taken from elsewhere), `faults/` (planted-fault patches) |
+| `scripts/` | `deps.sh`, the tool set-up behind `make deps` |
+
+Everything that is built goes to `build/`, which is not committed. The
+folders below were read after `make build`, `make test` and `make cosim`,
+and `build/signoff/vga/` is where `signoff run` writes its report.
+
+| Folder | Contents |
+|---|---|
+| `build/gds/` | GDS of every cell |
+| `build/mag/` | Magic views of every cell and of the devices generated for it |
+| `build/cells/` | schematics written from the parameters, which `make views` copies to `cells/` |
+| `build/tcl/` | Magic script and log of every cell |
+| `build/probe/` | terminal shapes of the kit's generated devices, kept between builds |
+| `build/cosim/` | `vga_control.so`, Verilator's object folder and `vlnggen.log` |
+| `build/extracted/` | netlists extracted by signoff |
+| `build/signoff/` | `vga/` for `signoff run` (`report.json` and each tool's script and log), `vga.sim.*/` for `signoff sim` and `vga.extract.*/` for `signoff extract` |
+
+A cell's files are written to `build/partial/CELL/` and moved into place
+together once Magic has finished, so an interrupted build leaves the cell's
+previous files as they were. When a cell fails, its Magic script and log stay
+in that folder.
