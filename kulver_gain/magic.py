@@ -191,15 +191,15 @@ class Layout:
                     path.rmdir()
                 elif path.suffix not in (".tcl", ".log"):
                     path.unlink()
+            _remove_if_empty(stage)
+            _remove_if_empty(stage.parent)
             raise
         except BaseException:
             shutil.rmtree(stage, ignore_errors=True)
+            _remove_if_empty(stage.parent)
             raise
         shutil.rmtree(stage)
-        try:
-            stage.parent.rmdir()
-        except OSError:
-            pass            # another cell's stage is still there
+        _remove_if_empty(stage.parent)
         return build_dir / "gds" / f"{self.name}.gds"
 
     def _run(self, build_dir, stage):
@@ -220,6 +220,13 @@ class Layout:
         moves.append((gds, build_dir / "gds" / gds.name))
         moves += [(path, build_dir / "tcl" / path.name) for path in (script, log)]
         return moves
+
+
+def _remove_if_empty(folder):
+    try:
+        folder.rmdir()
+    except OSError:
+        pass            # not empty, for example another cell's stage
 
 
 def commit(moves):

@@ -85,7 +85,7 @@ def test_interrupt_in_magic_leaves_no_new_file(kit, tmp_path, monkeypatch, with_
     with pytest.raises(KeyboardInterrupt):
         build_cell(kit, tmp_path)
     assert contents(tmp_path) == (OLD if with_old else {})
-    assert not (tmp_path / "partial" / "cell").exists()
+    assert not (tmp_path / "partial").exists()
 
 
 def test_magic_error_keeps_old_pair_and_the_log(kit, tmp_path, monkeypatch):
