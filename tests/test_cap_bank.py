@@ -203,3 +203,31 @@ def test_layout_pins_on_left_edge(kit, tmp_path):
         (layer, rect), = layout.pins[net]
         assert layer == "metal3" and rect.x0 == left
     assert len(layout.instances) == 42
+
+
+# ------------------------------------------------------------------------------
+# Single unit without dummies, as sink_cap
+# ------------------------------------------------------------------------------
+
+SINGLE = CapBank(name="single", groups=(("CB", "G", 1),), columns=1, rows=1,
+                 common="D", side=16.0, ring=0)
+
+
+def test_single_unit_views(kit, tmp_path):
+    assert SINGLE.ports() == ["D", "G"]
+    assert SINGLE.placement() == {(0, 0): "CB"}
+    assert SINGLE.channel_nets() == [["D", "G"]]
+    assert SINGLE.schematic(kit).lines == ["XC_CB_1 G D sky130_fd_pr__cap_mim_m3_1 w=16 l=16"]
+    layout = SINGLE.layout(kit, tmp_path)
+    assert layout.ports == ["D", "G"]
+    assert len(layout.instances) == 1
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"columns": 2}, "leaves 1 slots spare"),
+    ({"groups": (("CB", "G", 2),)}, "2 units do not fit"),
+    ({"side": 30.01}, "above the kit's"),
+])
+def test_single_unit_past_its_limits_fails(kit, change, message):
+    with pytest.raises(CapBankError, match=message):
+        replace(SINGLE, **change).check(kit)

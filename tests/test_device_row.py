@@ -470,3 +470,95 @@ def test_parallel_units_share_one_pin(kit, probe_dir):
     assert layout.ports == ["A", "B", "C", "VSS"]
     for net in ("B", "C"):
         assert len(layout.pins[net]) == 1
+
+
+# ------------------------------------------------------------------------------
+# Resistor chains
+# ------------------------------------------------------------------------------
+
+CHAIN = ResistorRow(
+    name="resistors",
+    units=(("RA", "A", "VSS", 4.0), ("RC_1", "B", "N1", 2.0), ("RC_2", "N2", "N1", 2.0),
+           ("RC_3", "N2", "C", 2.0)),
+    port_order=("A", "B", "C", "VSS"),
+    inner=("N1", "N2"),
+)
+
+
+def test_chain_is_accepted(kit):
+    CHAIN.check(kit)
+
+
+def test_chain_schematic_keeps_inner_nets_inside(kit):
+    circuit = CHAIN.schematic(kit)
+    assert circuit.ports == ["A", "B", "C", "VSS"]
+    assert circuit.lines[1:4] == [
+        "XRC_1 B N1 VSS sky130_fd_pr__res_high_po_1p41 l=2",
+        "XRC_2 N2 N1 VSS sky130_fd_pr__res_high_po_1p41 l=2",
+        "XRC_3 N2 C VSS sky130_fd_pr__res_high_po_1p41 l=2",
+    ]
+
+
+def test_chain_ports_default_to_outer_nets(kit):
+    assert replace(CHAIN, port_order=()).ports() == ["A", "VSS", "B", "C"]
+
+
+@pytest.mark.parametrize("inner, message", [
+    (("N1", "B"), "inner net B is on fewer than two terminals"),
+    (("N1", "N2", "VSS"), "inner net VSS is not a signal net"),
+    (("N1", "N2", "N3"), "inner net N3 is not a signal net"),
+    (("N1", "N2", "N1"), "an inner net is named twice"),
+])
+def test_bad_inner_nets_fail(kit, inner, message):
+    ports = tuple(port for port in CHAIN.port_order if port not in inner)
+    with pytest.raises(ResistorRowError, match=message):
+        replace(CHAIN, inner=inner, port_order=ports).check(kit)
+
+
+def test_inner_net_left_out_fails(kit):
+    with pytest.raises(ResistorRowError, match="must be exactly the nets A VSS B N2 C"):
+        replace(CHAIN, inner=("N1",)).check(kit)
+    with pytest.raises(ResistorRowError, match="must be exactly"):
+        replace(CHAIN, port_order=("A", "B", "C", "N1", "VSS")).check(kit)
+
+
+@pytest.mark.parametrize("units, net", [
+    # top of one unit to the bottom of the next
+    ((("RA", "A", "VSS", 4.0), ("RC_1", "B", "N1", 2.0), ("RC_2", "N1", "N2", 2.0),
+      ("RC_3", "N2", "C", 2.0)), "N1 N2"),
+    # the same chain with a unit of another net between two of its units
+    ((("RC_1", "B", "N1", 2.0), ("RA", "A", "VSS", 2.0), ("RC_2", "N2", "N1", 2.0),
+      ("RC_3", "N2", "C", 2.0)), "N1"),
+    # tops of units of two lengths
+    ((("RA", "A", "VSS", 4.0), ("RC_1", "B", "N1", 2.0), ("RC_2", "N2", "N1", 4.0),
+      ("RC_3", "N2", "C", 4.0)), "N1"),
+])
+def test_chain_that_metal_1_cannot_join_fails(kit, units, net):
+    with pytest.raises(ResistorRowError, match=f"net {net} is on more than one terminal"):
+        replace(CHAIN, units=units).check(kit)
+
+
+def test_chain_layout_has_pins_for_outer_nets_only(kit, probe_dir):
+    layout = CHAIN.layout(kit, probe_dir)
+    assert layout.ports == ["A", "B", "C", "VSS"]
+    body = "\n".join(layout.body)
+    assert "N1" not in body and "N2" not in body
+    # one metal 2 line for each of A, B and C, with its port piece on it
+    columns = {tuple(box.split()[1:4:2])
+               for box, layer in re.findall(r"(box [-\d ]+)\npaint (\w+)", body)
+               if layer == "metal2"}
+    assert len(columns) == 3
+
+
+def test_chain_joins_neighbours_on_metal1(kit, probe_dir):
+    plain = replace(CHAIN, units=(("RA", "A", "VSS", 4.0), ("RC_1", "B", "D", 2.0),
+                                  ("RC_2", "E", "F", 2.0), ("RC_3", "G", "C", 2.0)),
+                    port_order=("A", "B", "C", "D", "E", "F", "G", "VSS"), inner=())
+    metal1 = {}
+    for row in (CHAIN, plain):
+        body = "\n".join(row.layout(kit, probe_dir).body)
+        metal1[row] = [box for box, layer in re.findall(r"(box [-\d ]+)\npaint (\w+)", body)
+                       if layer == "metal1"]
+    # two joins in the chain where the plain row has none
+    assert len(metal1[CHAIN]) == len(metal1[plain]) + 2
+

@@ -28,8 +28,10 @@ class ResistorRow:
 
     units holds (name, bottom net, top net, length in um). Each terminal on
     the ground net is strapped to the ring; every other net leaves on a
-    metal 2 line to the top edge. Each row end carries dummies units the
-    length of its end unit, with both terminals on ground.
+    metal 2 line to the top edge, apart from the nets in inner, which join
+    neighbouring units of a chain on metal 1 and are no ports. Each row end
+    carries dummies units the length of its end unit, with both terminals
+    on ground.
     """
     name: str
     units: tuple
@@ -37,6 +39,7 @@ class ResistorRow:
     port_order: tuple = ()
     ground: str = "VSS"
     width: float = 1.41
+    inner: tuple = ()
 
     def nets(self):
         found = []
@@ -49,7 +52,9 @@ class ResistorRow:
         return found
 
     def ports(self):
-        return list(self.port_order) if self.port_order else self.nets()
+        if self.port_order:
+            return list(self.port_order)
+        return [net for net in self.nets() if net not in self.inner]
 
     def check(self, kit):
         model = kit.device("resistor")
@@ -96,10 +101,24 @@ class ResistorRow:
         if apart:
             raise ResistorRowError(f"{self.name}: net {' '.join(apart)} is on more than "
                                    f"one terminal, which the row does not wire together")
+
+        # inner nets of a chain
+        nets = self.nets()
+        for net in self.inner:
+            if net not in nets or net == self.ground:
+                raise ResistorRowError(f"{self.name}: inner net {net} is not a signal "
+                                       f"net of the units")
+            if sum(1 for terminal in terminals if terminal[0] == net) < 2:
+                raise ResistorRowError(f"{self.name}: inner net {net} is on fewer than "
+                                       f"two terminals, so it would float")
+        if len(set(self.inner)) != len(self.inner):
+            raise ResistorRowError(f"{self.name}: an inner net is named twice")
+
         ports = self.ports()
-        if len(set(ports)) != len(ports) or set(ports) != set(self.nets()):
+        outer = [net for net in nets if net not in self.inner]
+        if len(set(ports)) != len(ports) or set(ports) != set(outer):
             raise ResistorRowError(f"{self.name}: ports {' '.join(ports)} must be exactly "
-                                   f"the nets {' '.join(self.nets())}")
+                                   f"the nets {' '.join(outer)}")
         return model
 
     @staticmethod
@@ -186,14 +205,17 @@ class ResistorRow:
                                      top_band.y1)
                     layout.paint("metal1", strap)
                     continue
-                # a unit in parallel with its left neighbour joins it on metal 1
-                if net in pins:
+                # a unit in parallel or in a chain with its left neighbour
+                # joins it on metal 1
+                if net in joined:
                     previous = joined[net]
                     layout.paint("metal1", Rect(previous.cx, max(previous.y0, terminal.y0),
                                                 terminal.cx, min(previous.y1, terminal.y1)))
                     joined[net] = terminal
                     continue
                 joined[net] = terminal
+                if net in self.inner:
+                    continue
 
                 # the bottom terminal's line passes over the top terminal
                 line_x = x + shift
