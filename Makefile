@@ -7,7 +7,7 @@ SIGNOFF  ?= signoff
 NGSPICE  ?= ngspice
 CONFIG   := signoff/vga.toml
 CELLS    := guard_ring resistor_array gain_switches input_pair aux_pair fold_mirror \
-            comp_caps comp_switches nmos_bank pmos_bank fold_cascodes \
+            comp_caps sink_cap comp_switches nmos_bank pmos_bank fold_cascodes \
             second_stage bias_nmos bias_resistors opamp vga
 CORNERS  := tt,tt_cold,tt_hot,ss_cold,ss_hot,ff_cold,ff_hot
 

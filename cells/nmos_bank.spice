@@ -1,5 +1,5 @@
 * nmos_bank: written by kulver_gain.cells from its parameters, not from the layout
-.subckt nmos_bank VBN VBP RBS VCP SU TAIL TAUX OUT VSS
+.subckt nmos_bank VBN VBP RBS VCP SU TAIL TAUX OUT G7 VSS
 XMB1 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
 XMB2_1 VBP VBN RBS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
 XMB2_2 VBP VBN RBS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
@@ -43,46 +43,46 @@ XMT_32 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
 XMTA_1 TAUX VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
 XMTA_2 TAUX VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
 XMTA_3 TAUX VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
-XM7_1 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
-XM7_2 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
-XM7_3 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
-XM7_4 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
-XM7_5 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
-XM7_6 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
-XM7_7 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
-XM7_8 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
-XM7_9 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
-XM7_10 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
-XM7_11 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
-XM7_12 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
-XM7_13 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
-XM7_14 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
-XM7_15 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
-XM7_16 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
-XM7_17 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
-XM7_18 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
-XM7_19 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
-XM7_20 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
-XM7_21 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
-XM7_22 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
-XM7_23 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
-XM7_24 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
-XM7_25 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
-XM7_26 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
-XM7_27 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
-XM7_28 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
-XM7_29 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
-XM7_30 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
-XM7_31 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
-XM7_32 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
-XM7_33 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
-XM7_34 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
-XM7_35 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
-XM7_36 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
-XM7_37 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
-XM7_38 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
-XM7_39 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
-XM7_40 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XM7_1 OUT G7 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XM7_2 OUT G7 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XM7_3 OUT G7 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XM7_4 OUT G7 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XM7_5 OUT G7 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XM7_6 OUT G7 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XM7_7 OUT G7 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XM7_8 OUT G7 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XM7_9 OUT G7 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XM7_10 OUT G7 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XM7_11 OUT G7 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XM7_12 OUT G7 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XM7_13 OUT G7 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XM7_14 OUT G7 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XM7_15 OUT G7 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XM7_16 OUT G7 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XM7_17 OUT G7 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XM7_18 OUT G7 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XM7_19 OUT G7 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XM7_20 OUT G7 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XM7_21 OUT G7 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XM7_22 OUT G7 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XM7_23 OUT G7 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XM7_24 OUT G7 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XM7_25 OUT G7 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XM7_26 OUT G7 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XM7_27 OUT G7 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XM7_28 OUT G7 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XM7_29 OUT G7 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XM7_30 OUT G7 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XM7_31 OUT G7 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XM7_32 OUT G7 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XM7_33 OUT G7 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XM7_34 OUT G7 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XM7_35 OUT G7 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XM7_36 OUT G7 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XM7_37 OUT G7 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XM7_38 OUT G7 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XM7_39 OUT G7 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XM7_40 OUT G7 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
 XMD_1_left_1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
 XMD_1_right_1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
 XMD_2_left_1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1

@@ -174,49 +174,53 @@ XMN_K2_8_1 CAP2 K2_gate_n OUT1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
 .ends comp_switches
 
 .subckt comp_caps VOUT CAPF CAP0 CAP1 CAP2 VSS
-XC_CF_1 CAPF VOUT sky130_fd_pr__cap_mim_m3_1 w=13 l=13
-XC_CF_2 CAPF VOUT sky130_fd_pr__cap_mim_m3_1 w=13 l=13
-XC_CF_3 CAPF VOUT sky130_fd_pr__cap_mim_m3_1 w=13 l=13
-XC_K0_1 CAP0 VOUT sky130_fd_pr__cap_mim_m3_1 w=13 l=13
-XC_K0_2 CAP0 VOUT sky130_fd_pr__cap_mim_m3_1 w=13 l=13
-XC_K1_1 CAP1 VOUT sky130_fd_pr__cap_mim_m3_1 w=13 l=13
-XC_K1_2 CAP1 VOUT sky130_fd_pr__cap_mim_m3_1 w=13 l=13
-XC_K1_3 CAP1 VOUT sky130_fd_pr__cap_mim_m3_1 w=13 l=13
-XC_K1_4 CAP1 VOUT sky130_fd_pr__cap_mim_m3_1 w=13 l=13
-XC_K2_1 CAP2 VOUT sky130_fd_pr__cap_mim_m3_1 w=13 l=13
-XC_K2_2 CAP2 VOUT sky130_fd_pr__cap_mim_m3_1 w=13 l=13
-XC_K2_3 CAP2 VOUT sky130_fd_pr__cap_mim_m3_1 w=13 l=13
-XC_K2_4 CAP2 VOUT sky130_fd_pr__cap_mim_m3_1 w=13 l=13
-XC_K2_5 CAP2 VOUT sky130_fd_pr__cap_mim_m3_1 w=13 l=13
-XC_K2_6 CAP2 VOUT sky130_fd_pr__cap_mim_m3_1 w=13 l=13
-XC_K2_7 CAP2 VOUT sky130_fd_pr__cap_mim_m3_1 w=13 l=13
-XC_K2_8 CAP2 VOUT sky130_fd_pr__cap_mim_m3_1 w=13 l=13
-XC_dummy_1 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=13 l=13
-XC_dummy_2 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=13 l=13
-XC_dummy_3 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=13 l=13
-XC_dummy_4 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=13 l=13
-XC_dummy_5 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=13 l=13
-XC_dummy_6 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=13 l=13
-XC_dummy_7 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=13 l=13
-XC_dummy_8 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=13 l=13
-XC_dummy_9 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=13 l=13
-XC_dummy_10 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=13 l=13
-XC_dummy_11 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=13 l=13
-XC_dummy_12 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=13 l=13
-XC_dummy_13 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=13 l=13
-XC_dummy_14 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=13 l=13
-XC_dummy_15 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=13 l=13
-XC_dummy_16 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=13 l=13
-XC_dummy_17 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=13 l=13
-XC_dummy_18 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=13 l=13
-XC_dummy_19 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=13 l=13
-XC_dummy_20 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=13 l=13
-XC_dummy_21 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=13 l=13
-XC_dummy_22 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=13 l=13
-XC_dummy_23 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=13 l=13
-XC_dummy_24 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=13 l=13
-XC_dummy_25 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=13 l=13
+XC_CF_1 CAPF VOUT sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
+XC_CF_2 CAPF VOUT sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
+XC_CF_3 CAPF VOUT sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
+XC_K0_1 CAP0 VOUT sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
+XC_K0_2 CAP0 VOUT sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
+XC_K1_1 CAP1 VOUT sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
+XC_K1_2 CAP1 VOUT sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
+XC_K1_3 CAP1 VOUT sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
+XC_K1_4 CAP1 VOUT sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
+XC_K2_1 CAP2 VOUT sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
+XC_K2_2 CAP2 VOUT sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
+XC_K2_3 CAP2 VOUT sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
+XC_K2_4 CAP2 VOUT sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
+XC_K2_5 CAP2 VOUT sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
+XC_K2_6 CAP2 VOUT sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
+XC_K2_7 CAP2 VOUT sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
+XC_K2_8 CAP2 VOUT sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
+XC_dummy_1 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
+XC_dummy_2 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
+XC_dummy_3 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
+XC_dummy_4 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
+XC_dummy_5 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
+XC_dummy_6 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
+XC_dummy_7 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
+XC_dummy_8 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
+XC_dummy_9 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
+XC_dummy_10 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
+XC_dummy_11 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
+XC_dummy_12 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
+XC_dummy_13 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
+XC_dummy_14 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
+XC_dummy_15 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
+XC_dummy_16 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
+XC_dummy_17 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
+XC_dummy_18 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
+XC_dummy_19 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
+XC_dummy_20 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
+XC_dummy_21 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
+XC_dummy_22 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
+XC_dummy_23 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
+XC_dummy_24 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
+XC_dummy_25 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
 .ends comp_caps
+
+.subckt sink_cap OUT1 G7
+XC_CB_1 G7 OUT1 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+.ends sink_cap
 
 .subckt opamp INP INN AUXP AUXN OUT C0 C1 C2 VDD VSS
 XPAIR FB FA INP INN TAIL VSS input_pair
@@ -224,6 +228,7 @@ XAUX FB FA AUXP AUXN TAUX VSS aux_pair
 XMIR IN OUT1 VCN VSS fold_mirror
 XSW CAPF CAP0 CAP1 CAP2 Z C0 C1 C2 VDD VSS comp_switches
 XCAPS OUT CAPF CAP0 CAP1 CAP2 VSS comp_caps
+XCB OUT1 G7 sink_cap
 XMB1 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
 XMB2_1 VBP VBN RBS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
 XMB2_2 VBP VBN RBS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
@@ -359,6 +364,12 @@ XMP4_13 OUT1 VCP FB VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5
 XMP4_14 OUT1 VCP FB VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5
 XMP4_15 OUT1 VCP FB VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5
 XMP4_16 OUT1 VCP FB VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5
+XMSA_1 OUT1 FA VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5
+XMSA_2 OUT1 FA VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5
+XMSA_3 OUT1 FA VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5
+XMSB_1 IN FB VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5
+XMSB_2 IN FB VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5
+XMSB_3 IN FB VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5
 XM6_1 OUT OUT1 VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.35
 XM6_2 OUT OUT1 VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.35
 XM6_3 OUT OUT1 VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.35
@@ -379,46 +390,60 @@ XM6_17 OUT OUT1 VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.35
 XM6_18 OUT OUT1 VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.35
 XM6_19 OUT OUT1 VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.35
 XM6_20 OUT OUT1 VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.35
-XM7_1 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
-XM7_2 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
-XM7_3 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
-XM7_4 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
-XM7_5 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
-XM7_6 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
-XM7_7 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
-XM7_8 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
-XM7_9 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
-XM7_10 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
-XM7_11 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
-XM7_12 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
-XM7_13 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
-XM7_14 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
-XM7_15 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
-XM7_16 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
-XM7_17 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
-XM7_18 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
-XM7_19 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
-XM7_20 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
-XM7_21 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
-XM7_22 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
-XM7_23 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
-XM7_24 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
-XM7_25 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
-XM7_26 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
-XM7_27 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
-XM7_28 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
-XM7_29 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
-XM7_30 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
-XM7_31 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
-XM7_32 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
-XM7_33 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
-XM7_34 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
-XM7_35 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
-XM7_36 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
-XM7_37 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
-XM7_38 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
-XM7_39 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
-XM7_40 OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XM7_1 OUT G7 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XM7_2 OUT G7 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XM7_3 OUT G7 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XM7_4 OUT G7 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XM7_5 OUT G7 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XM7_6 OUT G7 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XM7_7 OUT G7 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XM7_8 OUT G7 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XM7_9 OUT G7 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XM7_10 OUT G7 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XM7_11 OUT G7 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XM7_12 OUT G7 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XM7_13 OUT G7 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XM7_14 OUT G7 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XM7_15 OUT G7 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XM7_16 OUT G7 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XM7_17 OUT G7 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XM7_18 OUT G7 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XM7_19 OUT G7 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XM7_20 OUT G7 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XM7_21 OUT G7 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XM7_22 OUT G7 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XM7_23 OUT G7 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XM7_24 OUT G7 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XM7_25 OUT G7 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XM7_26 OUT G7 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XM7_27 OUT G7 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XM7_28 OUT G7 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XM7_29 OUT G7 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XM7_30 OUT G7 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XM7_31 OUT G7 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XM7_32 OUT G7 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XM7_33 OUT G7 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XM7_34 OUT G7 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XM7_35 OUT G7 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XM7_36 OUT G7 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XM7_37 OUT G7 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XM7_38 OUT G7 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XM7_39 OUT G7 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XM7_40 OUT G7 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XRG_1 VBN RG_N1 VSS sky130_fd_pr__res_high_po_1p41 l=30
+XRG_2 RG_N2 RG_N1 VSS sky130_fd_pr__res_high_po_1p41 l=30
+XRG_3 RG_N2 RG_N3 VSS sky130_fd_pr__res_high_po_1p41 l=30
+XRG_4 RG_N4 RG_N3 VSS sky130_fd_pr__res_high_po_1p41 l=30
+XRG_5 RG_N4 RG_N5 VSS sky130_fd_pr__res_high_po_1p41 l=30
+XRG_6 RG_N6 RG_N5 VSS sky130_fd_pr__res_high_po_1p41 l=30
+XRG_7 RG_N6 RG_N7 VSS sky130_fd_pr__res_high_po_1p41 l=30
+XRG_8 RG_N8 RG_N7 VSS sky130_fd_pr__res_high_po_1p41 l=30
+XRG_9 RG_N8 RG_N9 VSS sky130_fd_pr__res_high_po_1p41 l=30
+XRG_10 RG_N10 RG_N9 VSS sky130_fd_pr__res_high_po_1p41 l=30
+XRG_11 RG_N10 RG_N11 VSS sky130_fd_pr__res_high_po_1p41 l=30
+XRG_12 RG_N12 RG_N11 VSS sky130_fd_pr__res_high_po_1p41 l=30
+XRG_13 RG_N12 RG_N13 VSS sky130_fd_pr__res_high_po_1p41 l=30
+XRG_14 G7 RG_N13 VSS sky130_fd_pr__res_high_po_1p41 l=30
 XRZ_1 OUT1 Z VSS sky130_fd_pr__res_high_po_1p41 l=1
 XRZ_2 OUT1 Z VSS sky130_fd_pr__res_high_po_1p41 l=1
 .ends opamp

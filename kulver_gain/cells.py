@@ -128,11 +128,29 @@ COMP_CAPS = CapBank(
     groups=(("CF", "CAPF", 3), ("K0", "CAP0", 2), ("K1", "CAP1", 4), ("K2", "CAP2", 8)),
     columns=5,
     rows=4,
-    side=13.0,
+    side=12.5,
 )
 
 
 CELLS["comp_caps"] = _from(COMP_CAPS)
+
+
+# ------------------------------------------------------------------------------
+# sink_cap: coupling capacitor from OUT1 to the gate of the sink M7
+# ------------------------------------------------------------------------------
+
+SINK_CAP = CapBank(
+    name="sink_cap",
+    groups=(("CB", "G7", 1),),
+    columns=1,
+    rows=1,
+    common="OUT1",
+    side=16.0,
+    ring=0,
+)
+
+
+CELLS["sink_cap"] = _from(SINK_CAP)
 
 
 # ------------------------------------------------------------------------------
@@ -176,6 +194,7 @@ OPAMP_CHILDREN = {
     "fold_mirror": FOLD_MIRROR,
     "comp_switches": COMP_SWITCHES,
     "comp_caps": COMP_CAPS,
+    "sink_cap": SINK_CAP,
 }
 
 
@@ -195,7 +214,7 @@ CELLS["opamp"] = opamp_cell
 
 # cells built before the ones that place them
 NEEDS = {"opamp": tuple(name for row in opamp_layout.ROWS for name in row)
-         + (opamp_layout.CAPS,)}
+         + (opamp_layout.CAPS, opamp_layout.SINK)}
 
 
 # ------------------------------------------------------------------------------
@@ -232,7 +251,7 @@ NMOS_BANK = DeviceRow(
          ("MB2", 1), ("MB2", 1), ("MB5", 1), ("MSU2", 1), ("MTA", 1), ("MT", 8)),
         (("M7", 10), ("MT", 8), ("M7", 10)),
     ),
-    port_order=("VBN", "VBP", "RBS", "VCP", "SU", "TAIL", "TAUX", "OUT", "VSS"),
+    port_order=("VBN", "VBP", "RBS", "VCP", "SU", "TAIL", "TAUX", "OUT", "G7", "VSS"),
 )
 
 
@@ -264,10 +283,10 @@ CELLS["pmos_bank"] = _from(PMOS_BANK)
 
 
 # ------------------------------------------------------------------------------
-# fold_cascodes: PMOS cascodes of the folding nodes, interdigitated
+# fold_cascodes: PMOS cascodes of the folding nodes and the slew boosters
 # ------------------------------------------------------------------------------
 
-FOLD_CASCODE_DEVICES = ("MP3", "MP4")
+FOLD_CASCODE_DEVICES = ("MP3", "MP4", "MSA", "MSB")
 
 FOLD_CASCODES = DeviceRow(
     name="fold_cascodes",
@@ -276,6 +295,7 @@ FOLD_CASCODES = DeviceRow(
     rows=(
         (("MP3", 4), ("MP4", 4), ("MP4", 4), ("MP3", 4)),
         (("MP4", 4), ("MP3", 4), ("MP3", 4), ("MP4", 4)),
+        (("MSA", 3), ("MSB", 3)),
     ),
     port_order=("IN", "OUT1", "FA", "FB", "VCP", "VDD"),
     left=("IN", "FA"),
@@ -328,19 +348,23 @@ CELLS["bias_nmos"] = _from(BIAS_NMOS)
 
 def _resistors(*names):
     table = {device.name: device for device in opamp.DEVICES}
-    units = []
-    for name in names:
-        device = table[name]
-        for finger in range(device.fingers):
-            label = name if device.fingers == 1 else f"{name}_{finger + 1}"
-            units.append((label, *device.nodes, device.length))
-    return tuple(units)
+    return tuple((*unit, table[name].length) for name in names
+                 for unit in opamp.units(table[name]))
 
+
+def _inner(*names):
+    table = {device.name: device for device in opamp.DEVICES}
+    return tuple(node for name in names if table[name].series
+                 for node in opamp.inner_nodes(table[name]))
+
+
+BIAS_RESISTOR_DEVICES = ("RB", "RZ", "RG")
 
 BIAS_RESISTORS = ResistorRow(
     name="bias_resistors",
-    units=_resistors("RB", "RZ"),
-    port_order=("RBS", "OUT1", "Z", "VSS"),
+    units=_resistors(*BIAS_RESISTOR_DEVICES),
+    port_order=("RBS", "OUT1", "Z", "VBN", "G7", "VSS"),
+    inner=_inner(*BIAS_RESISTOR_DEVICES),
 )
 
 

@@ -23,6 +23,7 @@ class Device:
     length: float
     fingers: int = 1
     role: str = ""
+    series: bool = False   # resistor units in a chain, not in parallel
 
 
 # ------------------------------------------------------------------------------
@@ -71,9 +72,15 @@ DEVICES = (
     Device("MP3", "pmos", ("IN", "VCP", "FA"), 5.0, 0.5, 16, "folding cascode, INN side"),
     Device("MP4", "pmos", ("OUT1", "VCP", "FB"), 5.0, 0.5, 16, "folding cascode, INP side"),
 
-    # second stage
+    # slew boosters, off while the folding nodes sit at their bias
+    Device("MSA", "pmos", ("OUT1", "FA", "VDD"), 5.0, 0.5, 3, "slew booster of OUT1"),
+    Device("MSB", "pmos", ("IN", "FB", "VDD"), 5.0, 0.5, 3, "slew booster of IN"),
+
+    # second stage; RG holds G7 at VBN and sink_cap couples OUT1 into it
     Device("M6", "pmos", ("OUT", "OUT1", "VDD"), 5.0, 0.35, 20, "second stage"),
-    _nmos_bank("M7", "OUT", 40, "second-stage sink"),
+    Device("M7", "nmos", ("OUT", "G7", "VSS"), *NMOS_UNIT, 40, "second-stage sink, class AB"),
+    Device("RG", "resistor", ("VBN", "G7"), 1.41, 30.0, 14, "sink gate resistor",
+           series=True),
 
     # nulling resistor in series with the compensation switches
     Device("RZ", "resistor", ("OUT1", "Z"), 1.41, 1.0, 2, "nulling resistor, two in parallel"),
@@ -87,6 +94,7 @@ SUBCELLS = (
     ("comp_switches", "XSW",   ("CAPF", "CAP0", "CAP1", "CAP2", "Z", "C0", "C1", "C2",
                                 "VDD", "VSS")),
     ("comp_caps",     "XCAPS", ("OUT", "CAPF", "CAP0", "CAP1", "CAP2", "VSS")),
+    ("sink_cap",      "XCB",   ("OUT1", "G7")),
 )
 
 BODY = {"nmos": "VSS", "pmos": "VDD"}
@@ -95,6 +103,32 @@ BODY = {"nmos": "VSS", "pmos": "VDD"}
 # ------------------------------------------------------------------------------
 # Schematic
 # ------------------------------------------------------------------------------
+
+def units(device):
+    """(name, bottom, top) of every finger or resistor unit of a device.
+
+    Units in series alternate their ends, so that neighbours in a resistor
+    row meet top to top and bottom to bottom. The inner nodes are NAME_N1 up.
+    """
+    if device.fingers == 1:
+        return [(device.name, *device.nodes[:2])]
+    names = [f"{device.name}_{index + 1}" for index in range(device.fingers)]
+    if not device.series:
+        return [(name, *device.nodes[:2]) for name in names]
+    first, last = device.nodes
+    nodes = [first] + [f"{device.name}_N{index}" for index in
+                       range(1, device.fingers)] + [last]
+    return [(name, nodes[index], nodes[index + 1]) if index % 2 == 0
+            else (name, nodes[index + 1], nodes[index])
+            for index, name in enumerate(names)]
+
+
+def inner_nodes(device):
+    """Nodes of a resistor chain that are not its two ends."""
+    ends = set(device.nodes)
+    return sorted({node for _, *pair in units(device) for node in pair} - ends,
+                  key=lambda node: int(node.rsplit("_N", 1)[1]))
+
 
 def check(kit, devices=DEVICES):
     names = [device.name for device in devices]
@@ -115,6 +149,9 @@ def check(kit, devices=DEVICES):
                                  f"{kit.min_width_um[model]} um only")
         elif len(device.nodes) != 3:
             raise OpampError(f"opamp: {device.name} needs drain, gate and source")
+        if device.series and device.kind != "resistor":
+            raise OpampError(f"opamp: {device.name} is a {device.kind}, only resistor "
+                             f"units go in series")
         if device.width < kit.min_width_um[model]:
             raise OpampError(f"opamp: {device.name} width {device.width} um is below "
                              f"the kit's {kit.min_width_um[model]} um")
@@ -136,11 +173,12 @@ def schematic(kit, children, devices=DEVICES, subcells=SUBCELLS):
         circuit.instance(instance[1:], list(nodes), children[cell])
     for device in devices:
         model = kit.device(device.kind)
+        if device.kind == "resistor":
+            for name, bottom, top in units(device):
+                circuit.device(name, [bottom, top, "VSS"], model, l=device.length)
+            continue
         for finger in range(device.fingers):
             name = device.name if device.fingers == 1 else f"{device.name}_{finger + 1}"
-            if device.kind == "resistor":
-                circuit.device(name, [*device.nodes, "VSS"], model, l=device.length)
-            else:
-                circuit.device(name, [*device.nodes, BODY[device.kind]], model,
-                               w=device.width, l=device.length)
+            circuit.device(name, [*device.nodes, BODY[device.kind]], model,
+                           w=device.width, l=device.length)
     return circuit

@@ -32,10 +32,14 @@ WIDE_PITCH  = 1000
 PIN_DEPTH   = 300      # router pin at the end of a lead
 PORT        = 600      # port piece at the edge
 TALL        = 60000    # channel height of the first routing pass
+SINK_GAP    = 1000     # upper channel to the sink capacitor below second_stage
+SINK_VIA    = 300      # metal 3 pin end to the centre of its via2
 
 BLOCKS = ("nmos_bank", "pmos_bank", "fold_cascodes", "second_stage", "bias_nmos",
           "bias_resistors")
 CAPS = "comp_caps"
+SINK = "sink_cap"
+SINK_UNDER = "second_stage"
 
 # bottom row up; the top row is flipped so that its rails meet the VDD rail
 ROWS = (
@@ -44,7 +48,7 @@ ROWS = (
     ("pmos_bank", "fold_cascodes", "second_stage"),
 )
 ORIENTATION = {"input_pair": "MY", "pmos_bank": "MX", "fold_cascodes": "MX",
-               "second_stage": "MX"}
+               "second_stage": "MX", SINK: "MX"}
 
 # leads beside a cell, on its left and right
 LEADS = {"input_pair": (0, 1), "aux_pair": (1, 1), "comp_switches": (0, 3)}
@@ -120,7 +124,7 @@ def children(kit, probe_dir, makers):
     build_dir = Path(probe_dir).parent
     nodes = {cell: ports for cell, _, ports in opamp.SUBCELLS}
     found = {}
-    for name in [cell for row in ROWS for cell in row] + [CAPS]:
+    for name in [cell for row in ROWS for cell in row] + [CAPS, SINK]:
         if name not in makers:
             raise OpampLayoutError(f"opamp: no cell {name}")
         layout, schematic = makers[name](kit, probe_dir)
@@ -155,6 +159,7 @@ class OpampLayout:
         self.kit = kit
         self.cells = cells
         self.unrouted = []
+        self.reserved = {}
 
     def _origin(self, name, left, bottom):
         """Origin that puts the placed outline's lower left corner at left, bottom."""
@@ -213,8 +218,28 @@ class OpampLayout:
             band = self._rail_band(name)
             depths[name] = (band.y0 if band else box.y1) - box.y0
         rail = ch2[1] + max(depths.values())
+
+        # sink capacitor above channel 2, under the right end of second_stage,
+        # its leads clear of the stubs at that cell's ends
+        sink = self.cells[SINK]
+        sink_bottom = ch2[1] + SINK_GAP
+        rail = max(rail, sink_bottom + sink.bbox.height + GAP + depths[SINK_UNDER])
         for name in ROWS[2]:
             positions[name] = self._origin(name, rows[2][0][name], rail - depths[name])
+        under = placed(self.cells[SINK_UNDER].bbox, *positions[SINK_UNDER])
+        stubs = [placed(rect, *positions[SINK_UNDER])
+                 for shapes in self.cells[SINK_UNDER].layout.pins.values()
+                 for layer, rect in shapes if layer != "metal1"]
+        stubs = [rect for rect in stubs if rect.y0 <= under.y0 + PORT]
+        leads = len(sink.layout.pins)
+        left = max([under.x0] + [rect.x1 for rect in stubs if rect.cx < under.cx]) + (
+            LEAD_SPACE + leads * LEAD_PITCH)
+        right = min([under.x1] + [rect.x0 for rect in stubs if rect.cx >= under.cx]) - (
+            LEAD_SPACE)
+        if left + sink.bbox.width > right:
+            raise OpampLayoutError(f"opamp: {SINK} does not fit between the pins of "
+                                   f"{SINK_UNDER}")
+        positions[SINK] = self._origin(SINK, right - sink.bbox.width, sink_bottom)
         height = rail + RAIL
 
         # capacitor bank right of the rows, its lowest pin on track caps_slot
@@ -280,6 +305,10 @@ class OpampLayout:
         for layer in ("metal3", "metal4"):
             router.keepout(layer, caps_box)
 
+        # the ring band pieces of the top row keep out of the sink and its leads
+        sink = plan.outlines[SINK]
+        self.reserved = {"ch2": [Rect(sink.x0 - LEAD_SPACE - len(self.cells[SINK].nets)
+                                      * LEAD_PITCH, sink.y0, sink.x1, sink.y1)]}
         ports = []
         pins = {"ch1": [], "ch2": []}
         facing = ({"upper": "ch1"}, {"lower": "ch1", "upper": "ch2"}, {"lower": "ch2"})
@@ -291,6 +320,7 @@ class OpampLayout:
         for port, shapes in placements[CAPS].pins.items():
             for layer, rect in shapes:
                 pins["ch1"].append(Pin(self.cells[CAPS].nets[port], layer, rect))
+        self._sink_leads(placements[SINK], pins, router, plan)
         self._connect(router, pins)
         self._straps(plan, placements, router)
         rails = (("VSS", Rect(0, 0, plan.width, RAIL)),
@@ -350,8 +380,8 @@ class OpampLayout:
             band = (max(bands, key=lambda b: b.y1) if where == "upper"
                     else min(bands, key=lambda b: b.y0))
             channel = facing[where]
-            pins[channel].append(Pin(net, "metal1", _free_spot(
-                band, [pin.rect for pin in pins[channel]])))
+            taken = [pin.rect for pin in pins[channel]] + self.reserved.get(channel, [])
+            pins[channel].append(Pin(net, "metal1", _free_spot(band, taken)))
 
     def _side_lead(self, placement, rect, side, slot, target, net, router):
         """A metal 2 lead from a pin on a cell's side to a channel edge at y = target."""
@@ -408,6 +438,23 @@ class OpampLayout:
         router.wire(net, "metal2", column)
         pins["ch1"].append(Pin(net, "metal2", Rect(x0, plan.ch1[0] - PIN_DEPTH, x0 + LEAD,
                                                    plan.ch1[0])))
+
+    def _sink_leads(self, placement, pins, router, plan):
+        """A via2 on each metal 3 pin of the sink capacitor and a metal 2 lead
+        down its left side into ch2, the lowest pin nearest the cell."""
+        cell = self.cells[SINK]
+        via2 = SKY130.vias["via2"]
+        found = [(rect, port) for port, shapes in placement.pins.items()
+                 for layer, rect in shapes]
+        for slot, (rect, port) in enumerate(sorted(found, key=lambda item: item[0].y0)):
+            net = cell.nets[port]
+            via = via2.box(rect.x0 + SINK_VIA, rect.cy)
+            router.via(net, "via2", via)
+            x0 = placement.bbox.x0 - LEAD_SPACE - slot * LEAD_PITCH - LEAD
+            router.wire(net, "metal2", Rect(x0, rect.y0, via.x1, rect.y1))
+            router.wire(net, "metal2", Rect(x0, plan.ch2[1], x0 + LEAD, rect.y1))
+            pins["ch2"].append(Pin(net, "metal2", Rect(x0, plan.ch2[1], x0 + LEAD,
+                                                       plan.ch2[1] + PIN_DEPTH)))
 
     def _straps(self, plan, placements, router):
         """Metal 1 from the VSS rail to the ring of every middle-row cell, up

@@ -562,3 +562,36 @@ def test_chain_joins_neighbours_on_metal1(kit, probe_dir):
     # two joins in the chain where the plain row has none
     assert len(metal1[CHAIN]) == len(metal1[plain]) + 2
 
+
+# ------------------------------------------------------------------------------
+# Resistor units of the op-amp table
+# ------------------------------------------------------------------------------
+
+def test_series_units_alternate_their_ends():
+    device = opamp.Device("RX", "resistor", ("P", "Q"), 1.41, 30.0, 4, "", series=True)
+    assert opamp.units(device) == [("RX_1", "P", "RX_N1"), ("RX_2", "RX_N2", "RX_N1"),
+                                   ("RX_3", "RX_N2", "RX_N3"), ("RX_4", "Q", "RX_N3")]
+    assert opamp.inner_nodes(device) == ["RX_N1", "RX_N2", "RX_N3"]
+
+
+def test_parallel_and_single_units_keep_their_ends():
+    device = opamp.Device("RX", "resistor", ("P", "Q"), 1.41, 1.0, 2, "")
+    assert opamp.units(device) == [("RX_1", "P", "Q"), ("RX_2", "P", "Q")]
+    assert opamp.units(replace(device, fingers=1, series=True)) == [("RX", "P", "Q")]
+    assert opamp.inner_nodes(device) == []
+
+
+def test_series_transistor_fails(kit):
+    table = tuple(replace(device, series=True) if device.name == "MSA" else device
+                  for device in opamp.DEVICES)
+    with pytest.raises(opamp.OpampError, match="MSA is a pmos, only resistor"):
+        opamp.check(kit, table)
+
+
+def test_sink_gate_chain_of_the_table(kit):
+    table = {device.name: device for device in opamp.DEVICES}
+    circuit = cells.opamp_schematic(kit)
+    chain = [line for line in circuit.lines if line.startswith("XRG_")]
+    assert len(chain) == table["RG"].fingers
+    assert chain[0].split()[1] == "VBN" and "G7" in chain[-1].split()[1:3]
+    assert cells.BIAS_RESISTORS.inner == tuple(opamp.inner_nodes(table["RG"]))

@@ -12,8 +12,9 @@ from kulver_gain.__main__ import in_order
 from kulver_gain.geometry import Rect
 from kulver_gain.kit import load_kit
 from kulver_gain.magic import Layout
-from kulver_gain.opamp_layout import (CAPS, RAIL, ROWS, Child, OpampLayout, OpampLayoutError,
-                                      children, metal1_bands)
+from kulver_gain.opamp_layout import (CAPS, LEAD_PITCH, LEAD_SPACE, RAIL, ROWS, SINK,
+                                      SINK_UNDER, TALL, Child, OpampLayout,
+                                      OpampLayoutError, children, metal1_bands)
 from kulver_gain.route import SKY130
 
 # Stand-ins of the op-amp's cells with the outlines, pins and metal 1 bands
@@ -54,25 +55,30 @@ SUBCELLS = {
         "VSS": [("metal1", Rect(-1340, -9805, 17150, -9575))],
     }, [Rect(980, -9805, 17150, -9575), Rect(-530, -3465, 16640, -3235),
         Rect(-530, 2735, 16640, 2965), Rect(-1340, 6615, 17150, 6845)]),
-    "comp_caps": (Rect(-15430, -6700, 103790, 93100), {
-        "VOUT": [("metal3", Rect(-15430, 22500, -14430, 23000))],
-        "CAPF": [("metal3", Rect(-15430, 26500, -14430, 27000))],
-        "CAP0": [("metal3", Rect(-15430, 27500, -14430, 28000))],
-        "CAP1": [("metal3", Rect(-15430, 25500, -14430, 26000))],
-        "CAP2": [("metal3", Rect(-15430, 24500, -14430, 25000))],
-        "VSS": [("metal3", Rect(-15430, 23500, -14430, 24000))],
+    "comp_caps": (Rect(-15180, -6450, 100540, 90350), {
+        "VOUT": [("metal3", Rect(-15180, 21750, -14180, 22250))],
+        "CAPF": [("metal3", Rect(-15180, 25750, -14180, 26250))],
+        "CAP0": [("metal3", Rect(-15180, 26750, -14180, 27250))],
+        "CAP1": [("metal3", Rect(-15180, 24750, -14180, 25250))],
+        "CAP2": [("metal3", Rect(-15180, 23750, -14180, 24250))],
+        "VSS": [("metal3", Rect(-15180, 22750, -14180, 23250))],
+    }, []),
+    "sink_cap": (Rect(-10930, -8200, 9330, 10900), {
+        "OUT1": [("metal3", Rect(-10930, 9400, -9930, 9900))],
+        "G7": [("metal3", Rect(-10930, 10400, -9930, 10900))],
     }, []),
 }
 
 # blocks: outline, rail net, and the centre x of each pin on the top edge
 BLOCKS = {
-    "nmos_bank": (Rect(-26740, -1700, 26740, 33740), "VSS",
-                  {"VBN": 23840, "VBP": -25930, "RBS": -25230, "VCP": 24540,
-                   "SU": 25230, "TAIL": -24540, "TAUX": -23840, "OUT": 25930}),
+    "nmos_bank": (Rect(-26740, -1700, 27440, 35140), "VSS",
+                  {"VBN": 23835, "VBP": -25935, "RBS": -25235, "VCP": 24535,
+                   "SU": 25235, "TAIL": -24535, "TAUX": -23835, "OUT": 25935,
+                   "G7": 26635}),
     "pmos_bank": (Rect(-25175, -1700, 24475, 47190), "VDD",
                   {"VBP": 22910, "VBN": -24320, "VCN": -23610, "FA": -22910,
                    "FB": 23610}),
-    "fold_cascodes": (Rect(-12120, -1700, 12820, 23930), "VDD",
+    "fold_cascodes": (Rect(-12120, -1700, 12820, 34610), "VDD",
                       {"IN": -11260, "OUT1": 10560, "FA": -10560, "FB": 11260,
                        "VCP": 11960}),
     "second_stage": (Rect(-16360, -1700, 17060, 13250), "VDD",
@@ -80,8 +86,8 @@ BLOCKS = {
                       "VSS": 16200}),
     "bias_nmos": (Rect(-8065, -1700, 8765, 7960), "VSS",
                   {"VCN": -7260, "VBP": 7260, "SU": 7960}),
-    "bias_resistors": (Rect(-1825, -2000, 7825, 35730), "VSS",
-                       {"RBS": 1600, "OUT1": 3600, "Z": 4400}),
+    "bias_resistors": (Rect(-1825, -2000, 37825, 35730), "VSS",
+                       {"RBS": 1600, "OUT1": 3600, "Z": 4400, "VBN": 7600, "G7": 33600}),
 }
 
 PORTS = set(opamp.PORTS)
@@ -104,16 +110,20 @@ def stand_ins(kit, drop=()):
                     layout.port(port, layer, rect)
         cells[name] = Child(name, layout, bbox, dict(zip(pins, nodes[name])), bands)
     for name, (bbox, rail, tops) in BLOCKS.items():
-        layout = Layout(name, kit)
-        rail_band = Rect(bbox.x0 + 30, bbox.y0, bbox.x1 - 30, bbox.y0 + 1000)
-        ring_top = Rect(bbox.x0 + 150, bbox.y1 - 630, bbox.x1 - 150, bbox.y1 - 400)
-        for port, x in tops.items():
-            if (name, port) not in drop:
-                layout.port(port, "metal2", Rect(x - 150, bbox.y1 - 500, x + 150, bbox.y1))
-        layout.port(rail, "metal1", rail_band)
-        nets = {port: port for port in list(tops) + [rail]}
-        cells[name] = Child(name, layout, bbox, nets, [rail_band, ring_top])
+        cells[name] = block(kit, name, bbox, rail, tops, drop)
     return cells
+
+
+def block(kit, name, bbox, rail, tops, drop=()):
+    layout = Layout(name, kit)
+    rail_band = Rect(bbox.x0 + 30, bbox.y0, bbox.x1 - 30, bbox.y0 + 1000)
+    ring_top = Rect(bbox.x0 + 150, bbox.y1 - 630, bbox.x1 - 150, bbox.y1 - 400)
+    for port, x in tops.items():
+        if (name, port) not in drop:
+            layout.port(port, "metal2", Rect(x - 150, bbox.y1 - 500, x + 150, bbox.y1))
+    layout.port(rail, "metal1", rail_band)
+    nets = {port: port for port in list(tops) + [rail]}
+    return Child(name, layout, bbox, nets, [rail_band, ring_top])
 
 
 @pytest.fixture(scope="module")
@@ -178,6 +188,44 @@ def test_channels_hold_no_cell(built):
             if name == CAPS:
                 continue
             assert box.y1 <= low or box.y0 >= high, name
+
+
+def test_sink_hangs_above_channel_2_under_second_stage(built):
+    assembly, _, _ = built
+    plan = assembly.final
+    sink, under = plan.outlines[SINK], plan.outlines[SINK_UNDER]
+    assert sink.y0 > plan.ch2[1] and sink.y1 < under.y0
+    assert under.x0 < sink.x0 and sink.x1 < under.x1
+
+
+def narrowed(kit, vcp_x):
+    """Stand-ins with the VCP pin of second_stage moved to vcp_x."""
+    cells = stand_ins(kit)
+    bbox, rail, tops = BLOCKS[SINK_UNDER]
+    cells[SINK_UNDER] = block(kit, SINK_UNDER, bbox, rail, dict(tops, VCP=vcp_x))
+    return cells
+
+
+def test_sink_fits_exactly_between_the_stubs(kit):
+    bbox, _, tops = BLOCKS[SINK_UNDER]
+    left = max(x for x in tops.values() if x < 0) + 150 + LEAD_SPACE + 2 * LEAD_PITCH
+    exact = left + SUBCELLS[SINK][0].width + LEAD_SPACE + 150
+    plan = OpampLayout(kit, narrowed(kit, exact)).plan(TALL, TALL, 0)
+    shift = plan.outlines[SINK_UNDER].x0 - bbox.x0
+    assert plan.outlines[SINK].x0 == left + shift
+    with pytest.raises(OpampLayoutError, match="sink_cap does not fit"):
+        OpampLayout(kit, narrowed(kit, exact - 5)).plan(TALL, TALL, 0)
+
+
+def test_only_the_sink_leads_run_under_it(built):
+    assembly, _, routing = built
+    plan = assembly.final
+    sink = plan.outlines[SINK]
+    zone = Rect(sink.x0 - LEAD_SPACE - 2 * LEAD_PITCH, plan.ch2[1], sink.x1, sink.y1)
+    nets = {net for layer, rect, net in routing.shapes
+            if layer == "metal2" and rect.x0 < zone.x1 and zone.x0 < rect.x1
+            and rect.y1 > zone.y0}
+    assert nets == {"OUT1", "G7"}
 
 
 # ------------------------------------------------------------------------------
