@@ -6,7 +6,7 @@
 * its own ammeter. The first point drives VOUT alone, so each group's ammeter
 * carries the group's capacitance to VOUT. The second point drives every plate
 * net together, so each ammeter carries the net's stray to VSS and substrate.
-* A lone kit unit of the same size (13 um square) gives the unit without wiring.
+* A lone kit unit of the same size (12.5 um square) gives the unit without wiring.
 
 Vout   VOUT_DRIVE  0 dc 0 ac 1
 Vtops  TOP_DRIVE   0 dc 0 ac 0
@@ -19,7 +19,7 @@ Vam1   TOP_DRIVE  CAP1 0
 Vam2   TOP_DRIVE  CAP2 0
 
 Xbank  VOUT CAPF CAP0 CAP1 CAP2 VSS comp_caps
-Xunit  UNIT_TOP 0 sky130_fd_pr__cap_mim_m3_1 w=13 l=13
+Xunit  UNIT_TOP 0 sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
 Vamu   VOUT_DRIVE UNIT_TOP 0
 
 .control

@@ -46,6 +46,16 @@ echo "pullup_ua = $&pullup_ua"
 echo "vcp_v = $&vcp"
 echo "vcn_v = $&vcn"
 echo "su_v = $&su"
+
+* slew boosters at rest: gate drive and current of one finger of each
+let vsg_msa = v(vdd) - v(xop.fa)
+let vsg_msb = v(vdd) - v(xop.fb)
+let msa_na = 1e9 * abs(@m.xop.xmsa_1.msky130_fd_pr__pfet_01v8[id])
+let msb_na = 1e9 * abs(@m.xop.xmsb_1.msky130_fd_pr__pfet_01v8[id])
+echo "vsg_msa_v = $&vsg_msa"
+echo "vsg_msb_v = $&vsg_msb"
+echo "msa_finger_na = $&msa_na"
+echo "msb_finger_na = $&msb_na"
 let margin_pair_inp = abs(@m.xop.xpair.xm_a_1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xop.xpair.xm_a_1.msky130_fd_pr__nfet_01v8[vdsat])
 let margin_pair_inn = abs(@m.xop.xpair.xm_b_1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xop.xpair.xm_b_1.msky130_fd_pr__nfet_01v8[vdsat])
 let margin_tail = abs(@m.xop.xmt_1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xop.xmt_1.msky130_fd_pr__nfet_01v8[vdsat])
