@@ -10,7 +10,7 @@ Compensation capacitor bank
 =========
 
 The compensation capacitor of the op-amp is a bank of square
-sky130_fd_pr__cap_mim_m3_1 units of 13 um side, drawn by Magic's generator and
+sky130_fd_pr__cap_mim_m3_1 units of 12.5 um side, drawn by Magic's generator and
 placed by the ``CapBank`` primitive. Every active unit has its bottom plate
 (metal 3) on VOUT and its top plate (capm, through via3 to metal 4) on the net
 of its group. The op-amp output thus carries the bottom-plate stray, and the
@@ -94,7 +94,7 @@ Parameter  Meaning                                    comp_caps
 groups     (group, net, units) of each group          see section 1
 columns    columns of the active block                5
 rows       rows of the active block                   4
-side       side of the unit, um                       13.0
+side       side of the unit, um                       12.5
 ring       rings of dummy units around the block      1
 spacing    bottom plate to bottom plate, um           1.2
 common     bottom-plate net                           VOUT
@@ -106,13 +106,14 @@ ring_net   net of the dummies                         VSS
 
 The cell is clean alone in KLayout and Magic DRC, LVS and extraction under
 ``signoff run signoff/vga.toml --only drc,lvs,pex``. It is extracted with R
-and C (parasitics = "rc") like every other cell. Its outline is 119.22 um by
-99.80 um, and that run gives its area as 11,898 um2, of which the active
-plates take 2,873 um2.
+and C (parasitics = "rc") like every other cell. Its outline is 115.72 um by
+96.80 um, and that run (commit 7441347) gives its area as 11,202 um2, of which
+the active plates take 2,656 um2.
 
 The capacitance of each group to VOUT below comes from the design bench
 ``benches/comp_caps.sp`` on the extracted netlist (``signoff sim
-signoff/vga.toml comp_caps --corner tt,ss_cold,ff_cold -j 3``). Each group
+signoff/vga.toml comp_caps sink_cap --corner tt,ss_cold,ff_cold -j 2``,
+commit 7441347). Each group
 includes the wiring between its net and VOUT, and the unit is a lone kit
 device of the same size without wiring. The span is the whole bank over CF.
 
@@ -120,32 +121,32 @@ device of the same size without wiring. The span is the whole bank over CF.
 Corner       Unit    CF      K0      K1      K2      Span   K1/K0  K2/K1
              (fF)    (fF)    (fF)    (fF)    (fF)
 ===========  ======  ======  ======  ======  ======  =====  =====  =====
-tt           345.9   1089.6  728.3   1449.4  2897.1  5.658  1.990  1.999
-ss_cold      391.2   1225.7  819.1   1630.9  3260.0  5.659  1.991  1.999
-ff_cold      303.4   962.2   643.4   1279.5  2557.3  5.656  1.989  1.999
+tt           320.1   1008.7  674.3   1341.6  2681.6  5.657  1.990  1.999
+ss_cold      362.2   1135.2  758.7   1510.4  3019.0  5.658  1.991  1.999
+ff_cold      280.6   890.3   595.4   1183.8  2365.8  5.656  1.988  1.999
 ===========  ======  ======  ======  ======  ======  =====  =====  =====
 
-K0 is 0.67 of CF, which gives the span of 5.66. The wiring adds 16 to 18 fF
+K0 is 0.67 of CF, which gives the span of 5.66. The wiring adds 15 to 17 fF
 per unit to each group.
 
 The strays and couplings of the plate nets are listed below. The stray to VSS
 and the substrate comes from the same bench, and the wiring to VOUT and the
-couplings between group nets from the capacitors of the extracted netlist
-(``signoff extract signoff/vga.toml comp_caps``), summed over the pieces of
-each net. VOUT has 101.2 fF of stray in the bench, of which the extracted
-netlist puts 60.1 fF to the substrate.
+couplings between group nets from the capacitors of the extracted netlist of
+the sign-off run above, summed over the pieces of each net. VOUT has 96.5 fF
+of stray in the bench, of which the extracted netlist puts 56.7 fF to the
+substrate.
 
 ======  ==========  ==========  ==========================================
 Net     Stray (fF)  To VOUT     Coupling to other group nets (fF)
                     (fF)
 ======  ==========  ==========  ==========================================
-CAPF    8.4         52.0        13.4 to CAP0, 12.0 to CAP1, 1.8 to CAP2
-CAP0    8.2         36.6        13.4 to CAPF, 3.6 to CAP1, 0.5 to CAP2
-CAP1    7.8         66.0        17.1 to CAP2, 12.0 to CAPF, 3.6 to CAP0
-CAP2    32.9        130.3       17.1 to CAP1, 1.8 to CAPF, 0.5 to CAP0
+CAPF    8.2         48.5        13.0 to CAP0, 11.7 to CAP1, 1.7 to CAP2
+CAP0    8.0         34.2        13.0 to CAPF, 3.5 to CAP1, 0.5 to CAP2
+CAP1    7.6         61.5        16.6 to CAP2, 11.7 to CAPF, 3.5 to CAP0
+CAP2    31.9        121.2       16.6 to CAP1, 1.7 to CAPF, 0.5 to CAP0
 ======  ==========  ==========  ==========================================
 
 The couplings come from neighbouring lines in the channels, which run side by
-side for up to 112 um. They matter only while a group is switched off, when
+side for up to 108 um. They matter only while a group is switched off, when
 they add to the selected capacitance, and the calibrated table of each part
 takes them in with the rest.

@@ -20,6 +20,29 @@ folding nodes, and its inputs AUXP and AUXN are ports for the restore loop.
 INP is the pair side whose drain folds into the mirror output, so the amplifier
 is non-inverting from INP to OUT.
 
+The sink is class AB. Its gate G7 is held at VBN by the resistor chain RG
+(about 101 kohm by the unit formula of the gain network section), which
+carries no DC current, so M7 sinks its mirror current of 40 units at rest. The
+MiM capacitor CB of the cell sink_cap couples OUT1 into G7. While OUT falls,
+OUT1 rises and turns M6 off, and the same edge lifts the gate of M7, so that
+the sink can carry the network current, the load current and the Miller
+current together. While OUT rises, G7 drops and the sink gives way to M6. CB
+and the gate capacitance of M7 (about 1 pF for its 200 um2 of gate, Kit and
+tool notes, section 1) divide the edge, and with RG they set a time constant
+of about 160 ns at tt, an estimate from these values and not a run.
+
+The slew boosters MSA and MSB help the first stage when a large input step
+takes the whole tail current to one side. The tail (32 units) is larger than
+each folding source (26 units), so the folding node on that side collapses.
+MSA has its gate on FA and pulls OUT1 up when FA falls, which speeds the
+falling edge of OUT. MSB has its gate on FB and pulls the mirror input IN up
+when FB falls, which pulls OUT1 down and speeds the rising edge. At rest both
+are off, because their gates sit on the folding nodes, which MP1 and MP2 hold
+near VDD, and their sources on VDD. The gate drive at rest is 0.30 V (ss_cold)
+to 0.51 V (ff_hot), well below the pfet threshold near 1.0 V, and one finger
+conducts at most 3.8 nA (ff_hot). These figures come from ``signoff sim
+signoff/vga.toml opamp_op --schematic`` at the seven corners (commit 7441347).
+
 The compensation is a Miller capacitor from OUT1 to OUT, made of the MiM bank
 comp_caps and its transmission-gate switches comp_switches, with the nulling
 resistor RZ between OUT1 and the common node Z of the switches. The bias is a
@@ -57,8 +80,10 @@ Device     Kind    W/L per finger      Fingers  Role
 MT         nfet    5/1                 32       tail
 MP1, MP2   pfet    6/2                 26 each  folding current sources
 MP3, MP4   pfet    5/0.5               16 each  folding cascodes
+MSA, MSB   pfet    5/0.5               3 each   slew boosters of OUT1 and IN,
+                                                gates on FA and FB
 M6         pfet    5/0.35              20       second stage
-M7         nfet    5/1                 40       second-stage sink
+M7         nfet    5/1                 40       second-stage sink, gate on G7
 MTA        nfet    5/1                 3        auxiliary tail
 MB1        nfet    5/1                 1        bias core, diode
 MB2        nfet    5/1                 4        bias core, K = 4, source on RB
@@ -72,6 +97,8 @@ MSU2       nfet    5/1                 2        start-up sense, gate on VBN
 MSU3       nfet    1/1                 1        start-up injector into VBP
 RB         poly    1.41 x 30           1        bias resistor, res_high_po
 RZ         poly    1.41 x 1            2        nulling resistor, in parallel
+RG         poly    1.41 x 30           14       sink gate resistor from VBN to G7,
+                                                in series (RG_1 to RG_14)
 =========  ======  ==================  =======  ===================================
 
 The subcells are listed in the table below.
@@ -83,8 +110,15 @@ input_pair     32 fingers of 5/1 each side, cross-coupled quad, ring on VSS
 aux_pair       4 fingers of 2.5/1 each side, cross-coupled quad
 fold_mirror    bottom devices 8 fingers of 5/2, cascodes 4 fingers of 5/0.5
 comp_switches  transmission gates of nfet 2 um and pfet 4 um at L = 0.15 um
-comp_caps      cap_mim_m3_1 units of 13 x 13 um, ringed by dummy units
+comp_caps      cap_mim_m3_1 units of 12.5 x 12.5 um, ringed by dummy units
+sink_cap       CB, one cap_mim_m3_1 of 16 x 16 um from OUT1 (bottom plate) to
+               G7 (top plate)
 =============  =================================================================
+
+The capacitance of CB between its ports, wiring included, is 545.9 fF at tt,
+612.7 fF at ss_cold and 483.0 fF at ff_cold (``signoff sim signoff/vga.toml
+sink_cap --corner tt,ss_cold,ff_cold`` on the extraction, commit 7441347). Its
+strays to the substrate are 7.5 fF on OUT1 and 2.3 fF on G7.
 
 3  Bias
 =======
@@ -93,8 +127,8 @@ MB1 and MB2 (K = 4) with RB between MB2's source and VSS set the bias current,
 and the PMOS mirror MB3 and MB4 closes the loop. Every NMOS device whose gate
 is VBN is a whole number of 5/1 units, and every PMOS device whose gate is VBP a
 whole number of 6/2 units, so the branch currents are ratios of unit counts:
-32 units in the tail, 40 in the sink, 3 in the auxiliary tail and 26 in each
-folding source. The folding branches get the difference of the sources and the
+32 units in the tail, 40 in the sink (through RG), 3 in the auxiliary tail and
+26 in each folding source. The folding branches get the difference of the sources and the
 pair. MB6 sets VCP and MB8 sets VCN, each fed by one unit.
 
 The start-up device MSU3 pulls VBP low while SU is high. MSU1, a long PMOS with
@@ -121,9 +155,13 @@ ff_hot   12.15        0.194    1.256    5.8      1.57
 
 The bank has a fixed part CF of 3 units and binary parts K0, K1 and K2 of 2, 4
 and 8 units, so the span from cap code 0 to cap code 7 is 17/3 and each code
-step adds 2 units. Every unit capacitor has one unit transmission gate, so every
-branch has the same RC product. Group values, strays and on-resistances are
-given in the MiM capacitor bank and compensation switch sections. The gates
+step adds 2 units. The unit is a MiM square of 12.5 um, 320.1 fF at tt
+without wiring. It was reduced from 13 um when the class-AB sink and the slew
+boosters were added, because the settling row (opamp_settle) is the tightest
+of the op-amp rows with them. Every unit capacitor has one unit transmission
+gate, so every branch has the same RC product. Group values, strays and
+on-resistances are given in the MiM capacitor bank and compensation switch
+sections. The gates
 conduct through their nfet alone at OUT1 (0.57 to 0.83 V), where the pfet has
 too little gate drive.
 
@@ -259,8 +297,9 @@ the margins of section 5.3.
 7  Solver
 =========
 
-The op-amp's R and C extraction holds about 37,000 wire resistors, most of
-them on the supply rings. The opamp and startup benches select KLU in their
+The op-amp's R and C extraction holds about 40,600 wire resistors, most of
+them on the supply rings (``signoff run signoff/vga.toml --only
+drc,lvs,pex``, commit 7441347). The opamp and startup benches select KLU in their
 control section. ngspice has no noise analysis with KLU, so the noise
 bench stays on Sparse and takes about two minutes per corner. The network
 bench keeps Sparse as well, because its 32 AC points took four minutes with

@@ -10,9 +10,9 @@ Op-amp block cells
 =========
 
 Every transistor and resistor of the op-amp that is not inside one of the
-subcells (input_pair, aux_pair, fold_mirror, comp_switches, comp_caps) is
-drawn in one of six block cells. Each block takes its devices by name from
-``kulver_gain.opamp.DEVICES``, the table that also writes the op-amp
+subcells (input_pair, aux_pair, fold_mirror, comp_switches, comp_caps,
+sink_cap) is drawn in one of six block cells. Each block takes its devices by
+name from ``kulver_gain.opamp.DEVICES``, the table that also writes the op-amp
 schematic, so a size changed there changes the block and the op-amp alike.
 The blocks and their contents are listed in the table below. Sizes are W/L
 per finger in um.
@@ -25,12 +25,14 @@ nmos_bank       MB1 1, MB2 4, MB5 1, MSU2 2, MT 32, MTA 3, M7 40   three rows, M
                                                                    into groups of 8 and 10
 pmos_bank       MB3 1, MB4 1, MB7 1, MP1 26, MP2 26 (pfet 6/2)     four rows, MP1 and MP2 in common
                                                                    centroid (7 6, 6 7, 6 7, 7 6)
-fold_cascodes   MP3 16, MP4 16 (pfet 5/0.5)                        two rows of four-finger groups,
-                                                                   ABBA and BAAB
+fold_cascodes   MP3 16, MP4 16, MSA 3, MSB 3 (pfet 5/0.5)          two rows of four-finger groups,
+                                                                   ABBA and BAAB, and a row with MSA
+                                                                   and MSB as mirror images
 second_stage    M6 20 (pfet 5/0.35), MSU1 1 (0.42/8),              one row
                 MB6 1 (1.5/2)
 bias_nmos       MB8 1 (nfet 1/4), MSU3 1 (1/1)                     one row
-bias_resistors  RB (res_high_po 1.41 x 30), RZ 2 (1.41 x 1)        one row, RZ units in parallel
+bias_resistors  RB (res_high_po 1.41 x 30), RZ 2 (1.41 x 1),       one row, RZ units in parallel, RG
+                RG 14 (1.41 x 30)                                  units in series
 ==============  =================================================  =====================================
 
 The ports are listed in the table below, in the order of the schematics. Every
@@ -41,13 +43,17 @@ band 1 um tall along the whole bottom edge.
 ==============  ==========================================  ======
 Cell            Ports                                       Rail
 ==============  ==========================================  ======
-nmos_bank       VBN VBP RBS VCP SU TAIL TAUX OUT VSS        VSS
+nmos_bank       VBN VBP RBS VCP SU TAIL TAUX OUT G7 VSS     VSS
 pmos_bank       VBP VBN VCN FA FB VDD                       VDD
 fold_cascodes   IN OUT1 FA FB VCP VDD                       VDD
 second_stage    OUT OUT1 VCP SU VDD VSS                     VDD
 bias_nmos       VCN VBP SU VSS                              VSS
-bias_resistors  RBS OUT1 Z VSS                              VSS
+bias_resistors  RBS OUT1 Z VBN G7 VSS                       VSS
 ==============  ==========================================  ======
+
+M7 has its gate on G7, so the outer rows of nmos_bank have a G7 bus beside the
+VBN bus of MT. In fold_cascodes the boosters have their sources on VDD, the
+rail, and their gates on FA and FB, which are already nets of the cell.
 
 2  Device row
 =============
@@ -108,9 +114,14 @@ leaves on its own metal 2 line to the top edge. The line of a bottom terminal
 passes over its unit, 0.8 um to the left of the top terminal's line. A net may
 appear on more than one terminal only where these are all bottom terminals, or
 all top terminals of units of one length, on neighbouring units. Such units
-are in parallel and are joined on metal 1, and the net leaves on the line of
-the leftmost, as the two RZ units do. A closed p+ ring on VSS encloses the
-row.
+are joined on metal 1, and a net that is a port leaves on the line of the
+leftmost, as the two RZ units in parallel do. A net listed as inner is no
+port and gets no line. It joins the units of a chain, whose neighbours meet
+top to top and bottom to bottom, so the units alternate their ends. RG is such
+a chain of 14 units from VBN to G7, with the inner nodes RG_N1 to RG_N13
+written in the schematic. ``check`` refuses an inner net that is a port, the
+ground or no net of the units, one that lies on fewer than two terminals, and
+one named twice. A closed p+ ring on VSS encloses the row.
 
 4  Sign-off
 ===========
@@ -124,19 +135,22 @@ same run reports, are given in the table below.
 ==============  ================  ======================  ==============
 Cell            Size (um)         Wiring capacitance      Resistors
 ==============  ================  ======================  ==============
-nmos_bank       53.48 x 35.44     188.4 fF                6603
+nmos_bank       54.18 x 36.84     199.5 fF                12865
 pmos_bank       49.65 x 48.89     451.6 fF                6524
-fold_cascodes   24.94 x 25.63     164.9 fF                1379
+fold_cascodes   24.94 x 36.31     216.5 fF                2096
 second_stage    35.98 x 14.95     108.3 fF                850
 bias_nmos       16.83 x 9.16      8.8 fF                  158
-bias_resistors  11.65 x 37.73     11.0 fF                 135
+bias_resistors  39.65 x 37.73     33.1 fF                 456
 ==============  ================  ======================  ==============
 
-The folding nodes carry 47.9 fF (FA) and 48.2 fF (FB) of wiring capacitance in
-pmos_bank, and 28.6 fF and 29.2 fF in fold_cascodes, summed over the pieces of
-each net in the netlists of ``signoff extract signoff/vga.toml pmos_bank
-fold_cascodes``. The PMOS cells have no substrate tap, so their extracted
-netlists hold the n-well capacitance to a node called untied_substrate, which
+These figures come from that run at commit 7441347. The resistor count of
+nmos_bank was 6603 before the G7 bus was added (``signoff extract
+signoff/vga.toml nmos_bank`` at commit 440f7dd). The added resistors lie almost
+wholly on VSS, and their cause has not been found. The folding nodes carry
+47.9 fF (FA) and 48.2 fF (FB) of wiring capacitance in pmos_bank, and 32.8 fF
+and 33.6 fF in fold_cascodes, summed over the pieces of each net in the
+netlists of the same run. The PMOS cells have no substrate tap, so their
+extracted netlists hold the n-well capacitance to a node called untied_substrate, which
 becomes VSS once the cell stands in the op-amp beside the NMOS cells.
 
 The schematics list the dummy fingers, but LVS drops devices whose terminals

@@ -9,12 +9,12 @@ Op-amp cell layout
 1  Floorplan
 ============
 
-The cell opamp places the five subcells (input_pair, aux_pair, fold_mirror,
-comp_switches, comp_caps) and the six block cells (Op-amp block cells)
-as Magic instances, and routes every net of the op-amp schematic between them.
-The cells stand in three rows between a VSS rail along the bottom edge and a
-VDD rail along the top, with the MiM bank comp_caps on the right. The rows are
-listed in the table below, from the bottom.
+The cell opamp places the six subcells (input_pair, aux_pair, fold_mirror,
+comp_switches, comp_caps, sink_cap) and the six block cells (Op-amp block
+cells) as Magic instances, and routes every net of the op-amp schematic
+between them. The cells stand in three rows between a VSS rail along the
+bottom edge and a VDD rail along the top, with the MiM bank comp_caps on the
+right. The rows are listed in the table below, from the bottom.
 
 ======  ===================================================  ===========
 Row     Cells, left to right                                 Orientation
@@ -32,6 +32,19 @@ input_pair is mirrored so that its INN gate line leaves on the left, 2.5 um
 from the cell edge. comp_caps is placed so that its six pins, metal 3 line ends
 at its left edge, fall on tracks of the lower channel, and it lies wholly
 between the rails.
+
+sink_cap, the capacitor CB of the class-AB sink, stands upside down 1 um above
+the upper channel, in the free space under the right end of second_stage. Its
+two pins are metal 3 line ends at its left edge. Each gets a via2 and a metal
+2 lead on the left of the cell down into the upper channel, the lower pin (G7)
+on the lead nearer the cell. The cell is placed
+as far right as the stubs of second_stage's VCP, SU and VSS pins allow, and
+its leads keep clear of the stubs of OUT and OUT1 at the other end, so it adds
+neither width nor height to the op-amp. The build stops if it does not fit
+there. The piece of second_stage's ring band that is given to the router as
+a VDD pin is chosen outside the capacitor and its leads, so no metal 2 of
+another net runs under it. No MiM capacitor of the op-amp lies over active
+circuitry.
 
 The layout is built by ``python3 -m kulver_gain build opamp``, which builds
 the subcells and blocks first and reads their outlines from their GDS and their
@@ -86,7 +99,10 @@ via2 at either keeps the metal 2 spacing from the cells beside the channel.
 
 Side pins get metal 2 leads beside their cell: the INP gate line of input_pair
 up into ch2, the gate lines of aux_pair down into ch1 (and from there on metal
-4 to the bottom edge), and the OUT1 bus of comp_switches (net Z) up into ch1.
+4 to the bottom edge), the OUT1 bus of comp_switches (net Z) up into ch1, and
+the metal 3 pins of sink_cap (OUT1 and G7) down into ch2. G7 has pins in both
+channels (nmos_bank and bias_resistors below, sink_cap above) and is joined by
+a riser.
 The n-well ring of comp_switches, which is enclosed by the cell, is reached by
 metal 1 from its right side and then on metal 2 up into ch1.
 
@@ -116,25 +132,31 @@ opamp is clean in the kit's DRC (KLayout and Magic), LVS and extraction with
 resistance (parasitics = "rc") under ``signoff run signoff/vga.toml --only
 drc,lvs,pex``. LVS compares the flat extraction with the hierarchical
 schematic, which carries the subcircuits of the five subcells in its text. The
-outline is 245.36 um wide and 118.33 um tall. That run gives the cell an area
-of 29,033 um2 and 1,986 fF of extracted wiring capacitance, and its figures
-for the eleven placed cells, each extracted alone, add up to 1,872 fF.
+outline is 262.18 um wide and 119.33 um tall. That run (commit 7441347) gives
+the cell an area of 31,285 um2 and 2,094 fF of extracted wiring capacitance,
+and its figures for the twelve placed cells, each extracted alone, add up to
+1,958 fF. The bottom row grew by the 14 units of RG, which sets the width, and
+the lower channel took one more track for G7.
 
-The capacitance of the signal nets in ``build/extracted/opamp.spice``
-(``signoff extract signoff/vga.toml opamp``) is given in the table below, as
-the sum of every capacitor between a piece of the net and a piece of VSS, and
-of every capacitor from the net to any other net.
+The capacitance of the signal nets in the extracted netlist of the op-amp
+from the same run is given in the table below, as the sum of every capacitor
+between a piece of the net and a piece of VSS, and of every capacitor from
+the net to any other net. The MiM devices themselves are not counted.
 
 ====  ================  =========
 Net   To VSS            Total
 ====  ================  =========
-INN   9.9 fF            41.4 fF
-OUT1  7.4 fF            62.1 fF
-OUT   145.5 fF          479.3 fF
-FA    10.3 fF           144.2 fF
-FB    8.8 fF            137.5 fF
-Z     8.1 fF            54.6 fF
+INN   9.9 fF            41.3 fF
+OUT1  14.4 fF           100.7 fF
+OUT   141.1 fF          458.3 fF
+FA    9.8 fF            147.2 fF
+FB    8.3 fF            140.0 fF
+Z     9.7 fF            57.2 fF
+G7    43.0 fF           97.9 fF
 ====  ================  =========
 
 Most of the capacitance of OUT lies in the bank, whose bottom plates are on
-OUT, and most of that of INN, FA and FB in input_pair and pmos_bank.
+OUT, and most of that of INN, FA and FB in input_pair and pmos_bank. OUT1
+couples 24.9 fF to G7 beside CB, of which sink_cap alone holds 24.2 fF, and
+G7 has most of its wiring capacitance to VSS in nmos_bank (32.5 fF in that
+cell alone).

@@ -17,11 +17,12 @@ The VGA cell (`doc/vga.rst`) is drawn whole: the gain network on the left,
 the op-amp on the right and a feed-forward MiM capacitor over the resistor
 array. The network is the unit-resistor array and the gain switch array
 (`doc/gain_network.rst`). The op-amp (`doc/opamp.rst`) is a folded-cascode
-two-stage amplifier with its own constant-gm bias, start-up and switched
-compensation, assembled from the input pair, the auxiliary pair, the cascoded
-mirror, the MiM bank, its switches and six block cells, and routed by the
-project's channel router (`doc/opamp_layout.rst`). Every cell is clean alone in
-DRC, LVS and extraction with R and C. The channel bench and the start-up bench
+two-stage amplifier with its own constant-gm bias, start-up, switched
+compensation, a class-AB sink and slew boosters, assembled from the input pair,
+the auxiliary pair, the cascoded mirror, the MiM bank, its switches, the sink
+capacitor and six block cells, and routed by the project's channel router
+(`doc/opamp_layout.rst`). Every cell is clean alone in DRC, LVS and
+extraction with R and C. The channel bench and the start-up bench
 run on the extracted vga cell at the seven corners, and the channel bench also
 over 40 mismatch samples. The control logic (`doc/control.rst`) is written in
 Verilog, tested alone under Icarus and compiled by Verilator into the model
