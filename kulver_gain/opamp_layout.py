@@ -156,6 +156,10 @@ class Plan:
 
 class OpampLayout:
     def __init__(self, kit, cells):
+        missing = [name for name in [cell for row in ROWS for cell in row] + [CAPS, SINK]
+                   if name not in cells]
+        if missing:
+            raise OpampLayoutError(f"opamp: no cell {' '.join(missing)}")
         self.kit = kit
         self.cells = cells
         self.unrouted = []

@@ -217,6 +217,69 @@ def test_sink_fits_exactly_between_the_stubs(kit):
         OpampLayout(kit, narrowed(kit, exact - 5)).plan(TALL, TALL, 0)
 
 
+@pytest.mark.parametrize("moved", ["VCP", "SU"])
+def test_sink_fit_is_set_by_the_nearest_stub_on_the_right(kit, moved):
+    bbox, rail, tops = BLOCKS[SINK_UNDER]
+    left = max(x for x in tops.values() if x < 0) + 150 + LEAD_SPACE + 2 * LEAD_PITCH
+    exact = left + SUBCELLS[SINK][0].width + LEAD_SPACE + 150
+    cells = stand_ins(kit)
+    cells[SINK_UNDER] = block(kit, SINK_UNDER, bbox, rail, dict(tops, **{moved: exact - 5}))
+    with pytest.raises(OpampLayoutError, match="sink_cap does not fit"):
+        OpampLayout(kit, cells).plan(TALL, TALL, 0)
+
+
+@pytest.mark.parametrize("order", [("OUT", "OUT1"), ("OUT1", "OUT")])
+def test_sink_fit_is_set_by_the_nearest_stub_on_the_left(kit, order):
+    bbox, rail, tops = BLOCKS[SINK_UNDER]
+    near, far = max(tops["OUT"], tops["OUT1"]), min(tops["OUT"], tops["OUT1"])
+    exact = near + 150 + LEAD_SPACE + 2 * LEAD_PITCH + SUBCELLS[SINK][0].width + (
+        LEAD_SPACE + 150)
+    for vcp, fits in ((exact, True), (exact - 5, False)):
+        cells = stand_ins(kit)
+        cells[SINK_UNDER] = block(kit, SINK_UNDER, bbox, rail,
+                                  dict(tops, VCP=vcp, **{order[0]: near, order[1]: far}))
+        if fits:
+            OpampLayout(kit, cells).plan(TALL, TALL, 0)
+        else:
+            with pytest.raises(OpampLayoutError, match="sink_cap does not fit"):
+                OpampLayout(kit, cells).plan(TALL, TALL, 0)
+
+
+def sink_leads(kit, heights):
+    """x of the lead column of each net, with the sink's pins at these heights."""
+    cells = stand_ins(kit)
+    bbox, pins, bands = SUBCELLS[SINK]
+    layout = Layout(SINK, kit)
+    for net, y0 in heights.items():
+        ((layer, rect),) = pins[net]
+        layout.port(net, layer, Rect(rect.x0, y0, rect.x1, y0 + rect.height))
+    cells[SINK] = Child(SINK, layout, bbox, {"OUT1": "OUT1", "G7": "G7"}, bands)
+    assembly = OpampLayout(kit, cells)
+    _, routing = assembly.layout()
+    sink = assembly.final.outlines[SINK]
+    return {net: max(rect.x0 for layer, rect, name in routing.shapes
+                     if name == net and layer == "metal2" and rect.x1 <= sink.x0)
+            for net in heights}
+
+
+@pytest.mark.parametrize("heights, nearer", [
+    ({"OUT1": 9400, "G7": 10400}, "G7"),
+    ({"OUT1": 10400, "G7": 9400}, "OUT1"),
+])
+def test_lower_sink_pin_takes_the_nearer_lead(kit, heights, nearer):
+    # the cell stands upside down, so its higher pin in the cell is the lower one placed
+    leads = sink_leads(kit, heights)
+    farther = ({"OUT1", "G7"} - {nearer}).pop()
+    assert leads[farther] < leads[nearer]
+
+
+def test_missing_sink_cell_fails(kit):
+    cells = stand_ins(kit)
+    del cells[SINK]
+    with pytest.raises(OpampLayoutError, match="no cell sink_cap"):
+        OpampLayout(kit, cells)
+
+
 def test_only_the_sink_leads_run_under_it(built):
     assembly, _, routing = built
     plan = assembly.final
