@@ -14,7 +14,7 @@ CORNERS  := tt,tt_cold,tt_hot,ss_cold,ss_hot,ff_cold,ff_hot
 export PYTHONPATH := $(CURDIR)
 
 .PHONY: all build checks cosim signoff test views network comp_ron opamp vga calibrate \
-        rise study lock clean
+        rise pulse pulse_check study lock clean
 
 all: build checks cosim signoff
 
@@ -96,6 +96,14 @@ calibrate: build
 rise: build cosim
 	$(SIGNOFF) sim $(CONFIG) rise --corner $(CORNERS) --samples 0
 	$(SIGNOFF) sim $(CONFIG) rise_point --corner tt_cold --samples 0
+
+# full-size pulse at gain codes 0 and 31 with the committed tables, and the
+# fall of code 0 at tt against a run at a 0.05 ns maximum step
+pulse: build cosim
+	$(SIGNOFF) sim $(CONFIG) pulse --corner $(CORNERS) --samples 0
+
+pulse_check: build cosim
+	$(SIGNOFF) sim $(CONFIG) pulse_check --corner tt --samples 0
 
 # every cap code at every corner's own temperature, and the window of one
 # table for every part

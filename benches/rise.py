@@ -5,8 +5,6 @@
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from kulver_gain import rise                                          # noqa: E402
@@ -14,15 +12,14 @@ from kulver_gain.control import Stimulus, cosim_netlist, read_table   # noqa: E4
 from kulver_gain.vga_bench import (STEP_EDGE, STEP_READ, STEP_V,      # noqa: E402
                                    BenchError, check_reported_temperature,
                                    check_temperature, circuit_lines,
-                                   control_lines, nodeset_lines, run_from_environment,
-                                   run_ngspice)
+                                   control_lines, nodeset_lines, pin_code,
+                                   run_from_environment, run_ngspice)
 
 COSIM_MODEL  = Path("build/cosim/vga_control.so")
 ADDRESS_GAIN = 0
 STEP_DELAY   = 50e-9      # from the gain edge to the input step
 CODE_CYCLES  = 2
 GAIN_CODES   = 32
-PIN_LOGIC    = 0.1        # a pin reads 0 below 10 % and 1 above 90 % of the supply
 
 
 # ------------------------------------------------------------------------------
@@ -75,18 +72,6 @@ def deck(run, stimulus_path, model, step_times):
         ".end",
     ]
     return "\n".join(lines) + "\n"
-
-
-def pin_code(time, pins, at, supply, where):
-    """The code that the bridged pins carry at one time, LSB first."""
-    code = 0
-    for bit, wave in enumerate(pins):
-        level = float(np.interp(at, time, wave)) / supply
-        if level > 1 - PIN_LOGIC:
-            code |= 1 << bit
-        elif level >= PIN_LOGIC:
-            raise BenchError(f"{where}: pin {bit} stands at {level * supply:.3f} V")
-    return code
 
 
 # ------------------------------------------------------------------------------

@@ -24,6 +24,7 @@ STEP_V        = 5e-3
 STEP_EDGE     = 0.2e-9
 STEP_READ     = 100e-9     # each step is read over the 100 ns that follow it
 TEMP_TOLERANCE = 1e-6
+PIN_LOGIC     = 0.1        # a pin reads 0 below 10 % and 1 above 90 % of the supply
 
 # the process and passives of each calibrated part
 PARTS = {
@@ -205,6 +206,18 @@ def check_temperature(values, wanted, where):
         raise BenchError(f"{where}: ngspice ran at {seen:g} C, the corner is at {wanted:g} C")
 
 
+def pin_code(time, pins, at, supply, where):
+    """The code that the bridged pins carry at one time, LSB first."""
+    code = 0
+    for bit, wave in enumerate(pins):
+        level = float(np.interp(at, time, wave)) / supply
+        if level > 1 - PIN_LOGIC:
+            code |= 1 << bit
+        elif level >= PIN_LOGIC:
+            raise BenchError(f"{where}: pin {bit} stands at {level * supply:.3f} V")
+    return code
+
+
 # ------------------------------------------------------------------------------
 # ngspice
 # ------------------------------------------------------------------------------
@@ -215,15 +228,37 @@ ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|simulation interrupted|timestep to
                         r"no simulations run|could not find include|ignored|not a valid",
                         re.IGNORECASE)
 
+# a transient halted by the deck's own "stop when time > ..." says so twice
+PAUSE_LINE     = re.compile(r"^\s*\d+\s*:\s*condition met: stop\s+when time > ", re.IGNORECASE)
+INTERRUPT_LINE = re.compile(r"^\s*(tran )?simulation interrupted\s*$", re.IGNORECASE)
 
-def run_ngspice(deck, folder, log_name="run.log"):
+
+def log_errors(log, pauses=0):
+    """Error lines of an ngspice log.
+
+    A deck that halts its transient on purpose (stop when, then resume) names
+    the number of halts in pauses. Exactly that many halt reports and as many
+    interrupt lines are then taken, and any other count is an error.
+    """
+    lines = log.splitlines()
+    halts = [line for line in lines if PAUSE_LINE.search(line)]
+    interrupts = [line for line in lines if INTERRUPT_LINE.search(line)]
+    errors = [line for line in lines
+              if ERROR_LINE.search(line) and not (pauses and INTERRUPT_LINE.search(line))]
+    if len(halts) != pauses or (pauses and len(interrupts) != pauses):
+        errors.append(f"{len(halts)} halts and {len(interrupts)} interrupts where the deck "
+                      f"asks for {pauses} halts")
+    return errors
+
+
+def run_ngspice(deck, folder, log_name="run.log", pauses=0):
     """One ngspice session; any error line fails the run."""
     folder = Path(folder)
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True,
                             text=True)
     log = result.stdout + result.stderr
     (folder / log_name).write_text(log)
-    errors = [line for line in log.splitlines() if ERROR_LINE.search(line)]
+    errors = log_errors(log, pauses)
     if result.returncode != 0 or errors:
         shown = "\n".join(errors[:5]) or f"exit status {result.returncode}"
         raise BenchError(f"ngspice failed on {deck} (log {folder / log_name}):\n{shown}")
