@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import argparse
+import resource
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -289,6 +290,11 @@ def run_deck(run, table, folder, max_step=pulse.TRAN_MAX_STEP, stop=None):
     return segments, measure(folder, run, segments, stop)
 
 
+def child_cpu_s():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="full-size pulse bench of the vga")
     parser.add_argument("--check", action="store_true",
@@ -299,12 +305,15 @@ def main(argv=None):
     run = run_from_environment()
     table = read_table(Path("data") / f"cap_lut_{run.part}.mem")
     segments, (edges, gains, steps) = run_deck(run, table, run.folder)
+    print(f"ngspice_cpu_s = {child_cpu_s():.1f}")
     print_figures(segments, edges, gains, steps)
     check_swings(edges)
 
     if arguments.check:
         stop = segments[0].return_at
+        before = child_cpu_s()
         _, (fine_edges, _, _) = run_deck(run, table, run.folder / "fine", CHECK_MAX_STEP, stop)
+        print(f"fine_ngspice_cpu_s = {child_cpu_s() - before:.1f}")
         fine = fine_edges[CHECK_EDGE]
         print(f"fine_swing_{CHECK_EDGE}_v = {fine.swing_v:.5f}")
         print(f"fine_tr_{CHECK_EDGE}_ns = {fine.rise_ns:.4f}")
