@@ -17,11 +17,12 @@ SWING_V         = 1.0       # output step, down from VREF and back
 SWING_TOLERANCE = 0.02      # largest departure of a swing, fraction of SWING_V
 LEAST_PROBE_V   = 1e-3      # least input step of a gain probe
 
-# transient of the pulse bench, in seconds. The step after every breakpoint
-# and the Newton iterations, not the truncation error, set the time points
-# of these edges: trtol 1 and 7 gave the same run, and maximum steps of 5,
-# 10 and 20 ns moved no figure by more than 0.3 ns or 0.06 % of the step, so
-# the largest of them is used.
+# transient of the pulse bench, in seconds. On the extracted vga the step
+# after each breakpoint and the Newton iterations, not the truncation error,
+# set the time points. trtol 1 and 7 gave the same run, and maximum steps of
+# 5, 10 and 20 ns moved no figure by more than 0.45 ns or 0.06 points of
+# overshoot, so the largest is used. A linear response lets the steps grow,
+# and its overshoot then reads high (the two-pole case of test_pulse.py).
 TRAN_STEP       = 1e-9
 TRAN_MAX_STEP   = 20e-9
 TRAN_OPTION     = "option trtol=1"

@@ -59,6 +59,8 @@ The targets below are outside CI. Their benches run at the seven corners.
 | `make vga` | channel and start-up benches of the vga cell, and the channel bench over 40 mismatch samples at tt |
 | `make calibrate` | sweeps the eight cap codes at every gain code at 27 C on the extracted vga of each part, and writes `data/cap_lut_tt.mem`, `data/cap_lut_ss.mem` and `data/cap_lut_ff.mem` |
 | `make rise` | rise bench with the committed tables, and one gain code of the calibration runner at tt_cold for comparison |
+| `make pulse` | full-size pulse bench (`doc/pulse_bench.rst`) with the committed tables |
+| `make pulse_check` | the pulse bench at tt, with the fall of gain code 0 run again at a 0.05 ns maximum step and compared (about 25 minutes of one core) |
 | `make study` | every cap code at every corner's own temperature, and the window of one table for every part (`build/rise_study.rst`, the tables of `doc/rise.rst`, section 5) |
 | `make views` | copies freshly written schematics over the committed ones in `cells/` |
 | `make lock` | copies the locked specification |
