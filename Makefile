@@ -13,8 +13,8 @@ CORNERS  := tt,tt_cold,tt_hot,ss_cold,ss_hot,ff_cold,ff_hot
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all build checks cosim signoff test views network comp_ron opamp vga calibrate \
-        rise study lock clean
+.PHONY: all build checks cosim signoff test views network comp_ron opamp vga linearity \
+        calibrate rise study lock clean
 
 all: build checks cosim signoff
 
@@ -82,6 +82,10 @@ opamp: build
 vga: build
 	$(SIGNOFF) sim $(CONFIG) channel startup --corner $(CORNERS) --samples 0
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt --samples 40
+
+# transfer linearity and gain change at gain codes 0 and 31
+linearity: build
+	$(SIGNOFF) sim $(CONFIG) linearity --corner $(CORNERS) --samples 0
 
 # compensation tables of the three parts, each swept at 27 C on the extracted
 # vga of its process (ss_hot and ff_hot lend the ss and ff parts' models)
