@@ -1,42 +1,67 @@
 * linearity: transfer and small-signal gain of the VGA over 1.0 V of output
 * ------------------------------------------------------------------------------
-* linearity.sp     slow input ramp at gain codes 0 and 31
+* linearity.sp     slow input ramps at gain codes 0 and 31
 * ------------------------------------------------------------------------------
-* The transfer is read from a 1 ms ramp of VIN rather than from operating
+* The transfer is read from slow ramps of VIN rather than from operating
 * points. At code 0 and tt, operating points 0.75 V or more below VREF at the
-* output took 800 to 1,800 iterations of gmin stepping, whether they started
-* from the nodesets below or from an operating point at VREF, and a DC sweep
-* took 140 iterations a point. The ramp matched operating points at tt to
-* within 5 uV once its constant lag was removed, where a 50 us ramp read the
-* bow 0.04 mV larger. The post script (benches/linearity_figures.py) takes
-* the small-signal gain at each level as the slope of the transfer, and
-* checks it at VREF against the AC gain at 100 kHz that sets the ramp.
+* output took 800 to 1,800 iterations of gmin stepping. At every corner but tt
+* even the first operating point, at VREF, falls back to gmin stepping, and
+* at ss_cold it takes 800 iterations whether it starts from these nodesets,
+* from none or from the values of tt. The deck therefore runs exactly one
+* operating point and ramps both codes in the same transient. A 1 ms ramp at reltol 1e-6
+* matched operating points at tt to within 5 uV once its constant lag was
+* removed, where a 50 us ramp read the bow 0.04 mV larger. The post script
+* (benches/linearity_figures.py) takes the small-signal gain at each level as
+* the slope of the transfer.
 
 .param vref     = 1.2
 .param vref_ohm = 1
+
+* Nominal gains of codes 0 and 31, the middle of the seven corners. The ramps
+* run from 0.1 V above VREF to 1.12 V below it at these gains, which leaves at
+* least 0.02 V beyond the fit windows of the post script for a gain 1.5 % off.
+.param gain0    = 3.64
+.param gain31   = 11.06
+.param above    = 0.1
+.param below    = 1.12
+.param in0_top  = {vref + above / gain0}
+.param in0_low  = {vref - below / gain0}
+.param in31_top = {vref + above / gain31}
+.param in31_low = {vref - below / gain31}
+
+* Each ramp lasts 1 ms. Between them VIN returns to VREF, where both codes put
+* VOUT at VREF, the code steps there, and VIN rises to the start of the second
+* ramp. A code step with VOUT at the bottom of the range took 300 time steps.
+.param ramp     = 1m
+.param back     = 50u
+.param edge     = 1u
 
 Vdd   VDD  0 {vdd}
 Vss   VSS  0 0
 Vref  VREF_SOURCE 0 {vref}
 Rref  VREF_SOURCE VREF {vref_ohm}
-Vin   VIN  0 dc {vref} ac 1 pwl(0 {vref} 1m {vref})
+
+* The operating point of the transient takes the dc value, not the value of
+* the waveform at time 0, so both are given.
+Vin   VIN  0 dc {in0_top} pwl(0 {in0_top} {ramp} {in0_low} {ramp + back} {vref}
++                              {ramp + back + edge} {vref} {ramp + 2 * back} {in31_top}
++                              {2 * ramp + 2 * back} {in31_low})
 
 Xdut  VIN VREF VOUT G0 G1 G2 G3 G4 C0 C1 C2 RESTORE VDD VSS vga
 CL    VOUT 0 2p
 
-* cap code 7, as in the channel bench
-VG0   G0 0 {vdd}
-VG1   G1 0 {vdd}
-VG2   G2 0 {vdd}
-VG3   G3 0 {vdd}
-VG4   G4 0 {vdd}
+* gain code 0, then 31; cap code 7, as in the channel bench
+VG0   G0 0 dc 0 pwl(0 0 {ramp + back} 0 {ramp + back + edge} {vdd})
+VG1   G1 0 dc 0 pwl(0 0 {ramp + back} 0 {ramp + back + edge} {vdd})
+VG2   G2 0 dc 0 pwl(0 0 {ramp + back} 0 {ramp + back + edge} {vdd})
+VG3   G3 0 dc 0 pwl(0 0 {ramp + back} 0 {ramp + back + edge} {vdd})
+VG4   G4 0 dc 0 pwl(0 0 {ramp + back} 0 {ramp + back + edge} {vdd})
 VC0   C0 0 {vdd}
 VC1   C1 0 {vdd}
 VC2   C2 0 {vdd}
 VRST  RESTORE 0 0
 
-* Starting values of the channel bench. Every analysis here starts within
-* 0.1 V of VREF at the output, so they are not replaced by the corner's own.
+* starting values of the channel bench
 .nodeset v(xdut.xop.fa)=1.4 v(xdut.xop.fb)=1.4 v(xdut.xop.in)=0.735 v(xdut.xop.out1)=0.66
 .nodeset v(xdut.xop.xsw.k0_gate_p)=0 v(xdut.xop.xsw.k0_gate_n)={vdd}
 .nodeset v(xdut.xop.xsw.k1_gate_p)=0 v(xdut.xop.xsw.k1_gate_n)={vdd}
@@ -48,52 +73,18 @@ VRST  RESTORE 0 0
 set num_threads=1
 option klu
 
-* With the default reltol of 1e-3 an operating point at code 31 and
-* VOUT = 0.32 V came out 0.2 mV off, more than the whole bow of the
-* transfer. At 1e-6 it took the same 16 iterations.
-option reltol=1e-6
+* The default reltol is kept. At tt, reltol 1e-5 and 1e-6 moved the INL by
+* at most 0.0003 % and the gain change by at most 0.003 %, and took twice the
+* CPU time in 70 to 130 more time steps, most of them at the code step.
 
-* the AC analysis keeps its operating point as a plot of its own
-option keepopinfo
-save v(vout) v(vin)
+* no listing of the initial solution, which has every node of the extraction
+option noinit
 
-setplot const
-let top = @vref[dc]
-let above = 0.1
-let below = 1.1
+save v(vin) v(vout) v(g4)
+tran 20u 2.1m 0 20u
+
 set wr_singlescale
 set wr_vecnames
-
-* ------------------------------------------------------------------------------
-* Codes 0 and 31
-* ------------------------------------------------------------------------------
-foreach code_text 0 31
-  * gt, because > would redirect the output of let
-  setplot const
-  let gate = @vdd[dc] * ($code_text gt 0)
-  alter VG0 dc = gate
-  alter VG1 dc = gate
-  alter VG2 dc = gate
-  alter VG3 dc = gate
-  alter VG4 dc = gate
-
-  * gain at 100 kHz, and the output from the operating point just before it
-  alter Vin dc = top
-  ac lin 1 100k 100k
-  set ac_plot = $curplot
-  setplot previous
-  set op_plot = $curplot
-  setplot const
-  let gain_ac = mag({$ac_plot}.vout / {$ac_plot}.vin)
-  let vout_ac = {$op_plot}.vout
-  echo "ac_gain_code$code_text = $&gain_ac"
-
-  * ramp from VREF + 0.1 V to VREF - 1.1 V at the output
-  let vin_start = top + (top + above - vout_ac) / gain_ac
-  let vin_stop = top - (below - (top - vout_ac)) / gain_ac
-  alter @Vin[pwl] = [ 0 $&vin_start 1m $&vin_stop ]
-  tran 20u 1m 0 20u
-  wrdata linearity_code{$code_text}.txt vin vout
-end
+wrdata linearity.txt vin vout g4
 .endc
 .end

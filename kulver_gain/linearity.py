@@ -4,7 +4,6 @@
 
 import math
 import os
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -23,20 +22,20 @@ SPAN_V           = 1.0
 GAIN_LEVELS_V    = (0.0, 0.25, 0.5, 0.75, 1.0)
 CODES            = (0, 31)
 
-# slope fit and sampling of the ramp, in volts of output
+# slope fit and sampling of the ramps, in volts of output
 FIT_WINDOW_V     = 0.075
 FIT_POINTS_MIN   = 5
 SPACING_MAX_V    = 0.03
 
-# The slope at VREF is a DC gain and the deck's AC gain is read at 100 kHz, so
-# the two differ by the change of loop gain in between (0.02 % at tt). 1 % is
-# far above that and far below a factor of 2 or a wrong column.
-AC_AGREEMENT_PCT = 1.0
+# start of each code's ramp and the length of a ramp, in seconds; the gate of
+# G4 tells the codes apart, low below GATE_LOW_V and high above GATE_HIGH_V
+RAMP_START_S     = {0: 0.0, 31: 1.1e-3}
+RAMP_S           = 1e-3
+GATE_LOW_V       = 0.1
+GATE_HIGH_V      = 1.6
 
-WAVEFORM         = "linearity_code{code}.txt"
-RUN_LOG          = "run.log"
-AC_GAIN          = re.compile(r"^\s*ac_gain_code(\S*)\s*=(.*)$")
-NUMBER           = re.compile(r"^[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?$")
+WAVEFORM         = "linearity.txt"
+COLUMNS          = ("vin", "vout", "g4")
 
 
 class LinearityError(ValueError):
@@ -47,42 +46,30 @@ class LinearityError(ValueError):
 # Inputs
 # ------------------------------------------------------------------------------
 
-def read_transfer(path):
-    """VIN and VOUT of one ramp, from the deck's wrdata file."""
+def read_ramps(path, codes=CODES):
+    """VIN and VOUT of each code's ramp, from the deck's wrdata file."""
     try:
-        _, vin, vout = read_waveform(path, ["vin", "vout"])
+        time, vin, vout, gate = read_waveform(path, COLUMNS)
     except RiseError as error:
         raise LinearityError(str(error)) from None
-    return vin, vout
 
-
-def read_ac_gains(path, codes=CODES):
-    """The AC gain at VREF of each code, from the deck's log."""
-    try:
-        text = Path(path).read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise LinearityError(f"cannot read run log {path}: {error}") from None
-
-    gains = {}
-    for line_number, line in enumerate(text.splitlines(), start=1):
-        match = AC_GAIN.match(line)
-        if not match:
-            continue
-        where = f"{path}:{line_number}"
-        code_text, value = match.group(1), match.group(2).strip()
-        if not code_text.isdigit() or int(code_text) not in codes:
-            raise LinearityError(f"{where}: no gain code '{code_text}' in this bench")
-        code = int(code_text)
-        if not NUMBER.match(value) or not math.isfinite(float(value)) or float(value) <= 0:
-            raise LinearityError(f"{where}: cannot read a positive gain in '{line.strip()}'")
-        if code in gains:
-            raise LinearityError(f"{where}: ac_gain_code{code} given twice")
-        gains[code] = float(value)
-
-    missing = [f"ac_gain_code{code}" for code in codes if code not in gains]
-    if missing:
-        raise LinearityError(f"{path}: no {', '.join(missing)}")
-    return gains
+    ramps = {}
+    for code in codes:
+        start = RAMP_START_S[code]
+        inside = (time >= start) & (time <= start + RAMP_S)
+        if inside.sum() < 2:
+            raise LinearityError(f"{path}: {inside.sum()} points in the ramp of code {code}, "
+                                 f"{start:g} to {start + RAMP_S:g} s")
+        if code >> 4 & 1:
+            wrong = gate[inside] < GATE_HIGH_V
+        else:
+            wrong = gate[inside] > GATE_LOW_V
+        if wrong.any():
+            at = time[inside][np.argmax(wrong)]
+            raise LinearityError(f"{path}: G4 is {gate[inside][np.argmax(wrong)]:.6g} V at "
+                                 f"{at:.6g} s, in the ramp of code {code}")
+        ramps[code] = (vin[inside], vout[inside])
+    return ramps
 
 
 # ------------------------------------------------------------------------------
@@ -205,21 +192,15 @@ class CodeFigures:
     gains: tuple            # slope at each of GAIN_LEVELS_V
     gain_change_pct: float
     worst_level_v: float
-    ac_gain: float
 
 
-def code_figures(code, vin, vout, ac_gain):
+def code_figures(code, vin, vout):
     vin, vout = used_points(vin, vout)
     inl_result = inl(vin, vout)
     gains = tuple(slope_at(vin, vout, VREF_V - level) for level in GAIN_LEVELS_V)
-    disagreement = 100 * abs(gains[0] / ac_gain - 1)
-    if disagreement > AC_AGREEMENT_PCT:
-        raise LinearityError(f"code {code}: slope {gains[0]:.6g} at VREF against the AC gain "
-                             f"{ac_gain:.6g}, {disagreement:.3g} % apart, more than "
-                             f"{AC_AGREEMENT_PCT:g} %")
     change, worst = gain_change(gains)
     return CodeFigures(code, tuple(vin), tuple(vout), inl_result, gains, change,
-                       GAIN_LEVELS_V[worst], ac_gain)
+                       GAIN_LEVELS_V[worst])
 
 
 def worse(figures):
@@ -232,16 +213,13 @@ def worse(figures):
 
 
 def run_figures(run_dir, codes=CODES):
-    run_dir = Path(run_dir)
-    ac_gains = read_ac_gains(run_dir / RUN_LOG, codes)
+    path = Path(run_dir) / WAVEFORM
     figures = []
-    for code in codes:
-        path = run_dir / WAVEFORM.format(code=code)
-        vin, vout = read_transfer(path)
+    for code, (vin, vout) in read_ramps(path, codes).items():
         try:
-            figures.append(code_figures(code, vin, vout, ac_gains[code]))
+            figures.append(code_figures(code, vin, vout))
         except LinearityError as error:
-            raise LinearityError(f"{path}: {error}") from None
+            raise LinearityError(f"{path}: code {code}: {error}") from None
     return figures
 
 
@@ -264,11 +242,10 @@ def report(figures):
                      f"{result.vin_bottom:.10f}  {result.worst_vin:.10f}  "
                      f"{result.worst_vout:.10f}  {result.worst_deviation * 1e3:+.6f}")
 
-    lines.append("gain      code  below_v  slope         ac_100k")
+    lines.append("gain      code  below_v  slope")
     for item in figures:
         for level, gain in zip(GAIN_LEVELS_V, item.gains):
-            ac = f"{item.ac_gain:.6g}" if level == 0 else ""
-            lines.append(f"gain      {item.code:<4d}  {level:<7.2f}  {gain:<12.8f}  {ac}".rstrip())
+            lines.append(f"gain      {item.code:<4d}  {level:<7.2f}  {gain:.8f}")
 
     for item in figures:
         lines.append(f"inl_code{item.code}_pct = {item.inl.pct:.6f}")
