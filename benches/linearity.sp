@@ -4,11 +4,12 @@
 * ------------------------------------------------------------------------------
 * The transfer is read from slow ramps of VIN rather than from operating
 * points. At code 0 and tt, operating points 0.75 V or more below VREF at the
-* output took 800 to 1,800 iterations of gmin stepping. At every corner but tt
-* even the first operating point, at VREF, falls back to gmin stepping, and
-* at ss_cold it takes 800 iterations whether it starts from these nodesets,
-* from none or from the values of tt. The deck therefore runs exactly one
-* operating point and ramps both codes in the same transient. A 1 ms ramp at reltol 1e-6
+* output took 800 to 1,800 iterations of gmin stepping, and at every corner
+* but tt even the operating point at VREF falls back to gmin stepping (800
+* iterations at ss_cold, from the nodesets of the channel bench, from none or
+* from the values of tt). The deck therefore powers the cell up from 0 V, as
+* the start-up bench does, and ramps both codes in one transient, so there is
+* no operating point to find and no nodeset. A 1 ms ramp at reltol 1e-6
 * matched operating points at tt to within 5 uV once its constant lag was
 * removed, where a 50 us ramp read the bow 0.04 mV larger. The post script
 * (benches/linearity_figures.py) takes the small-signal gain at each level as
@@ -29,45 +30,41 @@
 .param in31_top = {vref + above / gain31}
 .param in31_low = {vref - below / gain31}
 
-* Each ramp lasts 1 ms. Between them VIN returns to VREF, where both codes put
-* VOUT at VREF, the code steps there, and VIN rises to the start of the second
-* ramp. A code step with VOUT at the bottom of the range took 300 time steps.
+* The supplies, VREF and the inputs rise from 0 over 1 us, and the first ramp
+* starts 20 us later. Each ramp lasts 1 ms. Between them VIN returns to VREF,
+* where both codes put VOUT at VREF, the code steps there, and VIN rises to
+* the start of the second ramp. A code step with VOUT at the bottom of the
+* range took 300 time steps.
+.param rise     = 1u
+.param settle   = 20u
 .param ramp     = 1m
 .param back     = 50u
 .param edge     = 1u
+.param first    = {settle}
+.param second   = {settle + ramp + 2 * back}
+.param step     = {settle + ramp + back}
 
-Vdd   VDD  0 {vdd}
+Vdd   VDD  0 dc 0 pwl(0 0 {rise} {vdd})
 Vss   VSS  0 0
-Vref  VREF_SOURCE 0 {vref}
+Vref  VREF_SOURCE 0 dc 0 pwl(0 0 {rise} {vref})
 Rref  VREF_SOURCE VREF {vref_ohm}
-
-* The operating point of the transient takes the dc value, not the value of
-* the waveform at time 0, so both are given.
-Vin   VIN  0 dc {in0_top} pwl(0 {in0_top} {ramp} {in0_low} {ramp + back} {vref}
-+                              {ramp + back + edge} {vref} {ramp + 2 * back} {in31_top}
-+                              {2 * ramp + 2 * back} {in31_low})
+Vin   VIN  0 dc 0 pwl(0 0 {rise} {in0_top} {first} {in0_top} {first + ramp} {in0_low}
++                     {step} {vref} {step + edge} {vref} {second} {in31_top}
++                     {second + ramp} {in31_low})
 
 Xdut  VIN VREF VOUT G0 G1 G2 G3 G4 C0 C1 C2 RESTORE VDD VSS vga
 CL    VOUT 0 2p
 
 * gain code 0, then 31; cap code 7, as in the channel bench
-VG0   G0 0 dc 0 pwl(0 0 {ramp + back} 0 {ramp + back + edge} {vdd})
-VG1   G1 0 dc 0 pwl(0 0 {ramp + back} 0 {ramp + back + edge} {vdd})
-VG2   G2 0 dc 0 pwl(0 0 {ramp + back} 0 {ramp + back + edge} {vdd})
-VG3   G3 0 dc 0 pwl(0 0 {ramp + back} 0 {ramp + back + edge} {vdd})
-VG4   G4 0 dc 0 pwl(0 0 {ramp + back} 0 {ramp + back + edge} {vdd})
-VC0   C0 0 {vdd}
-VC1   C1 0 {vdd}
-VC2   C2 0 {vdd}
+VG0   G0 0 dc 0 pwl(0 0 {step} 0 {step + edge} {vdd})
+VG1   G1 0 dc 0 pwl(0 0 {step} 0 {step + edge} {vdd})
+VG2   G2 0 dc 0 pwl(0 0 {step} 0 {step + edge} {vdd})
+VG3   G3 0 dc 0 pwl(0 0 {step} 0 {step + edge} {vdd})
+VG4   G4 0 dc 0 pwl(0 0 {step} 0 {step + edge} {vdd})
+VC0   C0 0 dc 0 pwl(0 0 {rise} {vdd})
+VC1   C1 0 dc 0 pwl(0 0 {rise} {vdd})
+VC2   C2 0 dc 0 pwl(0 0 {rise} {vdd})
 VRST  RESTORE 0 0
-
-* starting values of the channel bench
-.nodeset v(xdut.xop.fa)=1.4 v(xdut.xop.fb)=1.4 v(xdut.xop.in)=0.735 v(xdut.xop.out1)=0.66
-.nodeset v(xdut.xop.xsw.k0_gate_p)=0 v(xdut.xop.xsw.k0_gate_n)={vdd}
-.nodeset v(xdut.xop.xsw.k1_gate_p)=0 v(xdut.xop.xsw.k1_gate_n)={vdd}
-.nodeset v(xdut.xop.xsw.k2_gate_p)=0 v(xdut.xop.xsw.k2_gate_n)={vdd}
-.nodeset v(xdut.xsw.b0_gate)={vdd/3} v(xdut.xsw.b1_gate)={vdd/3} v(xdut.xsw.b2_gate)={vdd/3}
-.nodeset v(xdut.xsw.b3_gate)={vdd/3} v(xdut.xsw.b4_gate)={vdd/3}
 
 .control
 set num_threads=1
@@ -81,7 +78,7 @@ option klu
 option noinit
 
 save v(vin) v(vout) v(g4)
-tran 20u 2.1m 0 20u
+tran 20u 2.12m 0 20u
 
 set wr_singlescale
 set wr_vecnames

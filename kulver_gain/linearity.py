@@ -29,7 +29,7 @@ SPACING_MAX_V    = 0.03
 
 # start of each code's ramp and the length of a ramp, in seconds; the gate of
 # G4 tells the codes apart, low below GATE_LOW_V and high above GATE_HIGH_V
-RAMP_START_S     = {0: 0.0, 31: 1.1e-3}
+RAMP_START_S     = {0: 20e-6, 31: 1.12e-3}
 RAMP_S           = 1e-3
 GATE_LOW_V       = 0.1
 GATE_HIGH_V      = 1.6

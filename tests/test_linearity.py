@@ -346,6 +346,7 @@ def deck_value(name):
 # step, and start where the script reads them.
 def test_deck_ramps_cover_the_checks():
     above, below = deck_value("above"), deck_value("below")
+    rise, settle = deck_value("rise"), deck_value("settle")
     ramp, back, edge = deck_value("ramp"), deck_value("back"), deck_value("edge")
     tran = re.search(r"^tran (\S+) (\S+) 0 (\S+)$", DECK.read_text(), re.MULTILINE)
     step = float(tran.group(3)[:-1]) * SUFFIXES[tran.group(3)[-1]]
@@ -356,9 +357,11 @@ def test_deck_ramps_cover_the_checks():
     assert 0.985 * below >= SPAN_V + FIT_WINDOW_V + 0.02
     assert 1.015 * (above + below) * step / ramp <= SPACING_MAX_V
     assert ramp == linearity.RAMP_S
-    assert linearity.RAMP_START_S == {0: 0.0, 31: pytest.approx(ramp + 2 * back)}
-    assert ramp + back + edge < linearity.RAMP_START_S[31]
-    assert stop == pytest.approx(2 * ramp + 2 * back)
+    assert settle >= 10 * rise
+    assert linearity.RAMP_START_S == {0: pytest.approx(settle),
+                                      31: pytest.approx(settle + ramp + 2 * back)}
+    assert settle + ramp + back + edge < linearity.RAMP_START_S[31]
+    assert stop == pytest.approx(settle + 2 * ramp + 2 * back)
 
 
 def test_deck_writes_what_the_script_reads():
@@ -367,9 +370,11 @@ def test_deck_writes_what_the_script_reads():
     assert linearity.COLUMNS == ("vin", "vout", "g4")
     assert "save v(vin) v(vout) v(g4)\n" in text
     assert f"wrdata {WAVEFORM} vin vout g4\n" in text
+    assert ".param first    = {settle}\n" in text
+    assert ".param second   = {settle + ramp + 2 * back}\n" in text
+    assert ".param step     = {settle + ramp + back}\n" in text
     for bit in range(5):
-        assert (f"VG{bit}   G{bit} 0 dc 0 pwl(0 0 {{ramp + back}} 0 {{ramp + back + edge}} "
-                f"{{vdd}})") in text
+        assert f"VG{bit}   G{bit} 0 dc 0 pwl(0 0 {{step}} 0 {{step + edge}} {{vdd}})\n" in text
 
 
 # ------------------------------------------------------------------------------
