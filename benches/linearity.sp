@@ -18,9 +18,10 @@
 .param vref     = 1.2
 .param vref_ohm = 1
 
-* Nominal gains of codes 0 and 31, the middle of the seven corners. The ramps
-* run from 0.1 V above VREF to 1.12 V below it at these gains, which leaves at
-* least 0.02 V beyond the fit windows of the post script for a gain 1.5 % off.
+* Nominal gains of codes 0 and 31, the middle of the gains of the channel
+* bench over the seven corners. The ramps run from 0.1 V above VREF to 1.12 V
+* below it at these gains, which leaves at least 0.02 V beyond the fit
+* windows of the post script for a gain 1.5 % off.
 .param gain0    = 3.64
 .param gain31   = 11.06
 .param above    = 0.1

@@ -149,7 +149,7 @@ def inl(vin, vout):
     inside = (vout <= top) & (vout >= bottom)
     deviation = vout[inside] - (top + (vin[inside] - vin_top) * slope)
     if len(deviation) == 0:
-        return Inl(vin_top, vin_bottom, vin_top, top, 0.0, 0.0)
+        raise LinearityError(f"no point between VOUT {bottom:.6g} and {top:.6g} V")
     worst = int(np.argmax(np.abs(deviation)))
     return Inl(vin_top, vin_bottom, float(vin[inside][worst]), float(vout[inside][worst]),
                float(deviation[worst]), float(100 * abs(deviation[worst]) / SPAN_V))

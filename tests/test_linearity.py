@@ -59,8 +59,8 @@ def write_run(folder, transfers, gates=None, starts=None):
     return folder
 
 
-def good_run(folder, deviation=None):
-    return write_run(folder, {0: ramp(deviation, gain=3.66), 31: ramp(deviation, gain=11.16)})
+def good_run(folder):
+    return write_run(folder, {0: ramp(gain=3.66), 31: ramp(gain=11.16)})
 
 
 # ------------------------------------------------------------------------------
@@ -112,6 +112,11 @@ def test_largest_of_two_deviations(first, second, expected, worst_u):
     assert result.pct == pytest.approx(expected, rel=1e-9)
     assert result.worst_vout == pytest.approx(VREF_V - worst_u * SPAN_V
                                               + (first if worst_u < 0.5 else second), abs=1e-12)
+
+
+def test_span_without_points_fails():
+    with pytest.raises(LinearityError, match="no point between"):
+        linearity.inl(np.array([1.21, 0.89]), np.array([1.3, 0.1]))
 
 
 def test_interpolated_end_points():

@@ -23,7 +23,8 @@ mirror, the MiM bank, its switches and six block cells, and routed by the
 project's channel router (`doc/opamp_layout.rst`). Every cell is clean alone in
 DRC, LVS and extraction with R and C. The channel bench and the start-up bench
 run on the extracted vga cell at the seven corners, and the channel bench also
-over 40 mismatch samples. The control logic (`doc/control.rst`) is written in
+over 40 mismatch samples. The linearity bench (`doc/linearity.rst`) measures
+the INL and the gain change over the output range at gain codes 0 and 31. The control logic (`doc/control.rst`) is written in
 Verilog, tested alone under Icarus and compiled by Verilator into the model
 that ngspice co-simulates. The rise bench (`doc/rise.rst`) runs that model on
 the extracted vga: it loads the compensation table of the corner's part
@@ -57,6 +58,7 @@ The targets below are outside CI. Their benches run at the seven corners.
 | `make comp_ron` | on-resistance of the compensation switches |
 | `make opamp` | op-amp benches on the extraction, and its drain-source margins on the schematic |
 | `make vga` | channel and start-up benches of the vga cell, and the channel bench over 40 mismatch samples at tt |
+| `make linearity` | linearity bench of the vga cell: INL and gain change over 1.0 V of output at gain codes 0 and 31 |
 | `make calibrate` | sweeps the eight cap codes at every gain code at 27 C on the extracted vga of each part, and writes `data/cap_lut_tt.mem`, `data/cap_lut_ss.mem` and `data/cap_lut_ff.mem` |
 | `make rise` | rise bench with the committed tables, and one gain code of the calibration runner at tt_cold for comparison |
 | `make study` | every cap code at every corner's own temperature, and the window of one table for every part (`build/rise_study.rst`, the tables of `doc/rise.rst`, section 5) |
