@@ -118,7 +118,7 @@ ss_cold and tt_cold, where the slope falls most towards VREF - 1.0 V.
 ================
 
 The INL of code 0 at tt is computed again below from the points that the post
-script printed in that run (``tests/cases/linearity_tt/post.log``). The test
+script printed in that run (``tests/cases/linearity_tt/post.txt``). The test
 ``test_tt_inl_by_hand`` repeats the calculation in plain Python for both codes
 and compares it with the printed line and figures to 1e-6 %.
 

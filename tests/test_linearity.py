@@ -412,7 +412,7 @@ def crossing(points, level):
 # that the six printed decimals allow.
 @pytest.mark.parametrize("code", [0, 31])
 def test_tt_inl_by_hand(code):
-    transfers, lines, figures = printed(TT_RUN / "post.log")
+    transfers, lines, figures = printed(TT_RUN / "post.txt")
     points = transfers[code]
     top = crossing(points, 1.2)
     bottom = crossing(points, 0.2)
@@ -429,4 +429,4 @@ def test_tt_inl_by_hand(code):
 
 def test_tt_run_reproduces_its_post_log(capsys):
     assert linearity.main([str(TT_RUN)]) == 0
-    assert capsys.readouterr().out == (TT_RUN / "post.log").read_text()
+    assert capsys.readouterr().out == (TT_RUN / "post.txt").read_text()
