@@ -97,6 +97,48 @@ def test_length_where_gate_contacts_alternate_fails(kit):
     with_device(0, length=0.26).check(kit)
 
 
+# MA at the kit's shortest length, in groups of one finger
+SHORT = replace(with_device(0, length=0.15),
+                rows=((("MA", 1), ("MB", 2), ("MA", 1), ("MA", 1), ("MA", 1)),
+                      (("MC", 1),)))
+
+
+def test_short_device_in_one_finger_groups_passes(kit):
+    SHORT.check(kit)
+    replace(SHORT, devices=tuple(replace(device, length=0.25) if device.name == "MA"
+                                 else device for device in SHORT.devices)).check(kit)
+
+
+@pytest.mark.parametrize("rows, group", [
+    ((("MA", 2), ("MB", 2), ("MA", 1), ("MA", 1)), (("MC", 1),)),
+    ((("MA", 1), ("MB", 2), ("MA", 1), ("MA", 2)), (("MC", 1),)),
+])
+def test_short_device_in_a_multi_finger_group_fails(kit, rows, group):
+    with pytest.raises(DeviceRowError, match="a group of 2 fingers of MA at length 0.15"):
+        replace(SHORT, rows=(rows, group)).check(kit)
+
+
+def test_short_group_just_below_the_limit_fails(kit):
+    row = replace(SHORT, rows=((("MA", 2), ("MB", 2), ("MA", 2)), (("MC", 1),)))
+    with pytest.raises(DeviceRowError, match="at length 0.25 um"):
+        replace(row, devices=tuple(replace(device, length=0.25) if device.name == "MA"
+                                   else device for device in row.devices)).check(kit)
+
+
+def test_short_device_whole_in_one_row_fails(kit):
+    with pytest.raises(DeviceRowError, match="a group of 4 fingers of MA"):
+        replace(SHORT, rows=()).check(kit)
+
+
+def test_dummies_beside_a_short_device_must_be_single(kit):
+    with pytest.raises(DeviceRowError, match="2 dummy fingers beside MA"):
+        replace(SHORT, dummies=2).check(kit)
+    flipped = replace(SHORT, rows=((("MB", 2), ("MA", 1), ("MA", 1), ("MA", 1), ("MA", 1)),
+                                   (("MC", 1),)))
+    with pytest.raises(DeviceRowError, match="2 dummy fingers beside MA"):
+        replace(flipped, dummies=2).check(kit)
+
+
 @pytest.mark.parametrize("field, value", [("width", 2.002), ("length", 0.503)])
 def test_off_grid_size_fails(kit, field, value):
     with pytest.raises(DeviceRowError, match="off the grid"):
@@ -297,6 +339,35 @@ def test_left_riser_puts_pin_on_left(kit, probe_dir):
 def test_every_finger_placed(layout):
     placed = [line for line in layout.body if line.startswith("getcell")]
     assert len(placed) == sum(len(row) for row in ROW.placement())
+
+
+def test_short_one_finger_groups_are_drawn(kit, probe_dir):
+    layout = SHORT.layout(kit, probe_dir)
+    placed = [line for line in layout.body if line.startswith("getcell")]
+    assert len(placed) == sum(len(row) for row in SHORT.placement()) == 10
+    assert layout.ports == list(SHORT.port_order)
+
+
+def metal1_boxes(layout):
+    body = "\n".join(layout.body)
+    return [box for box, layer in re.findall(r"(box [-\d ]+)\npaint (\w+)", body)
+            if layer == "metal1"]
+
+
+def test_short_dummy_patches_are_joined(kit, probe_dir):
+    # the two 0.15 um dummies of the first row get one fill each, the 0.5 um ones none
+    longer = replace(SHORT, devices=tuple(replace(device, length=0.5) if device.name == "MA"
+                                          else device for device in SHORT.devices))
+    short, long = (metal1_boxes(row.layout(kit, probe_dir)) for row in (SHORT, longer))
+    assert len(short) - len(long) == 2
+
+
+def test_generator_alternates_the_contacts_of_a_short_group(kit, probe_dir, monkeypatch):
+    # past the parameter check, the drawing itself must refuse the group
+    monkeypatch.setattr(DeviceRow, "_check_short_groups", lambda self: None)
+    row = replace(SHORT, rows=((("MA", 3), ("MB", 2), ("MA", 1)), (("MC", 1),)))
+    with pytest.raises(DeviceRowError, match="did not put every gate contact below"):
+        row.layout(kit, probe_dir)
 
 
 # ------------------------------------------------------------------------------

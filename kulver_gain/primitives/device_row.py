@@ -8,6 +8,7 @@ from dataclasses import dataclass
 from ..devices import probe, shape_of
 from ..geometry import Rect, nm
 from ..magic import Layout, MagicError
+from ..route import SKY130
 from ..spice import Subcircuit
 from .cascode_mirror import ALL_CONTACTS_UM
 from .guard_ring import CONTACT, CORNER_GAP, LAYERS, GuardRing
@@ -156,6 +157,7 @@ class DeviceRow:
         for device in self.devices:
             self._check_device(kit, model, device, rail)
         self._check_rows()
+        self._check_short_groups()
 
         nets = self.nets()
         ports = self.ports()
@@ -195,10 +197,6 @@ class DeviceRow:
             if nm(value) % (2 * kit.grid_nm):
                 raise DeviceRowError(f"{label} size {value} um is not a whole number "
                                      f"of {2 * kit.grid_nm} nm steps")
-        if device.length < ALL_CONTACTS_UM:
-            raise DeviceRowError(f"{label} length {device.length} um is below "
-                                 f"{ALL_CONTACTS_UM} um, where the generator alternates "
-                                 f"the gate contacts of a multi-finger device")
         if device.drain == device.source:
             raise DeviceRowError(f"{label} has drain and source both on {device.drain}")
         if device.drain == rail and device.gate == rail:
@@ -229,6 +227,25 @@ class DeviceRow:
                     raise DeviceRowError(f"{self.name}: the rows give {name} "
                                          f"{used[name]} fingers, the device has "
                                          f"{device.fingers}")
+
+    def _check_short_groups(self):
+        # Below ALL_CONTACTS_UM the generator alternates the gate contacts of
+        # a multi-finger device between top and bottom, so a short device is
+        # drawn as groups of one finger, dummies included.
+        for index, row in enumerate(self.placement()):
+            for position, segment in enumerate(row):
+                if segment.device.length >= ALL_CONTACTS_UM or segment.fingers == 1:
+                    continue
+                if segment.dummy:
+                    neighbour = row[1 if position == 0 else -2].device.name
+                    what = f"the {segment.fingers} dummy fingers beside {neighbour}"
+                else:
+                    what = f"a group of {segment.fingers} fingers of {segment.device.name}"
+                raise DeviceRowError(f"{self.name}: row {index + 1} has {what} at length "
+                                     f"{segment.device.length} um, and below "
+                                     f"{ALL_CONTACTS_UM} um only one-finger groups can be "
+                                     f"drawn, because the generator alternates the gate "
+                                     f"contacts of a multi-finger device")
 
     def placement(self):
         """Segments of every row, dummies included, bottom row first."""
@@ -430,6 +447,20 @@ class DeviceRow:
                     layout.paint("metal1", Rect(stripe.x0, stripe.y1, stripe.x1,
                                                 bus.cy + height // 2))
                     _via(layout, stripe.cx, bus.cy, height)
+
+                # At short lengths the via patches of neighbouring stripes on
+                # one bus (a dummy's) come closer than the metal 1 spacing, so
+                # the gap between them is filled.
+                for (left, role), (right, other) in zip(zip(stripes, roles),
+                                                        zip(stripes[1:], roles[1:])):
+                    gap = right.cx - left.cx - VIA_PATCH
+                    if role != other or not 0 < gap < SKY130.spacing["metal1"]:
+                        continue
+                    bus = drawn[(("stripe", index), role)]
+                    height = max(VIA, bus.height - 200)
+                    layout.paint("metal1", Rect(left.cx + VIA_PATCH // 2, bus.cy - height // 2,
+                                                right.cx - VIA_PATCH // 2,
+                                                bus.cy + height // 2))
 
                 # gates: a bar over the pads and a stub down to the gate bus,
                 # or for a dummy a tie over its own stripes
