@@ -1,5 +1,5 @@
 * nmos_bank: written by kulver_gain.cells from its parameters, not from the layout
-.subckt nmos_bank VBN VBP RBS VCP SU TAIL TAUX OUT G7 VSS
+.subckt nmos_bank VBN VBP RBS VCP SU TAIL TAUX OUT G7 VKG VBG VSS
 XMB1 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
 XMB2_1 VBP VBN RBS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
 XMB2_2 VBP VBN RBS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
@@ -83,6 +83,23 @@ XM7_37 OUT G7 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
 XM7_38 OUT G7 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
 XM7_39 OUT G7 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
 XM7_40 OUT G7 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XMGK_1 VKG VKG VBG VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XMGK_2 VKG VKG VBG VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XMGK_3 VKG VKG VBG VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XMGK_4 VKG VKG VBG VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XMGK_5 VKG VKG VBG VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XMGK_6 VKG VKG VBG VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XMGK_7 VKG VKG VBG VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XMGK_8 VKG VKG VBG VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XMGK_9 VKG VKG VBG VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XMGK_10 VKG VKG VBG VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XMGK_11 VKG VKG VBG VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XMGK_12 VKG VKG VBG VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XMGK_13 VKG VKG VBG VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XMGK_14 VKG VKG VBG VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XMGK_15 VKG VKG VBG VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XMGK_16 VKG VKG VBG VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XMGR VBG VBG VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
 XMD_1_left_1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
 XMD_1_right_1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
 XMD_2_left_1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1

@@ -1,8 +1,9 @@
 * pmos_bank: written by kulver_gain.cells from its parameters, not from the layout
-.subckt pmos_bank VBP VBN VCN FA FB VDD
+.subckt pmos_bank VBP VBN VCN FA FB VKG VDD
 XMB3 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=2
 XMB4 VBN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=2
 XMB7 VCN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=2
+XMGP VKG VBP VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=2
 XMP1_1 FA VBP VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=2
 XMP1_2 FA VBP VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=2
 XMP1_3 FA VBP VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=2

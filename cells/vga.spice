@@ -364,9 +364,9 @@ XMP4_13 OUT1 VCP FB VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5
 XMP4_14 OUT1 VCP FB VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5
 XMP4_15 OUT1 VCP FB VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5
 XMP4_16 OUT1 VCP FB VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5
-XMSA_1 OUT1 FA VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5
-XMSA_2 OUT1 FA VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5
-XMSA_3 OUT1 FA VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5
+XMSA_1 OUT1 FA VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15
+XMSA_2 OUT1 FA VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15
+XMSA_3 OUT1 FA VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15
 XMSB_1 IN FB VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5
 XMSB_2 IN FB VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5
 XMSB_3 IN FB VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5
@@ -430,20 +430,25 @@ XM7_37 OUT G7 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
 XM7_38 OUT G7 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
 XM7_39 OUT G7 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
 XM7_40 OUT G7 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
-XRG_1 VBN RG_N1 VSS sky130_fd_pr__res_high_po_1p41 l=30
-XRG_2 RG_N2 RG_N1 VSS sky130_fd_pr__res_high_po_1p41 l=30
-XRG_3 RG_N2 RG_N3 VSS sky130_fd_pr__res_high_po_1p41 l=30
-XRG_4 RG_N4 RG_N3 VSS sky130_fd_pr__res_high_po_1p41 l=30
-XRG_5 RG_N4 RG_N5 VSS sky130_fd_pr__res_high_po_1p41 l=30
-XRG_6 RG_N6 RG_N5 VSS sky130_fd_pr__res_high_po_1p41 l=30
-XRG_7 RG_N6 RG_N7 VSS sky130_fd_pr__res_high_po_1p41 l=30
-XRG_8 RG_N8 RG_N7 VSS sky130_fd_pr__res_high_po_1p41 l=30
-XRG_9 RG_N8 RG_N9 VSS sky130_fd_pr__res_high_po_1p41 l=30
-XRG_10 RG_N10 RG_N9 VSS sky130_fd_pr__res_high_po_1p41 l=30
-XRG_11 RG_N10 RG_N11 VSS sky130_fd_pr__res_high_po_1p41 l=30
-XRG_12 RG_N12 RG_N11 VSS sky130_fd_pr__res_high_po_1p41 l=30
-XRG_13 RG_N12 RG_N13 VSS sky130_fd_pr__res_high_po_1p41 l=30
-XRG_14 G7 RG_N13 VSS sky130_fd_pr__res_high_po_1p41 l=30
+XMGP VKG VBP VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=2
+XMGK_1 VKG VKG VBG VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XMGK_2 VKG VKG VBG VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XMGK_3 VKG VKG VBG VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XMGK_4 VKG VKG VBG VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XMGK_5 VKG VKG VBG VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XMGK_6 VKG VKG VBG VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XMGK_7 VKG VKG VBG VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XMGK_8 VKG VKG VBG VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XMGK_9 VKG VKG VBG VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XMGK_10 VKG VKG VBG VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XMGK_11 VKG VKG VBG VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XMGK_12 VKG VKG VBG VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XMGK_13 VKG VKG VBG VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XMGK_14 VKG VKG VBG VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XMGK_15 VKG VKG VBG VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XMGK_16 VKG VKG VBG VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XMGR VBG VBG VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1
+XMGC VBG VKG G7 VSS sky130_fd_pr__nfet_01v8 w=1 l=1
 XRZ_1 OUT1 Z VSS sky130_fd_pr__res_high_po_1p41 l=1
 XRZ_2 OUT1 Z VSS sky130_fd_pr__res_high_po_1p41 l=1
 .ends opamp

@@ -236,22 +236,24 @@ def _kind(*names):
 
 
 # ------------------------------------------------------------------------------
-# nmos_bank: NMOS units on VBN, MB1 among the MB2 fingers
+# nmos_bank: NMOS units, MB1 among the MB2 fingers
 # ------------------------------------------------------------------------------
 
-NMOS_BANK_DEVICES = ("MB1", "MB2", "MB5", "MSU2", "MT", "MTA", "M7")
+NMOS_BANK_DEVICES = ("MB1", "MB2", "MB5", "MSU2", "MT", "MTA", "M7", "MGK", "MGR")
 
 NMOS_BANK = DeviceRow(
     name="nmos_bank",
     kind=_kind(*NMOS_BANK_DEVICES),
     devices=_mos(*NMOS_BANK_DEVICES),
     rows=(
-        (("M7", 10), ("MT", 8), ("M7", 10)),
-        (("MT", 8), ("MTA", 2), ("MSU2", 1), ("MB2", 1), ("MB2", 1), ("MB1", 1),
-         ("MB2", 1), ("MB2", 1), ("MB5", 1), ("MSU2", 1), ("MTA", 1), ("MT", 8)),
-        (("M7", 10), ("MT", 8), ("M7", 10)),
+        (("M7", 10), ("MT", 16), ("M7", 10)),
+        (("MGK", 8), ("MTA", 2), ("MSU2", 1), ("MGR", 1), ("MB2", 1), ("MB2", 1),
+         ("MB1", 1), ("MB2", 1), ("MB2", 1), ("MB5", 1), ("MSU2", 1), ("MTA", 1),
+         ("MGK", 8)),
+        (("M7", 10), ("MT", 16), ("M7", 10)),
     ),
-    port_order=("VBN", "VBP", "RBS", "VCP", "SU", "TAIL", "TAUX", "OUT", "G7", "VSS"),
+    port_order=("VBN", "VBP", "RBS", "VCP", "SU", "TAIL", "TAUX", "OUT", "G7", "VKG",
+                "VBG", "VSS"),
 )
 
 
@@ -262,7 +264,7 @@ CELLS["nmos_bank"] = _from(NMOS_BANK)
 # pmos_bank: PMOS units on VBP, MP1 and MP2 in common centroid
 # ------------------------------------------------------------------------------
 
-PMOS_BANK_DEVICES = ("MB3", "MB4", "MB7", "MP1", "MP2")
+PMOS_BANK_DEVICES = ("MB3", "MB4", "MB7", "MGP", "MP1", "MP2")
 
 PMOS_BANK = DeviceRow(
     name="pmos_bank",
@@ -270,11 +272,11 @@ PMOS_BANK = DeviceRow(
     devices=_mos(*PMOS_BANK_DEVICES),
     rows=(
         (("MP1", 7), ("MP2", 6)),
-        (("MP2", 7), ("MB3", 1), ("MP1", 6)),
+        (("MP2", 7), ("MB3", 1), ("MGP", 1), ("MP1", 6)),
         (("MP1", 6), ("MB4", 1), ("MB7", 1), ("MP2", 7)),
         (("MP2", 6), ("MP1", 7)),
     ),
-    port_order=("VBP", "VBN", "VCN", "FA", "FB", "VDD"),
+    port_order=("VBP", "VBN", "VCN", "FA", "FB", "VKG", "VDD"),
     left=("VBN", "VCN", "FA"),
 )
 
@@ -295,7 +297,8 @@ FOLD_CASCODES = DeviceRow(
     rows=(
         (("MP3", 4), ("MP4", 4), ("MP4", 4), ("MP3", 4)),
         (("MP4", 4), ("MP3", 4), ("MP3", 4), ("MP4", 4)),
-        (("MSA", 3), ("MSB", 3)),
+        # MSA is 0.15 um long, so each of its fingers is a group of its own
+        (("MSA", 1), ("MSA", 1), ("MSA", 1), ("MSB", 3)),
     ),
     port_order=("IN", "OUT1", "FA", "FB", "VCP", "VDD"),
     left=("IN", "FA"),
@@ -325,16 +328,16 @@ CELLS["second_stage"] = _from(SECOND_STAGE)
 
 
 # ------------------------------------------------------------------------------
-# bias_nmos: the VCN diode and the start-up injector
+# bias_nmos: the VCN diode, the start-up injector and the G7 restorer
 # ------------------------------------------------------------------------------
 
-BIAS_NMOS_DEVICES = ("MB8", "MSU3")
+BIAS_NMOS_DEVICES = ("MB8", "MSU3", "MGC")
 
 BIAS_NMOS = DeviceRow(
     name="bias_nmos",
     kind=_kind(*BIAS_NMOS_DEVICES),
     devices=_mos(*BIAS_NMOS_DEVICES),
-    port_order=("VCN", "VBP", "SU", "VSS"),
+    port_order=("VCN", "VBP", "SU", "VBG", "VKG", "G7", "VSS"),
     left=("VCN",),
 )
 
@@ -358,12 +361,12 @@ def _inner(*names):
                  for node in opamp.inner_nodes(table[name]))
 
 
-BIAS_RESISTOR_DEVICES = ("RB", "RZ", "RG")
+BIAS_RESISTOR_DEVICES = ("RB", "RZ")
 
 BIAS_RESISTORS = ResistorRow(
     name="bias_resistors",
     units=_resistors(*BIAS_RESISTOR_DEVICES),
-    port_order=("RBS", "OUT1", "Z", "VBN", "G7", "VSS"),
+    port_order=("RBS", "OUT1", "Z", "VSS"),
     inner=_inner(*BIAS_RESISTOR_DEVICES),
 )
 

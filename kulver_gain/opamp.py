@@ -72,15 +72,22 @@ DEVICES = (
     Device("MP3", "pmos", ("IN", "VCP", "FA"), 5.0, 0.5, 16, "folding cascode, INN side"),
     Device("MP4", "pmos", ("OUT1", "VCP", "FB"), 5.0, 0.5, 16, "folding cascode, INP side"),
 
-    # slew boosters, off while the folding nodes sit at their bias
-    Device("MSA", "pmos", ("OUT1", "FA", "VDD"), 5.0, 0.5, 3, "slew booster of OUT1"),
+    # slew boosters, off while the folding nodes sit at their bias. MSA is
+    # short so that it turns on before FA has fallen far on the extraction.
+    Device("MSA", "pmos", ("OUT1", "FA", "VDD"), 5.0, 0.15, 3, "slew booster of OUT1"),
     Device("MSB", "pmos", ("IN", "FB", "VDD"), 5.0, 0.5, 3, "slew booster of IN"),
 
-    # second stage; RG holds G7 at VBN and sink_cap couples OUT1 into it
+    # second stage, sink_cap couples OUT1 into the sink gate G7
     Device("M6", "pmos", ("OUT", "OUT1", "VDD"), 5.0, 0.35, 20, "second stage"),
     Device("M7", "nmos", ("OUT", "G7", "VSS"), *NMOS_UNIT, 40, "second-stage sink, class AB"),
-    Device("RG", "resistor", ("VBN", "G7"), 1.41, 30.0, 14, "sink gate resistor",
-           series=True),
+
+    # G7 restorer. MGR sets VBG as MB1 sets VBN, and MGK holds the gate of
+    # MGC one subthreshold diode drop above VBG, so MGC conducts only while
+    # G7 is below VBG.
+    _pmos_bank("MGP", "VKG", 1, "restorer branch source"),
+    Device("MGK", "nmos", ("VKG", "VKG", "VBG"), *NMOS_UNIT, 16, "restorer level shift, diode"),
+    Device("MGR", "nmos", ("VBG", "VBG", "VSS"), *NMOS_UNIT, 1, "restorer reference, diode"),
+    Device("MGC", "nmos", ("VBG", "VKG", "G7"), 1.0, 1.0, 1, "G7 restorer"),
 
     # nulling resistor in series with the compensation switches
     Device("RZ", "resistor", ("OUT1", "Z"), 1.41, 1.0, 2, "nulling resistor, two in parallel"),

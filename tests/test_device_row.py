@@ -659,10 +659,20 @@ def test_series_transistor_fails(kit):
         opamp.check(kit, table)
 
 
-def test_sink_gate_chain_of_the_table(kit):
-    table = {device.name: device for device in opamp.DEVICES}
-    circuit = cells.opamp_schematic(kit)
-    chain = [line for line in circuit.lines if line.startswith("XRG_")]
-    assert len(chain) == table["RG"].fingers
-    assert chain[0].split()[1] == "VBN" and "G7" in chain[-1].split()[1:3]
-    assert cells.BIAS_RESISTORS.inner == tuple(opamp.inner_nodes(table["RG"]))
+def test_no_resistor_chain_in_the_table(kit):
+    assert not any(device.series for device in opamp.DEVICES)
+    assert cells.BIAS_RESISTORS.inner == ()
+
+
+def test_restorer_of_the_table(kit):
+    lines = [line.split() for line in cells.opamp_schematic(kit).lines]
+    # G7 is reached by M7's gates, CB and the source of MGC, and by no resistor
+    on_g7 = {line[0] for line in lines if "G7" in line[1:-1]}
+    assert on_g7 == {"XCB", "XMGC"} | {f"XM7_{index}" for index in range(1, 41)}
+    by_name = {line[0]: line for line in lines}
+    assert by_name["XMGC"][1:5] == ["VBG", "VKG", "G7", "VSS"]
+    assert by_name["XMGP"][1:5] == ["VKG", "VBP", "VDD", "VDD"]
+    assert by_name["XMGR"][1:5] == ["VBG", "VBG", "VSS", "VSS"]
+    diodes = [line for line in lines if line[0].startswith("XMGK_")]
+    assert len(diodes) == 16
+    assert all(line[1:5] == ["VKG", "VKG", "VBG", "VSS"] for line in diodes)
