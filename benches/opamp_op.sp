@@ -56,6 +56,23 @@ echo "vsg_msa_v = $&vsg_msa"
 echo "vsg_msb_v = $&vsg_msb"
 echo "msa_finger_na = $&msa_na"
 echo "msb_finger_na = $&msb_na"
+
+* G7 restorer at rest: G7 against VBG and VBN, the gate drive of MGC and its
+* current, and the supply current of the whole cell
+let g7 = v(xop.g7)
+let vbg = v(xop.vbg)
+let g7_vbg_mv = 1000 * (v(xop.g7) - v(xop.vbg))
+let vbg_vbn_mv = 1000 * (v(xop.vbg) - v(xop.vbn))
+let vgs_mgc = v(xop.vkg) - v(xop.g7)
+let mgc_na = 1e9 * @m.xop.xmgc.msky130_fd_pr__nfet_01v8[id]
+let idd = -1000 * i(vdd)
+echo "g7_v = $&g7"
+echo "vbg_v = $&vbg"
+echo "g7_vbg_mv = $&g7_vbg_mv"
+echo "vbg_vbn_mv = $&vbg_vbn_mv"
+echo "vgs_mgc_v = $&vgs_mgc"
+echo "mgc_na = $&mgc_na"
+echo "idd_ma = $&idd"
 let margin_pair_inp = abs(@m.xop.xpair.xm_a_1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xop.xpair.xm_a_1.msky130_fd_pr__nfet_01v8[vdsat])
 let margin_pair_inn = abs(@m.xop.xpair.xm_b_1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xop.xpair.xm_b_1.msky130_fd_pr__nfet_01v8[vdsat])
 let margin_tail = abs(@m.xop.xmt_1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xop.xmt_1.msky130_fd_pr__nfet_01v8[vdsat])
