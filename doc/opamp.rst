@@ -20,28 +20,50 @@ folding nodes, and its inputs AUXP and AUXN are ports for the restore loop.
 INP is the pair side whose drain folds into the mirror output, so the amplifier
 is non-inverting from INP to OUT.
 
-The sink is class AB. Its gate G7 is held at VBN by the resistor chain RG
-(about 101 kohm by the unit formula of the gain network section), which
-carries no DC current, so M7 sinks its mirror current of 40 units at rest. The
-MiM capacitor CB of the cell sink_cap couples OUT1 into G7. While OUT falls,
-OUT1 rises and turns M6 off, and the same edge lifts the gate of M7, so that
-the sink can carry the network current, the load current and the Miller
-current together. While OUT rises, G7 drops and the sink gives way to M6. CB
-and the gate capacitance of M7 (about 1 pF for its 200 um2 of gate, Kit and
-tool notes, section 1) divide the edge, and with RG they set a time constant
-of about 160 ns at tt, an estimate from these values and not a run.
+The sink is class AB. The MiM capacitor CB of the cell sink_cap couples OUT1
+into the gate G7 of M7. While OUT falls, OUT1 rises and turns M6 off, and the
+same edge lifts G7, so that the sink can carry the network current, the load
+current and the Miller current together. While OUT rises, G7 drops and the
+sink gives way to M6. CB and the gate capacitance of M7 (about 1 pF for its
+200 um2 of gate, Kit and tool notes, section 1) divide the edge.
+
+G7 has no resistor to the bias. Its level is kept by a one-sided restorer
+with a bias branch of its own. One PMOS bank unit MGP feeds the diode MGK (16
+NMOS units) stacked on the diode MGR (one unit). MGR carries the unit current
+at the size of MB1, so its gate VBG sits at VBN. MGK carries the same current
+over 16 units of width, so its gate VKG lies one subthreshold diode drop above
+VBG. The restorer MGC, an nfet 1/1, has its drain on VBG, its gate on VKG and
+its source on G7.
+
+At rest G7 sits at VBG, MGC has no drain-source voltage and is in weak
+inversion, and M7 mirrors MGR with its 40 units. When G7 falls below VBG, G7 is
+the source of MGC and its gate drive grows by the fall, so MGC pulls G7 back
+quickly. When G7 rises above VBG, VBG becomes the source, the gate drive stays
+at the diode drop of MGK, and MGC conducts only its small subthreshold
+current, about 1/80 of the unit current by the width ratio of MGC and MGK (near
+110 nA at tt, an estimate and not a run). An upward excursion of G7 therefore
+decays slowly, and the charge on CB is held through an overload that lifts
+OUT1 (the output clipped low), so that G7 comes back to its rest level when the
+output recovers and M7 is not cut off. The bias core does not see the charge
+of CB, because MGC draws it from VBG, the node of its own branch. After an
+overload that pulls OUT1 down,
+MGC recharges CB quickly, so on the return G7 is lifted above VBG and decays
+through the same small current, and M7 carries more than its rest current
+meanwhile. That case has not been simulated.
 
 The slew boosters MSA and MSB help the first stage when a large input step
 takes the whole tail current to one side. The tail (32 units) is larger than
 each folding source (26 units), so the folding node on that side collapses.
 MSA has its gate on FA and pulls OUT1 up when FA falls, which speeds the
 falling edge of OUT. MSB has its gate on FB and pulls the mirror input IN up
-when FB falls, which pulls OUT1 down and speeds the rising edge. At rest both
-are off, because their gates sit on the folding nodes, which MP1 and MP2 hold
-near VDD, and their sources on VDD. The gate drive at rest is 0.30 V (ss_cold)
-to 0.51 V (ff_hot), well below the pfet threshold near 1.0 V, and one finger
-conducts at most 3.8 nA (ff_hot). These figures come from ``signoff sim
-signoff/vga.toml opamp_op --schematic`` at the seven corners (commit 7441347).
+when FB falls, which pulls OUT1 down and speeds the rising edge. Their sources
+are on VDD and their gates on the folding nodes, which MP1 and MP2 hold near
+VDD, so the gate drive at rest is only 0.30 V (ss_cold) to 0.50 V (ff_hot).
+MSB (5/0.5) is then off. MSA is 0.15 um long, so that its lower threshold
+turns it on earlier, because in the extraction FA collapses slower than in the
+schematic (its junction and wiring capacitance). The same threshold lets MSA
+conduct at rest at the hot corners, up to 11.2 uA per finger at ff_hot
+(section 3).
 
 The compensation is a Miller capacitor from OUT1 to OUT, made of the MiM bank
 comp_caps and its transmission-gate switches comp_switches, with the nulling
@@ -80,10 +102,17 @@ Device     Kind    W/L per finger      Fingers  Role
 MT         nfet    5/1                 32       tail
 MP1, MP2   pfet    6/2                 26 each  folding current sources
 MP3, MP4   pfet    5/0.5               16 each  folding cascodes
-MSA, MSB   pfet    5/0.5               3 each   slew boosters of OUT1 and IN,
-                                                gates on FA and FB
+MSA        pfet    5/0.15              3        slew booster of OUT1, gate on FA
+MSB        pfet    5/0.5               3        slew booster of IN, gate on FB
 M6         pfet    5/0.35              20       second stage
 M7         nfet    5/1                 40       second-stage sink, gate on G7
+MGP        pfet    6/2                 1        restorer branch source, drain on
+                                                VKG
+MGK        nfet    5/1                 16       restorer level shift, diode on
+                                                VKG, source on VBG
+MGR        nfet    5/1                 1        restorer reference, diode on VBG
+MGC        nfet    1/1                 1        G7 restorer, drain VBG, gate VKG,
+                                                source G7
 MTA        nfet    5/1                 3        auxiliary tail
 MB1        nfet    5/1                 1        bias core, diode
 MB2        nfet    5/1                 4        bias core, K = 4, source on RB
@@ -97,8 +126,6 @@ MSU2       nfet    5/1                 2        start-up sense, gate on VBN
 MSU3       nfet    1/1                 1        start-up injector into VBP
 RB         poly    1.41 x 30           1        bias resistor, res_high_po
 RZ         poly    1.41 x 1            2        nulling resistor, in parallel
-RG         poly    1.41 x 30           14       sink gate resistor from VBN to G7,
-                                                in series (RG_1 to RG_14)
 =========  ======  ==================  =======  ===================================
 
 The subcells are listed in the table below.
@@ -126,17 +153,21 @@ strays to the substrate are 7.5 fF on OUT1 and 2.3 fF on G7.
 MB1 and MB2 (K = 4) with RB between MB2's source and VSS set the bias current,
 and the PMOS mirror MB3 and MB4 closes the loop. Every NMOS device whose gate
 is VBN is a whole number of 5/1 units, and every PMOS device whose gate is VBP a
-whole number of 6/2 units, so the branch currents are ratios of unit counts:
-32 units in the tail, 40 in the sink (through RG), 3 in the auxiliary tail and
-26 in each folding source. The folding branches get the difference of the sources and the
-pair. MB6 sets VCP and MB8 sets VCN, each fed by one unit.
+whole number of 6/2 units, so the branch currents are ratios of unit counts.
+The tail takes 32 units, the auxiliary tail 3 and each folding source 26. The
+folding branches get the difference of the sources and the pair. MB6 sets VCP
+and MB8 sets VCN, each fed by one unit. MGP feeds the restorer branch with one
+unit, and M7 mirrors its diode MGR with 40 units of the same size, because G7
+rests at VBG.
 
 The start-up device MSU3 pulls VBP low while SU is high. MSU1, a long PMOS with
 its gate on VSS, pulls SU up, and MSU2 pulls it down once VBN rises, which
 turns MSU3 off.
 
 The bias figures are given in the table below. They come from ``signoff sim
-signoff/vga.toml opamp_op --schematic`` (operating point at VIN = VREF).
+signoff/vga.toml opamp_op --schematic --corner
+tt,tt_cold,tt_hot,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`` (operating
+point at VIN = VREF, commit 27ded9f).
 
 =======  ===========  =======  =======  =======  =============
 Corner   Core (uA)    VCP (V)  VCN (V)  SU (mV)  MSU1 (uA)
@@ -150,6 +181,29 @@ ff_cold  9.19         0.215    1.083    5.2      1.60
 ff_hot   12.15        0.194    1.256    5.8      1.57
 =======  ===========  =======  =======  =======  =============
 
+The restorer and the slew boosters at rest are given in the table below, from
+the same run. G7 lies within 1 uV of VBG at every corner, and MGC conducts
+below 1 pA. The supply current is that of the whole op-amp.
+
+=======  ======  =========  ========  ===========  ===========  ======
+Corner   G7 (V)  VBG - VBN  VGS, MGC  MSA, one     MSB, one     Supply
+                 (mV)       (V)       finger (nA)  finger (nA)  (mA)
+=======  ======  =========  ========  ===========  ===========  ======
+tt       0.692   -1.22      0.687     89.6         0.003        0.869
+tt_cold  0.716   -1.16      0.737     0.43         < 0.001      0.736
+tt_hot   0.676   -1.30      0.647     1,959        1.23         0.977
+ss_cold  0.724   -1.17      0.750     0.03         < 0.001      0.632
+ss_hot   0.681   -1.25      0.658     441          0.41         0.837
+ff_cold  0.711   -1.21      0.726     5.8          < 0.001      0.892
+ff_hot   0.674   -1.43      0.640     11,200       5.09         1.204
+=======  ======  =========  ========  ===========  ===========  ======
+
+MSA carries 34 uA at rest at ff_hot, which lowers the output resistance at
+OUT1 and with it the open-loop gain. The channel bench on the extraction
+(``signoff sim signoff/vga.toml channel --corner tt,ss_cold,ff_hot --samples
+0``, commit 118cb7e) gave a law deviation of 2.15 % at ff_hot, gain code 31,
+against the 1 % of the gain_law row, and 14.5 nV/rtHz of input noise there.
+
 4  Compensation
 ===============
 
@@ -162,8 +216,9 @@ of the op-amp rows with them. Every unit capacitor has one unit transmission
 gate, so every branch has the same RC product. Group values, strays and
 on-resistances are given in the MiM capacitor bank and compensation switch
 sections. The gates
-conduct through their nfet alone at OUT1 (0.57 to 0.83 V), where the pfet has
-too little gate drive.
+conduct through their nfet alone at OUT1 (0.57 V at the baseline to 0.84 V
+at the bottom of the swing in the run of section 3), where the pfet has too
+little gate drive.
 
 RZ is two res_high_po units of 1.41 x 1 um in parallel, 334 ohm by the unit
 formula of the gain network section. It carries most of the nulling
@@ -297,9 +352,9 @@ the margins of section 5.3.
 7  Solver
 =========
 
-The op-amp's R and C extraction holds about 40,600 wire resistors, most of
+The op-amp's R and C extraction holds about 40,800 wire resistors, most of
 them on the supply rings (``signoff run signoff/vga.toml --only
-drc,lvs,pex``, commit 7441347). The opamp and startup benches select KLU in their
+drc,lvs,pex``, commit 118cb7e). The opamp and startup benches select KLU in their
 control section. ngspice has no noise analysis with KLU, so the noise
 bench stays on Sparse and takes about two minutes per corner. The network
 bench keeps Sparse as well, because its 32 AC points took four minutes with

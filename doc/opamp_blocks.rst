@@ -20,19 +20,21 @@ per finger in um.
 ==============  =================================================  =====================================
 Cell            Devices                                            Arrangement
 ==============  =================================================  =====================================
-nmos_bank       MB1 1, MB2 4, MB5 1, MSU2 2, MT 32, MTA 3, M7 40   three rows, MB2 MB2 MB1 MB2 MB2 in
-                (nfet 5/1)                                         the middle row, MT and M7 split
-                                                                   into groups of 8 and 10
-pmos_bank       MB3 1, MB4 1, MB7 1, MP1 26, MP2 26 (pfet 6/2)     four rows, MP1 and MP2 in common
-                                                                   centroid (7 6, 6 7, 6 7, 7 6)
-fold_cascodes   MP3 16, MP4 16, MSA 3, MSB 3 (pfet 5/0.5)          two rows of four-finger groups,
-                                                                   ABBA and BAAB, and a row with MSA
-                                                                   and MSB as mirror images
+nmos_bank       MB1 1, MB2 4, MB5 1, MSU2 2, MT 32, MTA 3, M7 40,  three rows, M7 10, MT 16 and M7 10
+                MGK 16, MGR 1 (nfet 5/1)                           in the outer rows, MGK 8 at each end
+                                                                   of the middle row and MGR beside
+                                                                   MB2 MB2 MB1 MB2 MB2
+pmos_bank       MB3 1, MB4 1, MB7 1, MGP 1, MP1 26, MP2 26         four rows, MP1 and MP2 in common
+                (pfet 6/2)                                         centroid (7 6, 6 7, 6 7, 7 6), MGP
+                                                                   beside MB3
+fold_cascodes   MP3 16, MP4 16, MSB 3 (pfet 5/0.5), MSA 3          two rows of four-finger groups,
+                (pfet 5/0.15)                                      ABBA and BAAB, and a row with MSA
+                                                                   as three one-finger groups and MSB
+                                                                   as one group
 second_stage    M6 20 (pfet 5/0.35), MSU1 1 (0.42/8),              one row
                 MB6 1 (1.5/2)
-bias_nmos       MB8 1 (nfet 1/4), MSU3 1 (1/1)                     one row
-bias_resistors  RB (res_high_po 1.41 x 30), RZ 2 (1.41 x 1),       one row, RZ units in parallel, RG
-                RG 14 (1.41 x 30)                                  units in series
+bias_nmos       MB8 1 (nfet 1/4), MSU3 1 (1/1), MGC 1 (1/1)        one row
+bias_resistors  RB (res_high_po 1.41 x 30), RZ 2 (1.41 x 1)        one row, RZ units in parallel
 ==============  =================================================  =====================================
 
 The ports are listed in the table below, in the order of the schematics. Every
@@ -40,20 +42,23 @@ signal pin is a metal 2 line 0.3 um wide at the top edge of the cell. The rail
 (VSS for the NMOS cells and the resistors, VDD for the PMOS cells) is a metal 1
 band 1 um tall along the whole bottom edge.
 
-==============  ==========================================  ======
-Cell            Ports                                       Rail
-==============  ==========================================  ======
-nmos_bank       VBN VBP RBS VCP SU TAIL TAUX OUT G7 VSS     VSS
-pmos_bank       VBP VBN VCN FA FB VDD                       VDD
-fold_cascodes   IN OUT1 FA FB VCP VDD                       VDD
-second_stage    OUT OUT1 VCP SU VDD VSS                     VDD
-bias_nmos       VCN VBP SU VSS                              VSS
-bias_resistors  RBS OUT1 Z VBN G7 VSS                       VSS
-==============  ==========================================  ======
+==============  ================================================  ======
+Cell            Ports                                             Rail
+==============  ================================================  ======
+nmos_bank       VBN VBP RBS VCP SU TAIL TAUX OUT G7 VKG VBG VSS   VSS
+pmos_bank       VBP VBN VCN FA FB VKG VDD                         VDD
+fold_cascodes   IN OUT1 FA FB VCP VDD                             VDD
+second_stage    OUT OUT1 VCP SU VDD VSS                           VDD
+bias_nmos       VCN VBP SU VBG VKG G7 VSS                         VSS
+bias_resistors  RBS OUT1 Z VSS                                    VSS
+==============  ================================================  ======
 
 M7 has its gate on G7, so the outer rows of nmos_bank have a G7 bus beside the
-VBN bus of MT. In fold_cascodes the boosters have their sources on VDD, the
-rail, and their gates on FA and FB, which are already nets of the cell.
+VBN bus of MT. MGK and MGR have their gates on VKG and VBG, so the middle row
+has gate buses for both beside VBN, and source and drain buses for both. MT
+stands whole in the outer rows to leave the ends of the middle row to MGK. In
+fold_cascodes the boosters have their sources on VDD, the rail, and their gates
+on FA and FB, which are already nets of the cell.
 
 2  Device row
 =============
@@ -80,9 +85,15 @@ left          nets that rise in the left channel; others are shared out
 ============  ================================================================
 
 Widths and lengths must be at least the kit's minimum and whole numbers of
-10 nm, because the kit's generator draws each device about its centre. Lengths
-below 0.26 um are refused, because the generator then alternates the gate
-contacts of a multi-finger device between top and bottom.
+10 nm, because the kit's generator draws each device about its centre. Below
+0.26 um the generator alternates the gate contacts of a multi-finger device
+between top and bottom, so a device shorter than that is accepted only where
+every group of it has one finger, and the dummies beside it as well (dummies =
+1). At 0.15 um the generator puts the gate contact of a single finger below
+it, as the row expects, and the layout stops on any group whose gate contacts
+are not all below its fingers. The two stripes of a one-finger dummy
+both meet the rail bus, and at such lengths their via patches come closer than
+the metal 1 spacing, so the gap between them is filled.
 
 Each group of a row is one multi-finger device from Magic's generator, with its
 gate contacts below the fingers. Sources and drains alternate from the outer
@@ -117,11 +128,12 @@ all top terminals of units of one length, on neighbouring units. Such units
 are joined on metal 1, and a net that is a port leaves on the line of the
 leftmost, as the two RZ units in parallel do. A net listed as inner is no
 port and gets no line. It joins the units of a chain, whose neighbours meet
-top to top and bottom to bottom, so the units alternate their ends. RG is such
-a chain of 14 units from VBN to G7, with the inner nodes RG_N1 to RG_N13
-written in the schematic. ``check`` refuses an inner net that is a port, the
-ground or no net of the units, one that lies on fewer than two terminals, and
-one named twice. A closed p+ ring on VSS encloses the row.
+top to top and bottom to bottom, so the units alternate their ends. The device
+table of the op-amp can mark a resistor as such a chain, whose inner nodes are
+then written as NAME_N1 up, but bias_resistors holds none. ``check`` refuses an
+inner net that is a port, the ground or no net of the units, one that lies on
+fewer than two terminals, and one named twice. A closed p+ ring on VSS encloses
+the row.
 
 4  Sign-off
 ===========
@@ -135,23 +147,23 @@ same run reports, are given in the table below.
 ==============  ================  ======================  ==============
 Cell            Size (um)         Wiring capacitance      Resistors
 ==============  ================  ======================  ==============
-nmos_bank       54.18 x 36.84     199.5 fF                12865
-pmos_bank       49.65 x 48.89     451.6 fF                6524
-fold_cascodes   24.94 x 36.31     216.5 fF                2096
+nmos_bank       60.98 x 38.94     258.6 fF                5904
+pmos_bank       50.35 x 49.59     467.8 fF                10899
+fold_cascodes   24.94 x 36.31     218.4 fF                2658
 second_stage    35.98 x 14.95     108.3 fF                850
-bias_nmos       16.83 x 9.16      8.8 fF                  158
-bias_resistors  39.65 x 37.73     33.1 fF                 456
+bias_nmos       20.91 x 11.26     15.1 fF                 169
+bias_resistors  11.65 x 37.73     11.0 fF                 135
 ==============  ================  ======================  ==============
 
-These figures come from that run at commit 7441347. The resistor count of
-nmos_bank was 6603 before the G7 bus was added (``signoff extract
-signoff/vga.toml nmos_bank`` at commit 440f7dd). The added resistors lie almost
-wholly on VSS, and their cause has not been found. The folding nodes carry
-47.9 fF (FA) and 48.2 fF (FB) of wiring capacitance in pmos_bank, and 32.8 fF
-and 33.6 fF in fold_cascodes, summed over the pieces of each net in the
-netlists of the same run. The PMOS cells have no substrate tap, so their
-extracted netlists hold the n-well capacitance to a node called untied_substrate, which
-becomes VSS once the cell stands in the op-amp beside the NMOS cells.
+These figures come from that run at commit 118cb7e. The number of wire
+resistors moves by far more than the drawn change between builds. At commit
+7441347 nmos_bank had 12865 and pmos_bank 6524, and the cause has not been
+found. The folding nodes carry 48.7 fF (FA) and 48.4 fF (FB) of wiring
+capacitance in pmos_bank, and 32.3 fF and 33.6 fF in fold_cascodes, summed
+over the pieces of each net in the netlists of the same run. The PMOS cells
+have no substrate tap, so their extracted netlists hold the n-well capacitance
+to a node called untied_substrate, which becomes VSS once the cell stands in
+the op-amp beside the NMOS cells.
 
 The schematics list the dummy fingers, but LVS drops devices whose terminals
 are all on one net, so it would not notice a missing dummy.

@@ -101,8 +101,8 @@ Side pins get metal 2 leads beside their cell: the INP gate line of input_pair
 up into ch2, the gate lines of aux_pair down into ch1 (and from there on metal
 4 to the bottom edge), the OUT1 bus of comp_switches (net Z) up into ch1, and
 the metal 3 pins of sink_cap (OUT1 and G7) down into ch2. G7 has pins in both
-channels (nmos_bank and bias_resistors below, sink_cap above) and is joined by
-a riser.
+channels (nmos_bank and bias_nmos below, sink_cap above), and so has VKG
+(nmos_bank and bias_nmos below, pmos_bank above). Each is joined by a riser.
 The n-well ring of comp_switches, which is enclosed by the cell, is reached by
 metal 1 from its right side and then on metal 2 up into ch1.
 
@@ -132,11 +132,14 @@ opamp is clean in the kit's DRC (KLayout and Magic), LVS and extraction with
 resistance (parasitics = "rc") under ``signoff run signoff/vga.toml --only
 drc,lvs,pex``. LVS compares the flat extraction with the hierarchical
 schematic, which carries the subcircuits of the five subcells in its text. The
-outline is 262.18 um wide and 119.33 um tall. That run (commit 7441347) gives
-the cell an area of 31,285 um2 and 2,094 fF of extracted wiring capacitance,
+outline is 245.06 um wide and 123.64 um tall. That run (commit 118cb7e) gives
+the cell an area of 30,299 um2 and 2,163 fF of extracted wiring capacitance,
 and its figures for the twelve placed cells, each extracted alone, add up to
-1,958 fF. The bottom row grew by the 14 units of RG, which sets the width, and
-the lower channel took one more track for G7.
+2,019 fF. The bottom row ends 1.1 um to the right of the middle row, so it
+still sets the width. The cell is 4.3 um taller than the layout with RG
+(119.33 um). Of that, nmos_bank gives 1.2 um for the buses of MGK and MGR,
+pmos_bank 0.7 um for the VKG bus, and the channels one more track in ch1 and
+two more in ch2.
 
 The capacitance of the signal nets in the extracted netlist of the op-amp
 from the same run is given in the table below, as the sum of every capacitor
@@ -146,17 +149,19 @@ the net to any other net. The MiM devices themselves are not counted.
 ====  ================  =========
 Net   To VSS            Total
 ====  ================  =========
-INN   9.9 fF            41.3 fF
-OUT1  14.4 fF           100.7 fF
-OUT   141.1 fF          458.3 fF
-FA    9.8 fF            147.2 fF
-FB    8.3 fF            140.0 fF
-Z     9.7 fF            57.2 fF
-G7    43.0 fF           97.9 fF
+INN   9.9 fF            41.5 fF
+OUT1  15.4 fF           103.0 fF
+OUT   139.1 fF          459.2 fF
+FA    9.0 fF            149.4 fF
+FB    8.4 fF            140.7 fF
+Z     8.4 fF            54.3 fF
+G7    40.2 fF           106.0 fF
+VKG   18.5 fF           72.4 fF
+VBG   15.8 fF           59.3 fF
 ====  ================  =========
 
 Most of the capacitance of OUT lies in the bank, whose bottom plates are on
 OUT, and most of that of INN, FA and FB in input_pair and pmos_bank. OUT1
-couples 24.9 fF to G7 beside CB, of which sink_cap alone holds 24.2 fF, and
-G7 has most of its wiring capacitance to VSS in nmos_bank (32.5 fF in that
+couples 25.7 fF to G7 beside CB, of which sink_cap alone holds 24.2 fF, and
+G7 has most of its wiring capacitance to VSS in nmos_bank (30.9 fF in that
 cell alone).

@@ -58,10 +58,10 @@ op-amp, and INN is labelled on its column. The gate pins G0 to G4, VIN and
 RESTORE are on the top edge, and VOUT and C0 to C2 are on the bottom edge. VDD
 and VSS are labelled on the op-amp's rails.
 
-The cell is 373.3 x 123.3 um (46,018 um2, the vga.area_um2 figure of
-``signoff run signoff/vga.toml --only drc,lvs,pex`` at commit 7441347), below
+The cell is 356.2 x 125.3 um (44,647 um2, the vga.area_um2 figure of
+``signoff run signoff/vga.toml --only drc,lvs,pex`` at commit 118cb7e), below
 the 50,000 um2 of the stretch row and above the 40,000 um2 target of the plan.
-The op-amp alone is 31,285 um2, of which its MiM bank takes 11,202 um2 and the
+The op-amp alone is 30,299 um2, of which its MiM bank takes 11,202 um2 and the
 sink capacitor 387 um2. Neither is placed over active circuitry yet.
 
 3  Channel
