@@ -364,9 +364,9 @@ XMP4_13 OUT1 VCP FB VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5
 XMP4_14 OUT1 VCP FB VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5
 XMP4_15 OUT1 VCP FB VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5
 XMP4_16 OUT1 VCP FB VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5
-XMSA_1 OUT1 FA VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15
-XMSA_2 OUT1 FA VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15
-XMSA_3 OUT1 FA VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15
+XMSA_1 OUT1 FA VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XMSA_2 OUT1 FA VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.18
+XMSA_3 OUT1 FA VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.18
 XMSB_1 IN FB VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5
 XMSB_2 IN FB VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5
 XMSB_3 IN FB VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5

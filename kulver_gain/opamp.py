@@ -74,7 +74,7 @@ DEVICES = (
 
     # slew boosters, off while the folding nodes sit at their bias. MSA is
     # short so that it turns on before FA has fallen far on the extraction.
-    Device("MSA", "pmos", ("OUT1", "FA", "VDD"), 5.0, 0.15, 3, "slew booster of OUT1"),
+    Device("MSA", "pmos", ("OUT1", "FA", "VDD"), 5.0, 0.18, 3, "slew booster of OUT1"),
     Device("MSB", "pmos", ("IN", "FB", "VDD"), 5.0, 0.5, 3, "slew booster of IN"),
 
     # second stage, sink_cap couples OUT1 into the sink gate G7
