@@ -16,7 +16,7 @@ export PYTHONPATH := $(CURDIR)
 export PDK_ROOT   ?= /opt/pdk
 
 .PHONY: all deps build checks cosim signoff test views network comp_ron opamp vga linearity \
-        calibrate rise pulse pulse_check study lock clean
+        calibrate rise pulse pulse_check overload study lock clean
 
 all: deps build checks cosim signoff
 
@@ -115,6 +115,10 @@ rise: build cosim
 
 # full-size pulse at gain codes 0 and 31 with the committed tables, and the
 # fall of code 0 at tt against a run at a 0.05 ns maximum step
+# a clipped output for 2 us, then a pulse one bunch crossing later
+overload: build
+	$(SIGNOFF) sim $(CONFIG) overload --corner $(CORNERS) --samples 0
+
 pulse: build cosim
 	$(SIGNOFF) sim $(CONFIG) pulse --corner $(CORNERS) --samples 0
 
