@@ -20,6 +20,11 @@ on a log scale, among those that settle to 1 % within 60 ns. An exact tie goes
 to the larger cap code. Temperature is not trimmed, so every table must hold
 the window from -40 C to 85 C.
 
+The tables of this project are obtained by that routine on the extracted
+netlist of each process. On silicon the same sweep is run on each part itself
+at 27 C, with a small test pulse on its input and the rise time read at its
+output, and the table it writes is loaded at power-up.
+
 Three parts are calibrated, one for each process of the corner table, and each
 corner of the sign-off loads the table of its process. The ss and ff parts
 take the model headers that signoff writes for the ss_hot and ff_hot corners,
