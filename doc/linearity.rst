@@ -86,39 +86,48 @@ A transfer that does not reach 1.0 V below VREF therefore fails rather than
 give a figure over a shorter range.
 
 3  Results
-==========
+=========
 
-The figures below come from ``make linearity`` (``signoff sim signoff/vga.toml
-linearity --corner tt,tt_cold,tt_hot,ss_cold,ss_hot,ff_cold,ff_hot --samples
-0``) at commit d613094. The gain change is largest at 1.0 V below VREF at
-every corner and code.
+The figures below come from ``signoff run signoff/vga.toml`` at commit 406fddb,
+on the mended op-amp (Op-amp, section 1), under the stretch rows inl and
+gain_vs_level. The gain change is largest at 1.0 V below VREF at every corner
+and code.
 
 =======  ========  ========  ===========  ===========  =========  =========
 Corner   INL,      INL,      Gain change  Gain change  Slope at   Slope at
          code 0    code 31   code 0       code 31      VREF,      VREF,
          (%)       (%)       (%)          (%)          code 0     code 31
 =======  ========  ========  ===========  ===========  =========  =========
-tt       0.0061    0.0032    0.041        0.034        3.6651     11.1611
-tt_cold  0.0247    0.0102    0.182        0.072        3.6248     11.0071
-tt_hot   0.0032    0.0025    0.023        0.051        3.6794     11.2159
-ss_cold  0.0515    0.0202    0.395        0.148        3.5989     10.9102
-ss_hot   0.0042    0.0029    0.032        0.046        3.6757     11.2036
-ff_cold  0.0135    0.0056    0.092        0.036        3.6400     11.0626
-ff_hot   0.0026    0.0022    0.021        0.061        3.6799     11.2145
+tt       0.0061    0.0034    0.043        0.039        3.6652     11.1612
+tt_cold  0.0246    0.0105    0.181        0.078        3.6250     11.0078
+tt_hot   0.0040    0.0047    0.045        0.103        3.6791     11.2129
+ss_cold  0.0513    0.0205    0.395        0.154        3.5992     10.9112
+ss_hot   0.0045    0.0038    0.040        0.076        3.6756     11.2024
+ff_cold  0.0135    0.0060    0.094        0.042        3.6402     11.0633
+ff_hot   0.0048    0.0068    0.066        0.175        3.6792     11.2082
 Limit    <= 1.0    <= 1.0    <= 0.5       <= 0.5
 =======  ========  ========  ===========  ===========  =========  =========
 
 Both stretch rows are met at every corner. The INL leaves a factor of 19 at
-ss_cold, and the gain change at ss_cold, code 0, uses 79 % of its limit. The
-deviation is a bow below the line at every corner and code, largest near the
-middle of the span (VOUT between 0.49 and 0.73 V). Both figures are largest at
-ss_cold and tt_cold, where the slope falls most towards VREF - 1.0 V.
+ss_cold, and the gain change at ss_cold, code 0, uses 79 % of its limit. Both
+figures are largest at ss_cold and tt_cold, where the slope falls most
+towards VREF - 1.0 V.
+
+The first run of the bench (``make linearity`` at commit d613094, on the
+op-amp before the mend) gave nearly the same figures at the cold corners
+(0.0515 % and 0.395 % at ss_cold, code 0). At the hot corners the gain change
+of code 31 grew with the mend, from 0.061 % to 0.175 % at ff_hot, because the
+slew booster MSA conducts at rest there and lowers the open-loop gain (Op-amp,
+section 3). In that run the deviation was a bow below the line at every corner
+and code, largest near the middle of the span (VOUT between 0.49 and 0.73 V).
+The shape was not examined again on the mended op-amp.
 
 4  Check by hand
 ================
 
 The INL of code 0 at tt is computed again below from the points that the post
-script printed in that run (``tests/cases/linearity_tt/post.txt``). The test
+script printed in the run of commit d613094 (``tests/cases/linearity_tt/post.txt``),
+on the op-amp before the mend. The test
 ``test_tt_inl_by_hand`` repeats the calculation in plain Python for both codes
 and compares it with the printed line and figures to 1e-6 %.
 
@@ -141,8 +150,9 @@ INL                                              0.006090 % (printed: 0.006090)
 5  Choices of the bench
 =======================
 
-The comparisons below were made at tt with draft decks on the same extracted
-cell, which are not kept. The ramps were first started from an operating
+The comparisons below were made at tt with draft decks on the extracted cell
+of the op-amp before the mend, which are not kept, and were not run again on
+the mended op-amp. The ramps were first started from an operating
 point at VREF and run one code per transient.
 
 =====================================================  ===========================================
@@ -172,16 +182,16 @@ That is expected if the loop gain at 100 kHz is set by the compensation while
 the DC slope follows the open-loop DC gain, which falls towards the bottom of
 the range, but it was not examined further. At tt the slope is the stricter
 of the two figures, and the AC gain was not compared at the other corners.
-The figures move by about 0.0003 % between the draft and the run of section
-3 (0.0412 % against 0.0408 % for the gain change of code 0 at tt).
+The figures moved by about 0.0003 % between the draft and the first run of the
+bench (0.0412 % against 0.0408 % for the gain change of code 0 at tt).
 
 6  Run time
 ===========
 
-Each corner's deck from the run of section 3 was run again alone by ngspice on
+Each corner's deck from the run of commit d613094 was run again alone by ngspice on
 one thread, two runs side by side, with a load average of 6.4 to 7.1 on the
 eight cores of the machine. The figures of every run were the same as those of
-section 3. The CPU time includes about 9 s of parsing the kit and the netlist.
+that run. The CPU time includes about 9 s of parsing the kit and the netlist.
 
 =======  ==========  ==========
 Corner   CPU time    Time
@@ -198,4 +208,5 @@ ff_hot   23.3        176
 
 The seven corners take 205 s of CPU time, 29 s a corner on average, and the
 cold corners take 33 to 41 s against the 30 s that the plan allows. The
-bench was not run in CI.
+bench now runs in CI under the stretch rows, and its CPU time on the mended
+op-amp is given in the closing note of that landing.

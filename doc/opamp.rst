@@ -59,11 +59,12 @@ falling edge of OUT. MSB has its gate on FB and pulls the mirror input IN up
 when FB falls, which pulls OUT1 down and speeds the rising edge. Their sources
 are on VDD and their gates on the folding nodes, which MP1 and MP2 hold near
 VDD, so the gate drive at rest is only 0.30 V (ss_cold) to 0.50 V (ff_hot).
-MSB (5/0.5) is then off. MSA is 0.15 um long, so that its lower threshold
+MSB (5/0.5) is then off. MSA is 0.18 um long, so that its lower threshold
 turns it on earlier, because in the extraction FA collapses slower than in the
 schematic (its junction and wiring capacitance). The same threshold lets MSA
-conduct at rest at the hot corners, up to 11.2 uA per finger at ff_hot
-(section 3).
+conduct at rest at the hot corners (section 3). At 0.15 um it conducted
+11.2 uA per finger at ff_hot, which lowered the open-loop gain enough to take
+the gain law of the VGA to 2.15 % there (Design review, section 5, case E2).
 
 The compensation is a Miller capacitor from OUT1 to OUT, made of the MiM bank
 comp_caps and its transmission-gate switches comp_switches, with the nulling
@@ -102,7 +103,7 @@ Device     Kind    W/L per finger      Fingers  Role
 MT         nfet    5/1                 32       tail
 MP1, MP2   pfet    6/2                 26 each  folding current sources
 MP3, MP4   pfet    5/0.5               16 each  folding cascodes
-MSA        pfet    5/0.15              3        slew booster of OUT1, gate on FA
+MSA        pfet    5/0.18              3        slew booster of OUT1, gate on FA
 MSB        pfet    5/0.5               3        slew booster of IN, gate on FB
 M6         pfet    5/0.35              20       second stage
 M7         nfet    5/1                 40       second-stage sink, gate on G7
@@ -167,7 +168,7 @@ turns MSU3 off.
 The bias figures are given in the table below. They come from ``signoff sim
 signoff/vga.toml opamp_op --schematic --corner
 tt,tt_cold,tt_hot,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`` (operating
-point at VIN = VREF, commit 27ded9f).
+point at VIN = VREF, commit 406fddb).
 
 =======  ===========  =======  =======  =======  =============
 Corner   Core (uA)    VCP (V)  VCN (V)  SU (mV)  MSU1 (uA)
@@ -189,20 +190,21 @@ below 1 pA. The supply current is that of the whole op-amp.
 Corner   G7 (V)  VBG - VBN  VGS, MGC  MSA, one     MSB, one     Supply
                  (mV)       (V)       finger (nA)  finger (nA)  (mA)
 =======  ======  =========  ========  ===========  ===========  ======
-tt       0.692   -1.22      0.687     89.6         0.003        0.869
-tt_cold  0.716   -1.16      0.737     0.43         < 0.001      0.736
-tt_hot   0.676   -1.30      0.647     1,959        1.23         0.977
-ss_cold  0.724   -1.17      0.750     0.03         < 0.001      0.632
-ss_hot   0.681   -1.25      0.658     441          0.41         0.837
-ff_cold  0.711   -1.21      0.726     5.8          < 0.001      0.892
-ff_hot   0.674   -1.43      0.640     11,200       5.09         1.204
+tt       0.692   -1.22      0.687     9.32         0.003        0.869
+tt_cold  0.716   -1.16      0.737     0.007        < 0.001      0.736
+tt_hot   0.676   -1.30      0.647     276          1.17         0.973
+ss_cold  0.724   -1.17      0.750     < 0.001      < 0.001      0.632
+ss_hot   0.681   -1.25      0.658     103          0.41         0.836
+ff_cold  0.711   -1.21      0.726     0.10         < 0.001      0.892
+ff_hot   0.674   -1.43      0.640     777          3.90         1.181
 =======  ======  =========  ========  ===========  ===========  ======
 
-MSA carries 34 uA at rest at ff_hot, which lowers the output resistance at
-OUT1 and with it the open-loop gain. The channel bench on the extraction
-(``signoff sim signoff/vga.toml channel --corner tt,ss_cold,ff_hot --samples
-0``, commit 118cb7e) gave a law deviation of 2.15 % at ff_hot, gain code 31,
-against the 1 % of the gain_law row, and 14.5 nV/rtHz of input noise there.
+MSA conducts 2.3 uA at rest at ff_hot (three fingers), which lowers the
+output resistance at OUT1 and with it the open-loop gain. The least open-loop
+gain fell from 92.9 dB before the boosters to 81.3 dB (ff_hot, section 5.1),
+and the law deviation of the VGA at ff_hot rose from 0.371 % to 0.420 %
+(VGA, section 3). At 0.15 um MSA conducted 11.2 uA per finger at ff_hot in
+the same bench (commit 27ded9f).
 
 4  Compensation
 ===============
@@ -216,7 +218,7 @@ of the op-amp rows with them. Every unit capacitor has one unit transmission
 gate, so every branch has the same RC product. Group values, strays and
 on-resistances are given in the MiM capacitor bank and compensation switch
 sections. The gates
-conduct through their nfet alone at OUT1 (0.57 V at the baseline to 0.84 V
+conduct through their nfet alone at OUT1 (0.57 V at the baseline to 0.83 V
 at the bottom of the swing in the run of section 3), where the pfet has too
 little gate drive.
 
@@ -252,43 +254,54 @@ opamp_settle        1 % settling of both steps, larger       <= 60 ns
 5.1  Closed-loop figures
 ------------------------
 
-The figures below come from ``signoff sim signoff/vga.toml opamp`` at the
-seven corners on the layout of the rise-bench landing (extracted netlists
-with R and C), the first run in which the two transients take the rise
-bench's truncation tolerance (``option trtol=1``) and steps of at most 2 ns in
-place of 0.2 ns. The noise comes from ``signoff sim signoff/vga.toml
-opamp_noise`` on the earlier landing of the same op-amp. The supply current is
-that of the op-amp at the baseline (VIN = VREF). Every row holds at every
-corner.
+The figures below come from ``signoff run signoff/vga.toml`` at commit 406fddb
+(extracted netlists with R and C), and the noise from ``signoff sim
+signoff/vga.toml opamp_noise --corner
+tt,tt_cold,tt_hot,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`` at the same
+commit. The two transients take the rise bench's truncation tolerance
+(``option trtol=1``) and steps of at most 2 ns. The supply current is that of
+the op-amp at the baseline (VIN = VREF). Every row holds at every corner.
 
 =======  ========  =========  =========  ==========  =========  ========  ===========
 Corner   A0 code   A0 code    Rise g0,   Rise g31,   Settling   Current   Noise at
          0 (dB)    31 (dB)    k7 (ns)    k0 (ns)     (ns)       (mA)      1 MHz (nV)
 =======  ========  =========  =========  ==========  =========  ========  ===========
-tt       100.0     97.6       18.44      13.91       37.0       0.920     9.71
-tt_cold  102.4     98.8       18.03      13.35       34.9       0.780     8.86
-tt_hot   97.7      95.8       19.18      14.56       38.9       1.027     10.48
-ss_cold  103.6     99.7       23.82      17.70       47.1       0.665     9.19
-ss_hot   99.3      97.4       25.48      19.32       51.0       0.876     10.92
-ff_cold  100.8     97.5       12.95      9.53        24.7       0.957     8.51
-ff_hot   94.7      92.9       13.82      10.35       26.7       1.260     10.00
+tt       99.9      96.9       19.01      14.38       39.7       0.918     9.76
+tt_cold  104.2     98.8       18.53      13.92       37.7       0.777     8.91
+tt_hot   87.9      87.3       19.58      14.93       41.8       1.026     10.57
+ss_cold  105.7     99.8       24.36      18.16       51.9       0.662     9.23
+ss_hot   93.3      92.2       25.91      19.63       53.7       0.875     10.98
+ff_cold  102.5     97.5       13.45      10.12       27.9       0.952     8.56
+ff_hot   81.3      81.3       14.14      10.89       29.3       1.258     10.15
 =======  ========  =========  =========  ==========  =========  ========  ===========
 
-The least open-loop gain is 92.9 dB, so the gain error G/A0 at code 31 is
-below 0.03 %. The reach rows hold by 0.95 ns (ff_cold) and 1.68 ns (ss_hot),
-and settling by 9.0 ns. Against the 0.2 ns steps of the earlier landing the
-reach figures moved by 0.13 ns or less and the settling by up to 1.7 ns,
-all to the short side. The noise is above the plan's budget of 7 nV/rtHz and
-below the 15 nV/rtHz limit of the noise row of the VGA. A draft noise run at tt
-on the schematic with per-device contributions, which is not kept, gave the
-input pair 59 % of the noise power, the fold mirror 19 %, the folding sources
-8 %, the auxiliary pair 6 % and the gain network 7 %.
+The least open-loop gain is 81.3 dB (ff_hot), so the gain error G/A0 at
+code 31 is below 0.1 %. The reach rows hold by 1.45 ns (ff_cold) and 1.37 ns
+(ss_hot), and settling by 6.3 ns (ss_hot). Against the op-amp before the
+full-size pulse change (rise-bench landing) the reach figures are 0.3 to
+0.6 ns longer and settling up to 4.8 ns longer. The change made the
+compensation unit 12.5 um in place of 13 um and added CB, the restorer and the
+boosters, and which of them lengthens the small-step figures was not
+examined.
+The noise is above the plan's budget of 7 nV/rtHz and below the 15 nV/rtHz
+limit of the noise row of the VGA. A draft noise run at tt on the schematic
+of the earlier op-amp with per-device contributions, which is not kept, gave
+the input pair 59 % of the noise power, the fold mirror 19 %, the folding
+sources 8 %, the auxiliary pair 6 % and the gain network 7 %.
+
+At the baseline the output of the op-amp bench sits below VREF by 0.5 mV at
+code 31 at tt and by 10.3 mV at ff_hot (0.92 mV referred to the input), and
+by 3.4 mV at code 0 at ff_hot. The offset is largest at the corners where
+MSA conducts most at rest (section 3), and its cause was not examined further.
+The restore loop must take it up. At 0.92 mV referred to the input it lies
+well inside the correction range of at least 8 mV that the plan sets for the
+loop, and no row judges it yet.
 
 5.2  Start-up
 -------------
 
 The start-up of the bias is judged on the vga cell by the locked startup row
-(VGA, section 4). The op-amp's own start-up row of the previous landing ran the
+(VGA, section 6). The op-amp's own start-up row of the previous landing ran the
 same bench on the extracted op-amp with the network cells around it, and gave
 1.14 to 1.35 us at the seven corners. It was removed when the bench moved onto
 the vga cell.
@@ -303,26 +316,26 @@ The least drain-source margin (magnitude of VDS less that of VDSAT) over the
 signal path (input pair, tail, folding sources and cascodes, fold mirror, M6
 and M7) is given in the table below, at
 VIN = VREF and at the bottom of the code-0 swing (VIN 0.267 V lower, VOUT near
-0.22 V). It comes from ``signoff sim signoff/vga.toml opamp_op --schematic``
-on the schematic, because the extraction renumbers the devices that the probes
-name.
+0.22 V). It comes from the run of section 3 (``signoff sim signoff/vga.toml
+opamp_op --schematic``, commit 406fddb), on the schematic, because the
+extraction renumbers the devices that the probes name.
 
 =======  ===========  ===================  ============  ==================  ===========
 Corner   At VREF (V)  Device               Bottom (V)    Device              Tail at
                                                                              bottom (V)
 =======  ===========  ===================  ============  ==================  ===========
-tt       0.148        MP1                  0.104         M7                  0.123
+tt       0.148        MP1                  0.105         M7                  0.123
 tt_cold  0.112        MP1                  0.109         MP1                 0.126
-tt_hot   0.148        MCA                  0.076         M7                  0.117
+tt_hot   0.149        MCA                  0.076         M7                  0.117
 ss_cold  0.105        MP1                  0.102         MP1                 0.122
-ss_hot   0.170        MP2                  0.084         M7                  0.118
+ss_hot   0.170        MP1                  0.085         M7                  0.118
 ff_cold  0.121        MP1                  0.118         MP1                 0.125
-ff_hot   0.110        MCA                  0.066         M7                  0.111
+ff_hot   0.111        MCA                  0.064         M7                  0.110
 =======  ===========  ===================  ============  ==================  ===========
 
 Every device of the signal path is in saturation with at least 0.105 V at the
-baseline. At the bottom of the swing the sink M7 has the least margin, 66 mV
-at ff_hot, and the single tail device keeps at least 0.111 V. OUT1 sits at
+baseline. At the bottom of the swing the sink M7 has the least margin, 64 mV
+at ff_hot, and the single tail device keeps at least 0.110 V. OUT1 sits at
 0.57 to 0.75 V at the baseline and rises to 0.83 V at the bottom of the swing.
 
 6  Sizing notes
@@ -364,5 +377,7 @@ KLU against six seconds with Sparse.
 ==================
 
 The following were not run for the op-amp: a Monte Carlo run, the crossing
-study, the linearity bench, a loop-gain stability bench at every gain and cap
-code, and the restore loop that drives AUXP and AUXN.
+study, a loop-gain stability bench at every gain and cap code, an overload
+that drives the output above VREF, and the restore loop that drives AUXP and
+AUXN. The full-size pulse, the linearity and the overload runs of the vga are
+given in VGA, section 8.

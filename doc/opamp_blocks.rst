@@ -28,7 +28,7 @@ pmos_bank       MB3 1, MB4 1, MB7 1, MGP 1, MP1 26, MP2 26         four rows, MP
                 (pfet 6/2)                                         centroid (7 6, 6 7, 6 7, 7 6), MGP
                                                                    beside MB3
 fold_cascodes   MP3 16, MP4 16, MSB 3 (pfet 5/0.5), MSA 3          two rows of four-finger groups,
-                (pfet 5/0.15)                                      ABBA and BAAB, and a row with MSA
+                (pfet 5/0.18)                                      ABBA and BAAB, and a row with MSA
                                                                    as three one-finger groups and MSB
                                                                    as one group
 second_stage    M6 20 (pfet 5/0.35), MSU1 1 (0.42/8),              one row
@@ -89,8 +89,9 @@ Widths and lengths must be at least the kit's minimum and whole numbers of
 0.26 um the generator alternates the gate contacts of a multi-finger device
 between top and bottom, so a device shorter than that is accepted only where
 every group of it has one finger, and the dummies beside it as well (dummies =
-1). At 0.15 um the generator puts the gate contact of a single finger below
-it, as the row expects, and the layout stops on any group whose gate contacts
+1). At 0.15 um and at 0.18 um (the two lengths that MSA has had, each built
+and passed through LVS) the generator puts the gate contact of a single finger
+below it, as the row expects, and the layout stops on any group whose gate contacts
 are not all below its fingers. The two stripes of a one-finger dummy
 both meet the rail bus, and at such lengths their via patches come closer than
 the metal 1 spacing, so the gap between them is filled.

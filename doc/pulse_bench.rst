@@ -1,5 +1,5 @@
 .. ------------------------------------------------------------------------------
-.. pulse_bench.rst     full-size pulse bench, datasheet section draft
+.. pulse_bench.rst     full-size pulse bench, datasheet section
 .. ------------------------------------------------------------------------------
 
 ================
@@ -134,24 +134,26 @@ to 41 ms, mostly in the factorization of about 5,500 equations, and the cost
 varies with the load of the machine.
 
 A draft with a gain probe at each code and a 10 ns maximum step took 79.6 s of
-ngspice CPU time at tt. The bench of commit 8e38a42 took the CPU times below,
+ngspice CPU time at tt. The bench took the CPU times below, as it printed them,
 in ``signoff sim signoff/vga.toml pulse --corner
-tt,tt_cold,tt_hot,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 2`` on a shared
-machine. The seven corners took 584 s of ngspice CPU time, and the whole
-command 618 s with the extraction, against a target of about 40 s per corner.
+tt,tt_cold,tt_hot,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 2`` at commit
+8e38a42 (the op-amp before the mend) and in ``signoff run signoff/vga.toml`` at
+commit 406fddb (the mended op-amp), both on a shared machine whose load
+varied. The target was about 40 s per corner, which no corner meets.
 
-=======  ========
-Corner   ngspice
-         CPU (s)
-=======  ========
-tt       55.0
-tt_cold  119.8
-tt_hot   79.1
-ss_cold  81.1
-ss_hot   75.8
-ff_cold  102.0
-ff_hot   71.3
-=======  ========
+=======  ============  ============
+Corner   8e38a42       406fddb
+         CPU (s)       CPU (s)
+=======  ============  ============
+tt       55.0          62.1
+tt_cold  119.8         85.4
+tt_hot   79.1          108.4
+ss_cold  81.1          110.2
+ss_hot   75.8          81.3
+ff_cold  102.0         88.9
+ff_hot   71.3          87.2
+Total    584           623
+=======  ============  ============
 
 4  Comparison with a fine run
 =============================
@@ -159,18 +161,26 @@ ff_hot   71.3
 ``make pulse_check`` runs the bench at tt with ``--check``, which simulates
 the same deck once more at a 0.05 ns maximum step, up to the return of
 code 0, and fails unless the fall of code 0 agrees within 3 % of rise, 5 % of
-settling, 0.5 points of overshoot and 0.2 % of swing. The run of commit
-85cac14 gave the figures below and passed. The make target took 1,469 s of
-CPU time with the build and the extraction, nearly all of it in the 16,028
-time points of the fine run.
+settling, 0.5 points of overshoot and 0.2 % of swing. It was run on the op-amp
+before the mend at commit 85cac14, and on the mended op-amp by ``signoff sim
+signoff/vga.toml pulse_check --corner tt --samples 0`` at commit 406fddb, and
+both runs passed with the figures below. At commit 85cac14 the make target took
+1,469 s of CPU time with the build and the extraction, nearly all of it in the
+16,028 time points of the fine run. At commit 406fddb the fine run took
+1,197 s of ngspice CPU time and the bench's run 85 s.
 
-========  ========  =========  ==========  =========
-Run       Rise      Settling   Overshoot   Swing
-          (ns)      (ns)       (%)         (V)
-========  ========  =========  ==========  =========
-bench     34.786    85.956     13.570      -0.99977
-fine      34.819    86.255     13.598      -0.99978
-========  ========  =========  ==========  =========
+=======  ========  ========  =========  ==========  =========
+Commit   Run       Rise      Settling   Overshoot   Swing
+                   (ns)      (ns)       (%)         (V)
+=======  ========  ========  =========  ==========  =========
+85cac14  bench     34.786    85.956     13.570      -0.99977
+85cac14  fine      34.819    86.255     13.598      -0.99978
+406fddb  bench     14.492    27.225     0.0037      -0.99977
+406fddb  fine      14.460    27.431     0.0032      -0.99977
+=======  ========  ========  =========  ==========  =========
+
+On the mended op-amp the bench reads the rise 0.22 % long and the settling
+0.75 % short against the fine run.
 
 On a linear two-pole stage (``tests/cases/pulse_two_pole_vga.spice``) the
 bench's steps grow to the maximum soon after the edge, and its overshoot reads
@@ -178,14 +188,40 @@ bench's steps grow to the maximum soon after the edge, and its overshoot reads
 check then fails. On the extracted vga the steps near the overshoot stay
 between 1 and 2 ns, and the check passes, but a more linear op-amp may behave
 like the two-pole stage, so the check must be run again after the op-amp
-changes.
+changes. It was run again on the mended op-amp (above) and passed, but that
+fall barely overshoots, so the overshoot figure of the bench is compared there
+only near 0 %. The largest overshoot of the pulse rows (1.64 % at ss_cold) was
+not compared with a fine run.
 
 5  Results
 ==========
 
-The figures below come from the run of commit 8e38a42 named in section 3, on
-the present op-amp, with the table of each corner's part. Every corner misses
-the rise and overshoot rows, and ss_cold and tt_cold miss the settling row.
+The figures below come from ``signoff run signoff/vga.toml`` at commit 406fddb,
+on the mended op-amp (Op-amp, section 1), with the table of each corner's
+part. Every corner meets the three pulse rows. The edges of each corner are
+given in VGA, section 8.1.
+
+=======  ====  ========  =======  =======  ========  =========  ==========
+Corner   Part  Caps      G(0)     G(31)    Longest   Longest    Largest
+               0 / 31                      rise      settling   overshoot
+                                           (ns)      (ns)       (%)
+=======  ====  ========  =======  =======  ========  =========  ==========
+tt       tt    6 / 0     3.666    11.161   15.90     35.00      0.004
+tt_cold  tt    6 / 0     3.625    11.007   18.61     33.63      0.69
+tt_hot   tt    6 / 0     3.679    11.213   15.70     36.62      0.000
+ss_cold  ss    4 / 0     3.599    10.907   22.50     42.48      1.64
+ss_hot   ss    4 / 0     3.676    11.198   20.65     47.29      0.000
+ff_cold  ff    7 / 1     3.641    11.064   16.57     37.67      1.18
+ff_hot   ff    7 / 1     3.680    11.209   17.29     40.46      0.01
+Limit                                      <= 25     <= 100     <= 5
+=======  ====  ========  =======  =======  ========  =========  ==========
+
+Every swing lies within 0.19 % of 1.0 V (ss_cold, -0.99814 V), and every edge
+settled within its read.
+
+The op-amp before the mend gave the figures below, from the run of commit
+8e38a42 named in section 3. Every corner missed the rise and overshoot rows,
+and ss_cold and tt_cold missed the settling row.
 
 =======  ====  ========  =======  =======  ========  =========  ==========
 Corner   Part  Caps      G(0)     G(31)    Longest   Longest    Largest
@@ -201,8 +237,7 @@ ff_cold  ff    7 / 1     3.640    11.064   40.35     98.54      16.09
 ff_hot   ff    7 / 1     3.680    11.215   26.86     56.99      6.28
 =======  ====  ========  =======  =======  ========  =========  ==========
 
-The fall of code 0 sets every worst figure except the longest rise at tt_hot,
-ss_hot and ff_hot, where the return of code 0 is slower (32.30, 31.39 and
-26.86 ns). Every
-swing lies within 0.18 % of 1.0 V (ss_cold, -0.9982 V), and every edge settled
-within its read.
+The fall of code 0 set every worst figure except the longest rise at tt_hot,
+ss_hot and ff_hot, where the return of code 0 was slower (32.30, 31.39 and
+26.86 ns). Every swing lay within 0.18 % of 1.0 V (ss_cold, -0.9982 V), and
+every edge settled within its read.

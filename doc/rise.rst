@@ -73,80 +73,87 @@ by side, a run took about 180 s.
 3  Tables
 =========
 
-The tables below come from ``make calibrate`` on this landing's layout. Rise
-and settling are those of the chosen code at 27 C.
+The tables below come from ``make calibrate`` on the op-amp with the G7
+restorer and MSA at 5/0.18 (the run whose tables were committed with the
+recalibration, commit 06d0c1d). Rise and settling are those of the chosen code
+at 27 C, read from that run's sweeps.
 
 ====  ===  =======  =======  ===  =======  =======  ===  =======  =======
 Gain  tt   Rise     Settle   ss   Rise     Settle   ff   Rise     Settle
 code  cap  (ns)     (ns)     cap  (ns)     (ns)     cap  (ns)     (ns)
 ====  ===  =======  =======  ===  =======  =======  ===  =======  =======
-0     6    16.18    31.68    4    15.31    29.62    7    13.37    25.32
-1     5    15.28    30.36    4    16.73    34.32    7    15.03    29.98
-2     5    16.55    33.66    3    14.71    30.24    7    16.32    32.48
-3     4    15.17    31.82    3    16.11    34.28    6    15.50    30.93
-4     4    16.10    34.56    3    17.64    36.31    6    16.47    34.19
-5     4    17.65    36.76    2    14.85    32.08    5    15.18    31.98
-6     3    14.94    32.25    2    15.94    34.78    5    16.11    34.28
-7     3    16.31    33.97    2    16.96    37.15    4    14.44    31.15
-8     3    17.29    36.48    2    17.88    38.83    4    15.48    32.58
-9     2    14.37    31.29    1    13.76    31.17    4    16.47    34.24
-10    2    15.06    32.90    1    14.48    32.23    4    17.35    35.40
-11    2    15.82    34.67    1    15.49    33.75    3    14.69    30.61
-12    2    16.44    36.06    1    16.27    35.58    3    15.45    31.91
-13    2    17.29    37.35    1    17.00    37.29    3    16.16    33.86
-14    2    18.15    38.55    1    17.69    38.83    3    16.81    35.62
-15    1    13.75    30.28    1    18.40    40.45    3    17.48    37.32
-16    1    14.35    31.22    1    19.01    41.79    2    14.33    31.33
-17    1    14.94    32.64    0    13.17    30.98    2    14.83    32.52
-18    1    15.43    33.78    0    13.51    31.64    2    15.26    33.52
-19    1    16.02    35.17    0    13.96    32.49    2    15.75    34.65
-20    1    16.46    36.15    0    14.27    33.11    2    16.31    35.23
-21    1    16.96    37.28    0    14.64    33.83    2    16.94    36.12
-22    1    17.44    38.33    0    15.04    34.53    2    17.52    36.97
-23    1    17.95    39.47    0    15.60    35.30    2    18.14    37.86
-24    1    18.41    40.47    0    16.05    36.00    1    13.43    29.29
-25    1    18.86    41.44    0    16.49    36.68    1    13.85    30.30
-26    1    19.26    42.31    0    16.85    37.29    1    14.20    31.13
-27    0    13.01    30.35    0    17.34    38.02    1    14.65    32.17
-28    0    13.29    30.90    0    17.73    38.88    1    15.01    32.99
-29    0    13.58    31.49    0    18.14    39.85    1    15.39    33.85
-30    0    13.86    32.06    0    18.53    40.77    1    15.75    34.67
-31    0    14.18    32.69    0    18.99    41.81    1    16.15    35.56
+0     6    16.63    35.39    4    15.96    33.34    7    14.09    28.80
+1     5    15.81    33.71    4    17.64    37.39    7    15.18    32.79
+2     5    17.30    35.81    3    15.44    33.00    7    16.51    35.53
+3     4    15.95    33.24    3    16.81    36.91    6    15.77    34.00
+4     4    17.04    36.45    2    14.10    31.88    6    17.03    35.72
+5     3    14.69    32.33    2    15.14    33.73    5    15.75    33.27
+6     3    15.57    34.37    2    16.43    35.34    5    16.83    35.74
+7     3    16.52    36.23    2    17.65    38.40    4    15.20    32.61
+8     3    17.57    37.65    1    13.73    30.43    4    15.96    34.57
+9     2    14.67    32.20    1    14.52    32.40    4    16.71    36.33
+10    2    15.45    33.27    1    15.15    33.89    4    17.34    37.77
+11    2    16.35    35.06    1    15.91    35.62    3    14.83    32.71
+12    2    17.09    36.93    1    16.54    37.00    3    15.52    33.88
+13    2    17.80    38.67    1    17.14    38.32    3    16.31    35.00
+14    1    13.72    29.90    1    17.73    39.57    3    17.05    36.07
+15    1    14.34    31.44    1    18.51    40.89    2    14.12    30.50
+16    1    14.84    32.67    0    13.11    30.18    2    14.69    31.34
+17    1    15.34    33.85    0    13.65    30.90    2    15.25    32.38
+18    1    15.77    34.83    0    14.07    31.54    2    15.74    33.61
+19    1    16.31    36.04    0    14.66    32.47    2    16.32    35.06
+20    1    16.71    36.95    0    15.05    33.16    2    16.77    36.14
+21    1    17.16    37.97    0    15.48    33.75    2    17.24    37.17
+22    1    17.59    38.92    0    16.04    34.34    2    17.74    38.38
+23    1    18.05    39.93    0    16.43    34.91    2    18.27    39.63
+24    1    18.46    40.82    0    16.81    36.18    1    13.88    30.05
+25    1    19.03    41.68    0    17.19    37.29    1    14.27    31.03
+26    0    13.04    29.64    0    17.51    38.14    1    14.60    31.98
+27    0    13.49    30.33    0    17.91    39.21    1    15.00    32.83
+28    0    13.83    30.86    0    18.24    40.00    1    15.32    33.64
+29    0    14.32    31.17    0    18.59    40.83    1    15.66    34.41
+30    0    14.65    31.66    0    18.92    41.60    1    15.98    35.13
+31    0    15.03    32.23    0    19.30    42.44    1    16.33    35.91
 ====  ===  =======  =======  ===  =======  =======  ===  =======  =======
 
-At 27 C the chosen codes lie between 13.01 and 19.26 ns. The ss part reaches
-cap code 0 at gain code 17 and keeps it to code 31, where it rises in 18.99 ns.
-At gain code 0 the fast part needs the top cap code (13.37 ns).
+At 27 C the chosen codes lie between 13.04 and 19.30 ns. The ss part reaches
+cap code 0 at gain code 16 and keeps it to code 31, where it rises in 19.30 ns.
+At gain code 0 the fast part needs the top cap code (14.09 ns).
 
 4  Rise rows
 ============
 
 The rise rows at the seven corners, each with the table of its part, are given
-below from ``make rise`` on this landing.
+below from ``signoff run signoff/vga.toml`` at commit 406fddb, with the tables
+of section 3.
 
 =======  ====  =============  =============  ================
 Corner   Part  Least rise     Longest rise   Longest settling
                (ns)           (ns)           (ns)
 =======  ====  =============  =============  ================
-tt       tt    13.05          19.27          42.34
-tt_cold  tt    12.42          18.72          41.08
-tt_hot   tt    13.75          20.06          44.00
-ss_cold  ss    12.53          18.35          41.24
-ss_hot   ss    13.98          19.85          44.56
-ff_cold  ff    12.97          17.57          37.70
-ff_hot   ff    13.95          18.77          40.40
+tt       tt    13.06          19.05          41.92
+tt_cold  tt    12.74          18.63          40.23
+tt_hot   tt    13.88          19.97          43.14
+ss_cold  ss    12.75          18.62          40.65
+ss_hot   ss    13.91          19.90          43.90
+ff_cold  ff    13.49          17.63          38.39
+ff_hot   ff    14.28          18.69          40.69
 =======  ====  =============  =============  ================
 
-Every row holds at every corner: the least rise is 12.42 ns (tt_cold) against
-10 ns, the longest 20.06 ns (tt_hot) against 25 ns, and the longest settling
-44.56 ns (ss_hot) against 60 ns. From -40 C to 85 C a code moves by about
--4 % to +5 % from its 27 C figure.
+Every row holds at every corner. The least rise is 12.74 ns (tt_cold) against
+10 ns, the longest 19.97 ns (tt_hot) against 25 ns, and the longest settling
+43.90 ns (ss_hot) against 60 ns. On the tt table a gain code rises 2.2 to
+5.0 % faster at -40 C and 1.6 to 6.3 % slower at 85 C than at 27 C, in the
+same run.
 
 5  One table for every part
 ===========================
 
 A table for every part was sought from the same sweeps, run at each corner's
-own temperature (``make study``, on this landing's layout). For each gain code
+own temperature (``make study``). The study was run on the op-amp before the
+full-size pulse change (compensation unit of 13 um, no class-AB sink and no
+slew boosters) and was not run again on the present op-amp, so its figures
+show how far one table falls short, not the present codes. For each gain code
 it takes the cap code whose worst rise time over the seven corners lies
 closest to 15.8 ns on a log scale, among those that settle within 60 ns at
 every corner. Because the window of 10 to 25 ns is centred on 15.8 ns on a log
@@ -252,8 +259,8 @@ spans a factor of about 2.0 from ff_cold to ss_hot, and adjacent codes differ
 by up to 1.5 at the low end of the bank, which together exceed the factor of
 2.5 of the window. With a table for each part the window is 12.53 to
 20.06 ns. The per-part figures of the study come from the sweeps, which step
-each code from a fresh operating point; the rise bench reached 12.42 ns at
-tt_cold (section 4), where gain code 27 is stepped downwards 50 ns after its
+each code from a fresh operating point. The rise bench on that op-amp reached
+12.42 ns at tt_cold, where gain code 27 is stepped downwards 50 ns after its
 gain change.
 
 6  Comparisons

@@ -25,7 +25,10 @@ capacitor and six block cells, and routed by the project's channel router
 extraction with R and C. The channel bench and the start-up bench
 run on the extracted vga cell at the seven corners, and the channel bench also
 over 40 mismatch samples. The linearity bench (`doc/linearity.rst`) measures
-the INL and the gain change over the output range at gain codes 0 and 31. The control logic (`doc/control.rst`) is written in
+the INL and the gain change over the output range at gain codes 0 and 31, and
+the pulse bench (`doc/pulse_bench.rst`) the rise, settling and overshoot of a
+1.0 V output step and its return. Both run in CI on the extracted vga at the
+seven corners. The control logic (`doc/control.rst`) is written in
 Verilog, tested alone under Icarus and compiled by Verilator into the model
 that ngspice co-simulates. The rise bench (`doc/rise.rst`) runs that model on
 the extracted vga: it loads the compensation table of the corner's part
@@ -76,6 +79,7 @@ The targets below are outside CI. Their benches run at the seven corners.
 | `make calibrate` | sweeps the eight cap codes at every gain code at 27 C on the extracted vga of each part, and writes `data/cap_lut_tt.mem`, `data/cap_lut_ss.mem` and `data/cap_lut_ff.mem` |
 | `make rise` | rise bench with the committed tables, and one gain code of the calibration runner at tt_cold for comparison |
 | `make pulse` | full-size pulse bench (`doc/pulse_bench.rst`) with the committed tables |
+| `make overload` | the output held clipped for 2 us, then a 1.0 V pulse one bunch crossing (106 ns) after its return (`doc/vga.rst`, section 8) |
 | `make pulse_check` | the pulse bench at tt, with the fall of gain code 0 run again at a 0.05 ns maximum step and compared (about 25 minutes of one core) |
 | `make study` | every cap code at every corner's own temperature, and the window of one table for every part (`build/rise_study.rst`, the tables of `doc/rise.rst`, section 5) |
 | `make views` | copies freshly written schematics over the committed ones in `cells/` |
