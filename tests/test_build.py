@@ -150,16 +150,37 @@ def test_interrupt_during_the_moves_lands_after_them(kit, tmp_path, monkeypatch,
     waiting = threading.Thread(target=done.wait)
     if other_thread:
         waiting.start()
+
+    # A job started in the background of a script inherits SIGINT ignored, and
+    # Python then leaves it so, so the test sets the usual handler itself.
+    previous = signal.signal(signal.SIGINT, signal.default_int_handler)
     try:
         with pytest.raises(KeyboardInterrupt):
             build_cell(kit, tmp_path)
     finally:
         done.set()
+        signal.signal(signal.SIGINT, previous)
     assert len(moved) == 5
     found = contents(tmp_path)
     assert found["cells/cell.spice"] == "new spice\n"
     assert found["gds/cell.gds"] == "new gds\n"
     assert found["mag/cell.mag"] == "new mag\n"
+
+
+def test_ignored_interrupt_stays_ignored(kit, tmp_path, monkeypatch):
+    monkeypatch.setattr(magic, "run_magic", fake_magic())
+    old_pair(tmp_path)
+    moved = interrupting_replace(monkeypatch, signal.SIGINT)
+    previous = signal.signal(signal.SIGINT, signal.SIG_IGN)
+    try:
+        build_cell(kit, tmp_path)
+        assert signal.getsignal(signal.SIGINT) is signal.SIG_IGN
+    finally:
+        signal.signal(signal.SIGINT, previous)
+    assert len(moved) == 5
+    found = contents(tmp_path)
+    assert found["cells/cell.spice"] == "new spice\n"
+    assert found["gds/cell.gds"] == "new gds\n"
 
 
 @pytest.mark.parametrize("number", [signal.SIGTERM, signal.SIGHUP])
