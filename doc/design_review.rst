@@ -169,3 +169,134 @@ Three choices of the plan did not hold when the op-amp was sized with the kit's 
    * - C3 The noise at 1 MHz, code 31, is 8.5 to 10.9 nV/rtHz on the extraction, above the plan's budget of 7 nV/rtHz, with the input pair at 160/1 against the planned 200/1.
      - None. The figure is below the 15 nV/rtHz of the noise row, and the Monte Carlo run of the channel bench did not need a longer pair.
      - The opamp_noise bench gave 8.56 to 10.98 nV/rtHz at the seven corners (Op-amp, section 5.1, commit 406fddb). The noise_in row holds at 11.01 nV/rtHz or less at the seven corners and noise_in_mc at 10.17 nV/rtHz or less over 40 samples (VGA, sections 3 and 5).
+
+5  Review of the full-size pulse change
+=======================================
+
+The op-amp was changed so that a 1.0 V output step meets the three pulse rows
+(Op-amp, section 1). The first form of the change had a class-AB sink, whose
+gate G7 was coupled to OUT1 by the MiM capacitor CB and tied to VBN by a
+100 kohm res_high_po chain RG, slew boosters MSA and MSB (pfet 3 x 5/0.5) on
+the folding nodes, and a compensation unit of 12.5 um in place of 13 um. One
+reader who had no part in the change was given the statement of work, the plan
+and the changed schematic. It worked concrete cases on the schematic at the
+seven corners with the real loads (2 pF, the gain network, VREF through
+1 ohm), and reported the two findings F1 and F2 below. Runs of the first
+layout on its extraction found E1 and E2. The table gives each case, the fix
+and the test or run that covers it.
+
+.. list-table:: Cases of the review of the full-size pulse change
+   :header-rows: 1
+   :widths: 34 30 36
+
+   * - Case
+     - Fix
+     - Covered by
+   * - F1 (serious) An output overload is stored on CB. With VIN 1.5 V / G below VREF for 2 us at ss_cold, gain code 0, cap code 4, the output clips at 0.04 V, OUT1 sits at 1.78 V and RG lets G7 settle back to VBN. On the return OUT1 falls by about 1.1 V and drives G7 389 mV below VBN, M7 is cut off, and the output is 39.9 mV off its baseline 106 ns after the return (schematic). A 1.0 V pulse at that crossing overshot by 10.2 % at ff_hot and 7.6 % at tt.
+     - RG is removed. G7 is held by a one-sided restorer fed from a bias branch of its own: MGC (nfet 1/1) from VBG to G7, whose gate VKG lies one subthreshold diode drop (MGK, 16 x 5/1) above VBG (MGR, a unit diode). MGC conducts only when G7 falls below VBG, so the charge on CB is kept through an overload and a drop of G7 is pulled back quickly (Op-amp, section 1).
+     - The overload bench (``make overload``, outside CI) at the seven corners: ``signoff sim signoff/vga.toml overload --corner tt,tt_cold,tt_hot,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`` at commit 406fddb (VGA, section 8.3). The output is within 3.1 mV of its baseline at the next crossing at every corner. The pulse at that crossing still overshoots by 11.28 % at ff_hot, 6.97 % at tt_hot and 5.44 % at ff_cold, against 0.008 % at ff_hot without the overload, so a state that outlasts the crossing remains. Open: the cause is G7 left below VBG at the crossing (section 7, case R2-1).
+   * - F2 (minor) CB and RG couple OUT1 into the bias core's node VBN. In the copy of the fault startup_removed the boosters conduct while the bias is dead, and the charge that CB pushes into VBN started the bias at tt_hot, ss_hot and ff_hot within the 10 us of the startup row (7.0 to 8.5 us from t = 0, schematic).
+     - RG is gone, and the restorer takes its reference from its own branch (MGP, MGK, MGR), so no path from OUT1 reaches VBN.
+     - The fault startup_removed at the seven corners: the copy printed 20 us (the run length) at the seven corners in ``signoff run signoff/vga.toml`` at commit 406fddb (VGA, section 7), so without MSU3 the bias stays dead and nothing from OUT1 starts it.
+   * - E1 (serious) On the extraction the folding node FA collapses slower than on the schematic (its junction and wiring capacitance), so MSA turned on late. With the first form of the change, the fall of the 1.0 V step at ss_cold, gain code 0, rose in 24.25 ns against the 25 ns row (``signoff sim signoff/vga.toml pulse``, commit e9e0ce3), against 16.0 ns on the schematic.
+     - MSA is made 0.18 um long, whose lower threshold turns it on earlier. MSB stays at 5/0.5, because a stronger MSB overshot by 28 % on the rising edge in runs of the extraction with MSB at 0.15 um.
+     - pulse_rise at the seven corners: the fall of code 0 at ss_cold rises in 22.50 ns, the longest rise of the seven corners, and the row holds with 2.50 ns of margin (``signoff run signoff/vga.toml``, commit 406fddb, VGA, section 8.1).
+   * - E2 (serious) At 0.15 um MSA conducts at rest at the hot corners, 11.2 uA per finger at ff_hot. Its transconductance across the fold lowered the open-loop gain, and the channel bench on the extraction gave a law deviation of 2.15 % at ff_hot against the 1 % row, and 14.5 nV/rtHz of noise.
+     - MSA at 0.18 um (0.85 uA per finger at rest at ff_hot in single-device runs). Longer devices were tried on the extraction: 0.20 and 0.22 um rose in 23.3 and 23.9 ns at ss_cold, and 0.30 um in 25.2 ns, which misses the row.
+     - gain_law and noise_in at the seven corners: in the same run the law deviation is 0.420 % at ff_hot and at most 0.490 % (ss_cold), and the noise at most 11.01 nV/rtHz (ss_hot) (VGA, section 3). MSA conducts 777 nA per finger at rest at ff_hot on the schematic (Op-amp, section 3), and the least open-loop gain is 81.3 dB (Op-amp, section 5.1).
+
+The reader also worked the cases below, which did not fail on the first form
+of the change (schematic runs): 1.0 V pulses at gain codes 2 to 24, output
+steps of 0.05 to 0.7 V, trains of 106 ns pulses, pulses at 1.71 V, supply
+steps of 90 mV and common-mode steps of 100 mV, the small-step reach and
+settling rows, the operating point, the booster leakage at 5/0.5, the gain at
+100 kHz, the noise at 1 MHz and start-up with 1 us and 1 ms ramps. Mismatch
+samples, the crossings of passives against transistors and the restore loop
+were not run. The reader's proposal of a DC-coupled class-AB drive was not
+taken, because a translinear loop needs VSG of M6 plus VGS of M7 (1.13 V and
+0.70 V at tt) below the 1.8 V supply, with room for the floating devices.
+
+6  Review of the benches and of the second work orders
+======================================================
+
+A reader of the benches and datasheets found the first case below on the
+schematic, and runs of the extracted vga confirmed it. A second reader then
+went through the plan and the work orders for the full-size pulse, the restore
+loop, the crossing study and the views, and found the other five. The table
+gives each case, the fix and the test or run that covers it, or the work that
+will cover it.
+
+.. list-table:: Cases of the review of the benches and the second work orders
+   :header-rows: 1
+   :widths: 34 30 36
+
+   * - Case
+     - Fix
+     - Covered by
+   * - P1 The full-size pulse was never tested, and it failed. A 1.0 V output step on the extracted vga with the part's table rose in 35 ns at tt, code 0, with 13 % overshoot, and in 61 ns at ss_cold with 17 % and 153 ns of settling. The output transistor turns off while OUT1 rises, the 32-unit tail exceeds the 26-unit folding sources, and at code 0 VIN reaches the edge of the pair's common-mode range at ss_cold.
+     - Own rows pulse_rise (25 ns), pulse_settle (100 ns) and pulse_overshoot (5 %) in the locked table at the seven corners. The op-amp is mended with a class-AB sink, slew boosters and a smaller compensation unit (section 5, and Op-amp, section 1).
+     - The pulse bench in CI at the seven corners: ``signoff run signoff/vga.toml`` at commit 406fddb gave a rise of at most 22.50 ns, settling of at most 47.29 ns and overshoot of at most 1.64 %, so the three rows hold (VGA, section 8.1). The linearity bench for the stretch rows: in the same run the INL is at most 0.0513 % and the gain change at most 0.395 %, both at ss_cold, code 0 (VGA, section 8.2).
+   * - P2 The pulse and restore benches could not both fit the 60-minute CI. The slowest clean-clone run left 720 s on two cores, and a pulse bench that loaded the whole table would take about 274 s.
+     - The pulse bench writes only LUT 32 and LUT 63. A draft of each new bench was timed at tt before its measurement was written. The fault comp_cap_removed meets the one-corner row rise_min_ff_cold, so its copy runs one rise bench instead of seven in a row.
+     - The timed clean-clone CI run of this landing on two cores: {P2_RESULT}
+   * - P3 The 1 ms start-up ramp would always read as a miss, because a run of twice the limit ends while VDD is still at 34 mV, and a run past the ramp counts from t = 0.
+     - The run lasts the ramp plus twice the limit, and the figure is counted from the end of the ramp.
+     - Open. The crossing study (Crossing study, supply range and the stability map of every code) will cover it.
+   * - P4 The stability map could not be read from the calibration sweeps, which stop 100 ns after the step and store no overshoot.
+     - A sweep that reads each step over at least 300 ns and writes its overshoot, with the overshoot measurement of the pulse bench.
+     - Open. The stability map of the crossing study will cover it.
+   * - P5 The CI restore bench might never see the worse rail of the restore OTA, and a 10 mV input step copied from the design run would fail restore_offset on a good design.
+     - The CI bench puts the OTA at the worse rail of its corner with a step of a fraction of a millivolt before the droop window. The residual for the hand comparison is read 1 us after the gate opens.
+     - Open. The restore-loop work (Baseline restoration in the vga cell) will cover it.
+   * - P6 The crossing parts would be judged with the wrong table, because the rise time follows Rb Cc, and a row with ``at`` but no ``corners`` runs at all seven corners.
+     - The rows are judged with a table calibrated on the crossing part, the table of the part whose passives it shares is run and reported only, and a kept crossing row names its corner.
+     - Open. The crossing study will cover it.
+
+7  Review of the restorer and the short slew booster
+====================================================
+
+The restorer of G7 and MSA at 0.18 um came after the review of section 5, so
+one more reader who had no part in them was given the statement of work, the
+plan, the op-amp's datasheet section and its schematic. It worked the cases
+below on the schematic with the real loads (2 pF, the gain network with Cf,
+VREF through 1 ohm) and each part's table code, in 43 ngspice runs. Threshold
+skews were modelled as gate sources, not as Monte Carlo samples. The
+extraction, the passive crossings and supply corners for the overload, leakage
+and train cases were not run. The table gives the one finding, which is open,
+and the cases that held.
+
+.. list-table:: Cases of the review of the restorer and MSA at 0.18 um
+   :header-rows: 1
+   :widths: 34 30 36
+
+   * - Case
+     - Fix
+     - Covered by
+   * - R2-1 (serious) An overload that clips the output low leaves G7 below VBG at the next crossing. At ff_hot, gain code 0, OUT1 rises to 1.735 V and lifts G7 184 mV above VBG, and during the 2 us MGC drains the lift, which the datasheet said it would hold, to +29 mV. On the return OUT1 falls by about 1 V and drives G7 206 mV below VBG. MGC then pulls G7 up with a current that grows only exponentially from its small hold current, so at the crossing 106 ns later G7 is still 67.7 mV low and M7 carries 214 uA against 495 uA at rest (4.2 uA on the return edge). The pulse there overshoots by 14.90 % against 3.24 % from rest in the same schematic run. G7 comes within 10 mV of VBG 0.85 us after the return. One MGC cannot both hold for 2 us and recover within 106 ns. A longer MGC (0.42/4) gave 10.03 % but held G7 14.1 mV high 10 us after an overload the other way. An ideal 20 Mohm from VBG to G7, which is not a kit device and only shows the idea, gave 5.23 %.
+     - Not fixed in this landing. The reader proposed a weak two-sided bias of G7 (a pseudo-resistor of at least 20 Mohm, a time constant of 40 us or more), so that the charge of CB is kept in both directions, with a reset of G7 to VBG from the start-up circuit so that the 10 us startup row still holds. Neither was run. A second probe, on the extracted vga with the node voltages saved, confirmed the cause at ff_hot and tt_hot (G7 66 and 61 mV below VBG at the crossing, M7 at 45 and 46 % of its rest current) and tried the opposite cure, a restorer that recovers fast and does not hold: with MGC widened to 20/1 in the extracted netlist the pulse after the overload overshot by 0.42 % at ff_hot and 0.43 % at tt_hot, a pulse from rest by 0.2 to 0.3 %, the output came within 5 mV of rest 76 ns after the return against 31 ns, and VBG sagged to 0.58 V while MGC drew up to 15 uA from it. The overload the other way, the other corners, code 31 and the other benches were not run with that size, and it has no layout yet. In both probes the output stays 2.5 to 5.4 mV off its baseline at the crossing, because OUT1 is still moving there and the first stage needs an input imbalance to drive the Miller capacitor.
+     - Open. The overload bench (``make overload``) shows the effect on the extraction: 11.28 % at ff_hot, 6.97 % at tt_hot and 5.44 % at ff_cold (VGA, section 8.3). No row judges a pulse after an overload.
+   * - Overload the other way: VIN 1.5 V / G above VREF for 2 us, then a pulse 106 ns after the return, at the seven corners at gain code 0 and at four corners at code 31.
+     - None needed.
+     - Held. G7 is lifted 93 to 146 mV above VBG at the crossing and needs 2.7 to 6.3 us to come within 10 mV. Meanwhile M7 carries 3.1 to 4.3 times its rest current, and the op-amp's supply is above 1.6 mA for at most 1.05 us and above 2.0 mA for at most 0.12 us (ff_hot). The pulse at the crossing rose in 18.9 ns or less with at most 0.02 % of overshoot, and the baseline was within 1.3 mV.
+   * - Threshold skew of 10 and 20 mV on MGC, MGK, MGR and the pair MGK and MGR, at ff_hot, ss_cold and tt.
+     - None needed.
+     - Held. G7 stays within 0.6 uV of VBG. Only MGR moves M7, through VBG: +20 mV gives 618 uA against 496 uA at ff_hot and an op-amp supply of 1.304 mA on the schematic. MGC holds G7 against an injected 100 to 200 nA at ff_hot and only 30 to 60 nA at ss_cold, so the node is weak against any current in that range.
+   * - Leakage of G7 at ff_hot with MGC's extracted junction areas.
+     - None needed.
+     - Held. MGC carries 1.2 pA at rest and G7 lies 0.33 uV below VBG. Gate leakage of M7 is not in the kit's model (igcmod and igbmod are 0), and about 4 nA would move G7 by 1 mV at ff_hot.
+   * - Start-up with a 1 us ramp at the seven corners and a 1 ms ramp at ss_cold with VDD at 1.71 V.
+     - None needed.
+     - Held. The restorer branch starts with the bias, and G7 comes to VBG from below within 2.1 to 4.4 us after the 1 us ramp. G7 floats only before the bias conducts, with M7 off.
+   * - MSA at ff_hot with a threshold shift of 20 mV and VDD at 1.71 and 1.89 V.
+     - None needed.
+     - Held. The worst case (1.89 V, threshold 20 mV lower) takes MSA to 1.19 uA per finger and lowers the open-loop gain by 2.5 dB against nominal on the schematic, which would leave about 78.8 dB on the extraction against the 74 dB of opamp_a0 (an estimate, not run). The output offset at code 31 is then -14.0 mV (1.25 mV at the input).
+   * - Trains of ten 1.0 V pulses, 400 ns wide, every 1 us, at ff_hot (codes 0 and 31) and ss_cold (code 0).
+     - None needed.
+     - Held. G7 settles within 2.4 mV above VBG before each pulse, M7 carries at least 125 uA, and the worst edge rose in 16.05 ns, settled in 36.65 ns and overshot by 3.24 % (the first fall at ff_hot, from rest, on the schematic).
+
+The schematic reads the overshoot of a fall from rest higher than the
+extraction (3.2 % against 0.01 % at ff_hot, gain code 0), so its overshoot
+figures compare cases with each other and not with the pulse rows. The reader
+also noted that ngspice gives other figures without the kit's spinit file
+(MSA at 959 nA per finger against 777 nA), so every run took it as signoff
+does.

@@ -208,5 +208,9 @@ ff_hot   23.3        176
 
 The seven corners take 205 s of CPU time, 29 s a corner on average, and the
 cold corners take 33 to 41 s against the 30 s that the plan allows. The
-bench now runs in CI under the stretch rows, and its CPU time on the mended
-op-amp is given in the closing note of that landing.
+bench now runs in CI under the stretch rows. On the mended op-amp the tt deck
+of the run of section 3, run again alone by ngspice with the start-up file
+that signoff writes, took 59.8 s and 71.9 s of CPU time in two runs at load
+averages of 6 and about 15, for 198 time steps against 176 before the mend.
+Without that start-up file (no ``ngbehavior=hsa``) the same deck took 190
+time steps.

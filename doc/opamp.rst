@@ -37,19 +37,23 @@ its source on G7.
 
 At rest G7 sits at VBG, MGC has no drain-source voltage and is in weak
 inversion, and M7 mirrors MGR with its 40 units. When G7 falls below VBG, G7 is
-the source of MGC and its gate drive grows by the fall, so MGC pulls G7 back
-quickly. When G7 rises above VBG, VBG becomes the source, the gate drive stays
-at the diode drop of MGK, and MGC conducts only its small subthreshold
-current, about 1/80 of the unit current by the width ratio of MGC and MGK (near
-110 nA at tt, an estimate and not a run). An upward excursion of G7 therefore
-decays slowly, and the charge on CB is held through an overload that lifts
-OUT1 (the output clipped low), so that G7 comes back to its rest level when the
-output recovers and M7 is not cut off. The bias core does not see the charge
-of CB, because MGC draws it from VBG, the node of its own branch. After an
-overload that pulls OUT1 down,
-MGC recharges CB quickly, so on the return G7 is lifted above VBG and decays
-through the same small current, and M7 carries more than its rest current
-meanwhile. That case has not been simulated.
+the source of MGC and its gate drive grows by the fall, so MGC pulls G7 back.
+When G7 rises above VBG, VBG becomes the source, the gate drive stays at the
+diode drop of MGK, and MGC conducts only its small subthreshold current, about
+1/80 of the unit current by the width ratio of MGC and MGK. The bias core does
+not see the charge of CB, because MGC draws it from VBG, the node of its own
+branch.
+
+The restorer does not hold G7 well enough after an overload. In a 2 us
+overload that clips the output low, MGC drains most of the lift of G7 (184 mV
+down to 29 mV at ff_hot on the schematic). On the return G7 is driven about
+200 mV below VBG, and MGC, whose pull-up grows only exponentially from its
+small current, leaves it 68 mV low one bunch crossing later. M7 then carries
+less than half its rest current, and a pulse at that crossing overshoots
+(VGA, section 8.3, and Design review, section 7, case R2-1). After an overload
+that clips the output high, G7 is lifted 93 to 146 mV above VBG at the next
+crossing and needs 2.7 to 6.3 us to return, while M7 carries 3 to 4 times its
+rest current. The pulse there holds its shape (same review).
 
 The slew boosters MSA and MSB help the first stage when a large input step
 takes the whole tail current to one side. The tail (32 units) is larger than
@@ -378,6 +382,7 @@ KLU against six seconds with Sparse.
 
 The following were not run for the op-amp: a Monte Carlo run, the crossing
 study, a loop-gain stability bench at every gain and cap code, an overload
-that drives the output above VREF, and the restore loop that drives AUXP and
-AUXN. The full-size pulse, the linearity and the overload runs of the vga are
+that drives the output above VREF on the extraction (it was run on the
+schematic, Design review, section 7), and the restore loop that drives AUXP
+and AUXN. The full-size pulse, the linearity and the overload runs of the vga are
 given in VGA, section 8.

@@ -66,7 +66,8 @@ ways of the calibration.
 The whole bench is one transient of 9.9 us in one ngspice run. Its settings
 are those of the calibration: a truncation tolerance of 1 (``option
 trtol=1``) and steps of at most 10 ns (``kulver_gain/rise.py``). A run of the
-command at tt on this landing's extraction took 116 s to 143 s of CPU time, as
+command at tt on the extraction of the op-amp before the full-size pulse
+change took 116 s to 143 s of CPU time, as
 the load of the machine varied. In a CI run on two cores, with two runs side
 by side, a run took about 180 s.
 
@@ -150,10 +151,8 @@ same run.
 ===========================
 
 A table for every part was sought from the same sweeps, run at each corner's
-own temperature (``make study``). The study was run on the op-amp before the
-full-size pulse change (compensation unit of 13 um, no class-AB sink and no
-slew boosters) and was not run again on the present op-amp, so its figures
-show how far one table falls short, not the present codes. For each gain code
+own temperature (``make study`` at commit 6ff9ad4, whose circuit is that of
+commit 406fddb). For each gain code
 it takes the cap code whose worst rise time over the seven corners lies
 closest to 15.8 ns on a log scale, among those that settle within 60 ns at
 every corner. Because the window of 10 to 25 ns is centred on 15.8 ns on a log
@@ -167,38 +166,38 @@ each part (cap codes of the tt, ss and ff tables).
 =====  ========  =========  =========  =========  =========  =========  =========  =========
 Gain   Cap       tt         tt_cold    tt_hot     ss_cold    ss_hot     ff_cold    ff_hot
 =====  ========  =========  =========  =========  =========  =========  =========  =========
-0      6/4/7     16.19      15.78      16.82      14.79      15.96      13.03      13.95
-1      5/4/7     15.29      14.85      15.91      16.26      17.49      14.65      15.61
-2      5/3/7     16.55      16.12      17.17      14.05      15.28      15.90      16.90
-3      4/3/6     15.18      14.74      15.77      15.30      17.13      15.09      16.07
-4      4/3/6     16.11      15.68      16.93      16.91      18.55      16.03      17.04
-5      4/2/5     17.66      17.05      18.50      14.14      15.61      14.78      15.75
-6      3/2/5     14.95      14.40      15.79      15.29      16.78      15.63      16.77
-7      3/2/4     16.32      15.72      17.10      16.35      17.87      14.04      15.06
-8      3/2/4     17.30      16.73      18.05      17.14      18.68      15.01      16.12
-9      2/1/4     14.37      13.85      15.01      13.19      14.62      16.01      17.14
-10     2/1/4     15.06      14.55      15.75      13.79      15.43      16.86      18.02
-11     2/1/3     15.82      15.33      16.57      14.67      16.40      14.22      15.29
-12     2/1/3     16.45      15.96      17.24      15.50      17.15      14.98      16.07
-13     2/1/3     17.29      16.65      17.88      16.27      17.86      15.68      16.79
-14     2/1/3     18.15      17.52      18.75      16.98      18.53      16.33      17.45
-15     1/1/3     13.75      13.15      14.40      17.72      19.23      16.97      18.12
-16     1/1/2     14.36      13.77      15.03      18.34      19.85      13.85      14.94
-17     1/0/2     14.94      14.37      15.64      12.56      13.80      14.32      15.46
-18     1/0/2     15.43      14.86      16.14      12.92      14.20      14.74      15.91
-19     1/0/2     16.02      15.47      16.76      13.40      14.80      15.26      16.42
-20     1/0/2     16.46      15.91      17.19      13.72      15.17      15.80      16.82
-21     1/0/2     16.96      16.41      17.70      14.10      15.64      16.41      17.42
-22     1/0/2     17.44      16.89      18.19      14.46      16.10      16.99      18.07
-23     1/0/2     17.95      17.40      18.71      14.85      16.62      17.60      18.75
-24     1/0/1     18.41      17.85      19.18      15.22      17.06      12.97      13.98
-25     1/0/1     18.86      18.30      19.64      15.68      17.49      13.38      14.42
-26     1/0/1     19.27      18.71      20.06      16.03      17.84      13.73      14.79
-27     0/0/1     13.01      12.53      13.60      16.54      18.32      14.17      15.25
-28     0/0/1     13.29      12.80      13.88      16.92      18.69      14.53      15.63
-29     0/0/1     13.58      13.10      14.17      17.34      19.10      14.90      16.02
-30     0/0/1     13.87      13.38      14.46      17.61      19.48      15.26      16.39
-31     0/0/1     14.18      13.69      14.78      18.10      19.93      15.65      16.80
+0      6/4/7     16.62      15.80      17.56      15.15      16.44      13.75      14.58
+1      5/4/7     15.80      14.95      16.61      17.02      18.09      14.94      16.08
+2      5/3/7     17.30      16.68      17.66      14.69      15.93      16.02      17.24
+3      4/3/6     15.94      15.30      16.38      16.15      17.75      15.26      16.43
+4      4/2/6     17.04      16.51      17.30      13.49      15.05      16.36      17.33
+5      3/2/5     14.69      14.19      15.13      14.50      16.16      15.12      16.11
+6      3/2/5     15.57      15.16      16.03      15.55      17.11      16.31      16.92
+7      3/2/4     16.52      16.08      17.34      16.88      18.07      14.66      15.34
+8      3/1/4     17.57      16.84      18.29      12.92      14.21      15.54      16.20
+9      2/1/4     14.67      14.02      15.40      13.79      15.11      16.39      17.21
+10     2/1/4     15.45      14.81      16.11      14.47      15.90      17.11      18.05
+11     2/1/3     16.35      15.76      16.91      15.27      16.87      14.51      15.52
+12     2/1/3     17.09      16.52      17.56      15.91      17.63      15.09      16.25
+13     2/1/3     17.79      17.25      18.19      16.52      18.36      15.67      16.93
+14     1/1/3     13.72      13.18      14.17      17.10      19.05      16.46      17.57
+15     1/1/2     14.33      13.80      14.69      17.82      19.78      13.59      14.67
+16     1/0/2     14.84      14.31      15.13      12.75      13.91      14.18      15.17
+17     1/0/2     15.34      14.80      15.79      13.20      14.33      14.76      15.65
+18     1/0/2     15.77      15.22      16.33      13.56      14.68      15.25      16.07
+19     1/0/2     16.31      15.72      16.99      14.06      15.13      15.84      16.56
+20     1/0/2     16.70      16.11      17.47      14.40      15.45      16.23      16.93
+21     1/0/2     17.16      16.55      18.01      14.82      15.82      16.77      17.54
+22     1/0/2     17.59      16.97      18.52      15.23      16.17      17.27      18.13
+23     1/0/2     18.05      17.41      19.08      15.69      16.56      17.80      18.76
+24     1/0/1     18.46      17.94      19.56      16.08      17.03      13.49      14.30
+25     1/0/1     19.03      18.34      20.04      16.48      17.50      13.86      14.72
+26     0/0/1     13.04      12.74      13.87      16.81      18.00      14.18      15.07
+27     0/0/1     13.49      13.15      14.22      17.24      18.51      14.57      15.51
+28     0/0/1     13.83      13.45      14.50      17.59      18.90      14.89      15.87
+29     0/0/1     14.32      13.78      14.79      17.96      19.36      15.22      16.24
+30     0/0/1     14.65      14.10      15.07      18.32      19.74      15.54      16.60
+31     0/0/1     15.03      14.47      15.39      18.72      20.19      15.89      17.00
 =====  ========  =========  =========  =========  =========  =========  =========  =========
 
 The second table gives the rise time in ns with one table for every part.
@@ -206,38 +205,38 @@ The second table gives the rise time in ns with one table for every part.
 =====  ========  =========  =========  =========  =========  =========  =========  =========
 Gain   Cap       tt         tt_cold    tt_hot     ss_cold    ss_hot     ff_cold    ff_hot
 =====  ========  =========  =========  =========  =========  =========  =========  =========
-0      6         16.19      15.78      16.82      20.31      22.45      11.00      11.74
-1      5         15.29      14.85      15.91      19.23      21.36      10.31      11.04
-2      5         16.55      16.12      17.17      21.38      23.27      11.60      12.50
-3      4         15.18      14.74      15.77      19.72      21.41      10.51      11.40
-4      4         16.11      15.68      16.93      21.16      22.77      11.53      12.42
-5      4         17.66      17.05      18.50      22.48      24.06      12.46      13.37
-6      3         14.95      14.40      15.79      19.50      21.00      10.53      11.41
-7      3         16.32      15.72      17.10      20.60      22.50      11.37      12.24
-8      3         17.30      16.73      18.05      21.94      23.89      11.97      12.83
-9      3         18.25      17.69      18.98      23.32      25.25      12.56      13.52
-10     2         15.06      14.55      15.75      19.26      21.00      10.25      11.14
-11     2         15.82      15.33      16.57      20.39      22.18      10.80      11.70
-12     2         16.45      15.96      17.24      21.32      23.16      11.49      12.35
-13     2         17.29      16.65      17.88      22.22      24.10      12.16      13.09
-14     2         18.15      17.52      18.75      23.06      25.01      12.76      13.74
-15     2         19.04      18.42      19.72      23.93      25.94      13.36      14.40
-16     1         14.36      13.77      15.03      18.34      19.85      9.89       10.73
-17     1         14.94      14.37      15.64      18.95      20.45      10.31      11.18
-18     1         15.43      14.86      16.14      19.48      20.98      10.64      11.54
-19     1         16.02      15.47      16.76      20.10      21.72      11.04      11.97
-20     1         16.46      15.91      17.19      20.60      22.36      11.32      12.26
-21     1         16.96      16.41      17.70      21.14      23.09      11.65      12.59
-22     1         17.44      16.89      18.19      21.75      23.79      12.02      12.98
-23     1         17.95      17.40      18.71      22.52      24.55      12.54      13.53
-24     1         18.41      17.85      19.18      23.19      25.22      12.97      13.98
-25     1         18.86      18.30      19.64      23.85      25.88      13.38      14.42
-26     1         19.27      18.71      20.06      24.43      26.33      13.73      14.79
-27     1         19.73      19.17      20.54      24.91      27.07      14.17      15.25
-28     1         20.15      19.58      20.96      25.55      27.70      14.53      15.63
-29     0         13.58      13.10      14.17      17.34      19.10      9.19       10.03
-30     0         13.87      13.38      14.46      17.61      19.48      9.41       10.31
-31     0         14.18      13.69      14.78      18.10      19.93      9.76       10.65
+0      6         16.62      15.80      17.56      21.34      23.10      11.87      12.26
+1      5         15.80      14.95      16.61      20.19      21.74      11.06      11.49
+2      5         17.30      16.68      17.66      21.56      23.53      12.21      12.93
+3      4         15.94      15.30      16.38      19.79      21.69      11.03      11.80
+4      4         17.04      16.51      17.30      21.31      22.97      11.90      12.81
+5      4         18.08      17.64      18.76      22.98      24.25      12.71      13.75
+6      3         15.57      15.16      16.03      19.95      21.23      10.86      11.77
+7      3         16.52      16.08      17.34      21.30      22.73      11.64      12.61
+8      3         17.57      16.84      18.29      22.36      24.02      12.43      13.20
+9      2         14.67      14.02      15.40      18.79      20.31      10.24      11.03
+10     2         15.45      14.81      16.11      19.60      21.24      10.81      11.49
+11     2         16.35      15.76      16.91      20.50      22.29      11.46      12.18
+12     2         17.09      16.52      17.56      21.28      23.18      11.97      12.86
+13     2         17.79      17.25      18.19      22.03      24.04      12.46      13.49
+14     2         18.46      17.91      18.82      22.95      24.86      12.92      14.07
+15     1         14.33      13.80      14.69      17.82      19.78      9.95       10.77
+16     1         14.84      14.31      15.13      18.35      20.38      10.31      11.18
+17     1         15.34      14.80      15.79      19.01      20.98      10.65      11.58
+18     1         15.77      15.22      16.33      19.66      21.48      10.93      11.90
+19     1         16.31      15.72      16.99      20.44      22.11      11.44      12.30
+20     1         16.70      16.11      17.47      21.03      22.56      11.81      12.59
+21     1         17.16      16.55      18.01      21.69      23.09      12.25      12.92
+22     1         17.59      16.97      18.52      22.32      23.61      12.66      13.36
+23     1         18.05      17.41      19.08      23.00      24.17      13.11      13.87
+24     1         18.46      17.94      19.56      23.60      24.87      13.49      14.30
+25     1         19.03      18.34      20.04      24.19      25.59      13.86      14.72
+26     1         19.53      18.81      20.45      24.72      26.25      14.18      15.07
+27     0         13.49      13.15      14.22      17.24      18.51      9.54       10.29
+28     0         13.83      13.45      14.50      17.59      18.90      9.75       10.54
+29     0         14.32      13.78      14.79      17.96      19.36      9.98       10.82
+30     0         14.65      14.10      15.07      18.32      19.74      10.20      11.07
+31     0         15.03      14.47      15.39      18.72      20.19      10.45      11.33
 =====  ========  =========  =========  =========  =========  =========  =========  =========
 
 The windows that both reach at the seven corners are given below.
@@ -245,29 +244,31 @@ The windows that both reach at the seven corners are given below.
 ==================  ===============  =================  =====================
 Tables              Least rise (ns)  Longest rise (ns)  Longest settling (ns)
 ==================  ===============  =================  =====================
-Per part            12.53            20.06              44.23
-One for every part  9.19             27.70              58.19
+Per part            12.74            20.19              43.15
+One for every part  9.54             26.25              54.97
 ==================  ===============  =================  =====================
 
-The table for every part is 65544433332222221111111111111000 (gain codes 0
+The table for every part is 65544433322222211111111111100000 (gain codes 0
 to 31).
 
-With one table the window is 9.19 to 27.70 ns, which misses both rise rows:
+With one table the window is 9.54 to 26.25 ns, which misses both rise rows:
 at ff_cold the top gain codes fall below 10 ns on cap code 0, and the next
 code, cap code 1, takes the codes below them past 25 ns at ss_hot. A cap code
 spans a factor of about 2.0 from ff_cold to ss_hot, and adjacent codes differ
 by up to 1.5 at the low end of the bank, which together exceed the factor of
-2.5 of the window. With a table for each part the window is 12.53 to
-20.06 ns. The per-part figures of the study come from the sweeps, which step
-each code from a fresh operating point. The rise bench on that op-amp reached
-12.42 ns at tt_cold, where gain code 27 is stepped downwards 50 ns after its
-gain change.
+2.5 of the window. With a table for each part the window is 12.74 to
+20.19 ns. The per-part figures of the study come from the sweeps, which step
+each code from a fresh operating point, and the rise bench steps each code
+50 ns after its gain change. The rise bench gave 12.74 to 19.97 ns (section
+4).
 
 6  Comparisons
 ==============
 
 The measurement and the transient settings were compared with a hand
-calculation and with second simulations, as given in the table below.
+calculation and with second simulations, as given in the table below. The
+comparisons on the extracted vga were run on the op-amp before the full-size
+pulse change and were not run again on the present op-amp.
 
 .. list-table:: Comparisons of the rise measurement
    :header-rows: 1
@@ -310,8 +311,9 @@ settling. Against the rows this is 0.1 ns on rise and about 1.5 ns on the
 1.2 V baseline stays in the tests as an expected failure of both the
 calibration and the rise bench.
 
-At 27 C the bench at tt reads within 0.3 % of the calibration on the chosen
-codes (least rise 13.051 ns against 13.011 ns), although the bench reaches each
+At 27 C the bench at tt reads within 0.2 % of the calibration on the chosen
+codes (least rise 13.058 ns in the run of section 4 against 13.037 ns in the
+calibration), although the bench reaches each
 step through a gain change 50 ns earlier and the calibration from a fresh
 operating point.
 
@@ -324,8 +326,9 @@ bit C1, into dummies in both the layout and the schematic generator
 four of their units, and the ff table, which uses cap code 7 at gain codes 0
 to 2, drives the fastest codes below the window.
 
-On a patched copy of this landing, ``signoff sim signoff/vga.toml rise`` at
-three corners gave the least rise times below, so rise_min misses at each of
+On a patched copy of the op-amp before the full-size pulse change,
+``signoff sim signoff/vga.toml rise`` at three corners gave the least rise
+times below, so rise_min misses at each of
 them while rise_max and settle_max still hold. Cap code 2 keeps only the fixed
 part and is then as fast as cap code 0.
 
@@ -337,6 +340,11 @@ tt_cold  5.19         9, 2              9
 ff_cold  5.61         16, 2             14
 ff_hot   6.34         16, 2             12
 =======  ===========  ================  ====================
+
+The fault is now judged by the own row rise_min_ff_cold, which holds rise_min
+at ff_cold alone, so that the copy runs one rise bench in place of seven. In
+``signoff run signoff/vga.toml`` at commit 406fddb the copy read 5.89 ns there
+against 13.49 ns on the product.
 
 Note that the plan weights the switched capacitors 1:2:4 and calls the largest
 of them the 4-unit capacitor. The bank as built weights them 2:4:8 units over

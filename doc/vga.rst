@@ -330,8 +330,10 @@ ff_cold and ff_hot. A control run at ff_hot, the same deck with the overload
 level set to 0, gave 0.008 % of overshoot, so the overload leaves a state
 that lasts past the next crossing. The pulse rows are judged on a pulse from
 rest, so no row fails, but a pulse that follows an overload at the fast and
-hot corners is not shaped as the rows require. This is open (Design review,
-section 5, case F1).
+hot corners is not shaped as the rows require. The state is G7, which the
+restorer leaves below VBG at the crossing, so that M7 sinks less than its rest
+current. This is open (Design review, section 5, case F1, and section 7, case
+R2-1).
 
 9  Not covered yet
 ==================
@@ -339,6 +341,7 @@ section 5, case F1).
 The following were not run on the vga cell: the restore loop and its bench,
 a loop-gain stability bench over every gain and cap code, the crossing study,
 and the pulse and linearity benches over mismatch samples. An overload that
-drives the output above VREF was not run. The RESTORE pin and the HOLD net are not drawn yet.
+drives the output above VREF was run only on the schematic (Design review,
+section 7). The RESTORE pin and the HOLD net are not drawn yet.
 The rise bench with the calibrated tables is described in Rise time and
 calibration.
