@@ -237,8 +237,8 @@ will cover it.
      - Own rows pulse_rise (25 ns), pulse_settle (100 ns) and pulse_overshoot (5 %) in the locked table at the seven corners. The op-amp is mended with a class-AB sink, slew boosters and a smaller compensation unit (section 5, and Op-amp, section 1).
      - The pulse bench in CI at the seven corners: ``signoff run signoff/vga.toml`` at commit 406fddb gave a rise of at most 22.50 ns, settling of at most 47.29 ns and overshoot of at most 1.64 %, so the three rows hold (VGA, section 8.1). The linearity bench for the stretch rows: in the same run the INL is at most 0.0513 % and the gain change at most 0.395 %, both at ss_cold, code 0 (VGA, section 8.2).
    * - P2 The pulse and restore benches could not both fit the 60-minute CI. The slowest clean-clone run left 720 s on two cores, and a pulse bench that loaded the whole table would take about 274 s.
-     - The pulse bench writes only LUT 32 and LUT 63. A draft of each new bench was timed at tt before its measurement was written. The fault comp_cap_removed meets the one-corner row rise_min_ff_cold, so its copy runs one rise bench instead of seven in a row.
-     - The timed clean-clone CI run of this landing on two cores: {P2_RESULT}
+     - The pulse bench writes only LUT 32 and LUT 63. A draft of each new bench was timed at tt before its measurement was written. The fault comp_cap_removed meets the one-corner row rise_min_ff_cold, so its copy runs one rise bench instead of seven in a row, and the faults msb_switch_quarter, msb_switch_quarter_dnl and startup_removed meet the one-corner rows gain_rising_ss_cold, gain_dnl_ss_cold and startup_ff_hot for the same reason.
+     - The timed clean-clone CI run of this landing on two cores: the clean-clone run of commit aeca277, pinned to two cores with nothing else on the machine, passed in 1:13:53 (user 8448 s, sys 74 s; spec 3799 s, faults 517 s), which misses the 60 minutes. A rise run now costs 428 s of CPU at tt against 116 to 143 s before the mend, nearly all of it in KLU factorization (288 of 374 s of transient time, 2490 time points), and the channel runs about 60 s each over 47 runs. Open: the rise bench's table load and the cause of the factor time are the next cuts.
    * - P3 The 1 ms start-up ramp would always read as a miss, because a run of twice the limit ends while VDD is still at 34 mV, and a run past the ramp counts from t = 0.
      - The run lasts the ramp plus twice the limit, and the figure is counted from the end of the ramp.
      - Open. The crossing study (Crossing study, supply range and the stability map of every code) will cover it.

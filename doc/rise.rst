@@ -69,7 +69,10 @@ trtol=1``) and steps of at most 10 ns (``kulver_gain/rise.py``). A run of the
 command at tt on the extraction of the op-amp before the full-size pulse
 change took 116 s to 143 s of CPU time, as
 the load of the machine varied. In a CI run on two cores, with two runs side
-by side, a run took about 180 s.
+by side, a run took about 180 s. On the mended op-amp the tt deck of the run
+of section 4, run again alone by ngspice on an otherwise idle core with the
+start-up file that signoff writes, took 428 s of CPU time for its 2490 time
+points, about three times as much. The cause was not found in this landing.
 
 3  Tables
 =========

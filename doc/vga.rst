@@ -209,27 +209,32 @@ change added 0.1 to 0.9 us. The cause was not examined.
 =================
 
 The faults of the vga cell are patches that signoff applies to a copy of the
-project, which is built, extracted and run on the row that must catch it. The
-results below come from the run of section 3.
+project, which is built, extracted and run on the row that must catch it.
+signoff runs the corners of a fault one after the other, so the faults that
+need a simulation meet own rows that hold a locked row at one corner. Their
+runs are those of the spec check, so the rows cost nothing on the product.
+The copies below are from the run of section 3, in which the first three
+faults still met the locked rows at the seven corners.
 
-======================  ==========================================  ================  =================================
-Fault                   Patch                                       Row               Copy
-======================  ==========================================  ================  =================================
-msb_switch_quarter      B4 unit switches at a quarter of their      gain_rising       -3.74 to -0.47 % at the seven
-                        width, in layout and schematic                                corners
-msb_switch_quarter_dnl  the same patch                              gain_dnl          1.15 to 2.22 LSB
-startup_removed         start-up injector MSU3 removed              startup           20 us (the run length) at the
-                                                                                      seven corners
-comp_cap_removed        the 4-unit capacitor K1 made dummies, in    rise_min_ff_cold  5.89 ns at ff_cold
+======================  ==========================================  ====================  =================================
+Fault                   Patch                                       Row                   Copy
+======================  ==========================================  ====================  =================================
+msb_switch_quarter      B4 unit switches at a quarter of their      gain_rising_ss_cold   -3.74 % at ss_cold, and -3.74 to
+                        width, in layout and schematic                                    -0.47 % at the seven corners
+msb_switch_quarter_dnl  the same patch                              gain_dnl_ss_cold      2.22 LSB at ss_cold, and 1.15 to
+                                                                                          2.22 LSB at the seven corners
+startup_removed         start-up injector MSU3 removed              startup_ff_hot        20 us (the run length) at the
+                                                                                          seven corners
+comp_cap_removed        the 4-unit capacitor K1 made dummies, in    rise_min_ff_cold      5.89 ns at ff_cold
                         layout and schematic
-unit_resistor_short     one unit resistor shorted by metal 1, in    LVS of            ports INN and B4 shorted
+unit_resistor_short     one unit resistor shorted by metal 1, in    LVS of                ports INN and B4 shorted
                         the layout only                             resistor_array
-======================  ==========================================  ================  =================================
+======================  ==========================================  ====================  =================================
 
-The fault comp_cap_removed is judged by the own row rise_min_ff_cold, which
-holds rise_min at ff_cold alone, so that its copy runs one rise bench in place
-of seven (Design review, section 6, case P2). On the product the row reads
-13.49 ns.
+The corner of each one-corner row is the one where the fault shows most
+(ss_cold for the quartered MSB switches), or where the bias would most likely
+be started by leakage or coupling (ff_hot, Design review, section 5, case F2).
+On the product the rows read 2.206 %, 0.0030 LSB, 1.39 us and 13.49 ns.
 
 8  Full-size pulse
 =================

@@ -57,9 +57,11 @@ Magic or ngspice process at a time. On this machine, which has 8 cores shared
 with other jobs, `make build` took 33 s from an empty `build/`, and
 `make test` took 90 s from an empty `build/` and 81 s after `make build`
 (`time make build` and `time make test` at commit 7a4aa07). The whole `make`
-was not timed here. The CI run of the last landing took 48 min 24 s of wall
-time on two cores for `.ci/run`, which holds the tests, the build and the
-sign-off. That figure is the CI run's, not one measured here.
+was not timed as one command. `signoff run signoff/vga.toml` took about
+41 minutes on the 8 shared cores at commit 406fddb. `.ci/run`, which holds the
+tests, the build and the sign-off, took 1 h 13 min 53 s on a clean clone of
+commit aeca277 pinned to two cores (`taskset -c 0,1`, user 8448 s), which is
+over the 60 minutes that CI must keep.
 
 `make checks` runs the project's own layout check
 (`python3 -m kulver_gain.layout_check`) on the built cells. It finds the
